@@ -1,0 +1,32 @@
+iq: preset, amplitude 2.85 V, no load, 120 us
+.param code=8
+
+* SOURCES
+.include bench/drive.inc
+.include bench/link.inc
+vamp lk_amp 0 {vdrv}
+.include bench/vref.inc
+.include bench/dut.inc
+.include bench/trim_pins.inc
+.include bench/preset.inc
+.ic v(xdut.vea)=0.45 v(xdut.xea.integrator)=0.45
+
+.control
+set num_threads=1
+save v(vout) v(xdut.clk) i(vjoin)
+tran 2n 120u 0 10n uic
+
+* WHOLE PWM PERIODS
+* From the first clock after 100 us to the last clock of the run.
+meas tran t_first when v(xdut.clk)=0.9 rise=1 td=100u
+meas tran t_last when v(xdut.clk)=0.9 rise=last
+meas tran idd avg i(vjoin) from=$&t_first to=$&t_last
+meas tran vout_avg avg v(vout) from=$&t_first to=$&t_last
+
+let fig_iq_ua = 1e6 * idd
+let fig_window_us = 1e6 * (t_last - t_first)
+echo "iq_ua = $&fig_iq_ua"
+echo "window_us = $&fig_window_us"
+echo "vout_v = $&vout_avg"
+.endc
+.end

@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+# Trim bench: a mid-code run at tt picks the code with trim/trim.tcl, then this corner or
+# sample runs at mid-code and, from 120 us on, with that code.
+
+set root [pwd]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS} {
+    if {![info exists env($name)]} {
+        puts stderr "trim bench: $name is not set"
+        exit 2
+    }
+}
+set rundir $env(SIGNOFF_DIR)
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# TYPICAL HEADER
+# The same sample (or none) on the kit's tt section at 27 C and the tt amplitude.
+proc typical_header {text} {
+    set text [regsub -all {parameters_fet_(ss|ff|sf|fs)\.spice} $text {parameters_fet_tt.spice}]
+    set text [regsub -all {parameters_(res|cap)_(high|low)\.spice} $text {parameters_\1_nom.spice}]
+    set text [regsub -all {corners/(ss|ff|sf|fs)(\.spice|/)} $text {corners/tt\2}]
+    set text [regsub -all {rescap/res_(high|low)__cap_(high|low)} $text {rescap/res_typical__cap_typical}]
+    set text [regsub -all -line {^\.temp .*$} $text {.temp 27}]
+    set text [regsub -all -line {^\.param amp=.*$} $text {.param amp=2.85}]
+    foreach needed {parameters_fet_tt corners/tt.spice res_typical__cap_typical {.temp 27}} {
+        if {[string first $needed $text] < 0} {
+            error "the typical header lacks $needed"
+        }
+    }
+    return $text
+}
+
+# DECK
+proc write_deck {name header code code_next t_stop} {
+    global root rundir env
+    set body [string map [list @ROOT@ $root @CODE@ $code @NEXT@ $code_next @STOP@ $t_stop] {trim run
+.include @HEADER@
+.include @NETLIST@
+.param code=@CODE@
+.param code_next=@NEXT@
+.param t_code=120u
+
+
+* SOURCES
+.include @ROOT@/bench/drive.inc
+.include @ROOT@/bench/link.inc
+vamp lk_amp 0 {vdrv}
+.include @ROOT@/bench/vref.inc
+.include @ROOT@/bench/dut.inc
+.include @ROOT@/bench/trim_switch.inc
+.include @ROOT@/bench/preset.inc
+.ic v(xdut.vea)=0.65 v(xdut.xea.integrator)=0.65
+
+* LOAD
+iload vout 0 pwl(0 0 1u 0 1.1u 2m)
+
+.control
+set num_threads=1
+save v(vout)
+tran 2n @STOP@ 0 10n uic
+meas tran vmid avg v(vout) from=100u to=120u
+echo "mid_v = $&vmid"
+if @STOP@ gt 120u
+  meas tran vtrim avg v(vout) from=200u to=220u
+  echo "trimmed_v = $&vtrim"
+end
+.endc
+.end
+}]
+    set body [string map [list @HEADER@ $header @NETLIST@ $env(SIGNOFF_NETLIST)] $body]
+    spit [file join $rundir $name.sp] $body
+    return [file join $rundir $name.sp]
+}
+
+proc simulate {name} {
+    global rundir
+    set deck [file join $rundir $name.sp]
+    set status [catch {exec ngspice -b $deck 2>@1} log]
+    spit [file join $rundir $name.log] $log
+    if {$status} {
+        error "ngspice failed on $name, see [file join $rundir $name.log]"
+    }
+    return $log
+}
+
+proc figure {log name} {
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $log -> value]} {
+        error "no $name in the log"
+    }
+    return $value
+}
+
+# RUNS
+set cwd [pwd]
+cd $rundir
+spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+if {[catch {
+    set header [slurp $env(SIGNOFF_HEADER)]
+    if {$env(SIGNOFF_CORNER) eq "tt"} {
+        write_deck mid $env(SIGNOFF_HEADER) 8 8 120u
+        set untrimmed [figure [simulate mid] mid_v]
+        set code [exec tclsh [file join $root trim trim.tcl] $untrimmed]
+        write_deck trimmed $env(SIGNOFF_HEADER) $code $code 120u
+        set trimmed [figure [simulate trimmed] mid_v]
+        set untrimmed_typical $untrimmed
+    } else {
+        spit [file join $rundir header_tt.spice] [typical_header $header]
+        write_deck mid_tt [file join $rundir header_tt.spice] 8 8 120u
+        set untrimmed_typical [figure [simulate mid_tt] mid_v]
+        set code [exec tclsh [file join $root trim trim.tcl] $untrimmed_typical]
+        write_deck corner $env(SIGNOFF_HEADER) 8 $code 220u
+        set log [simulate corner]
+        set untrimmed [figure $log mid_v]
+        set trimmed [figure $log trimmed_v]
+    }
+} message]} {
+    puts stderr "trim bench: $message"
+    exit 1
+}
+cd $cwd
+
+puts "untrimmed_v = $untrimmed"
+puts "untrimmed_tt_v = $untrimmed_typical"
+puts "vout_v = $trimmed"
+puts "code = $code"

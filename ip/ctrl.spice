@@ -1,0 +1,35 @@
+.subckt ctrl clk pwm ready ovp p_off n_force pgood dropout vdd vss
+
+* PWM LATCH
+* Reset-dominant NOR latch: each clock starts conduction, and the comparator sets the short
+* whenever the ramp is above vea, so a vea below the ramp still gives the short after the clock.
+xnrdy ready vss vss vdd vdd nready sky130_fd_sc_hd__inv_1
+xrst clk nready vss vss vdd vdd rst sky130_fd_sc_hd__or2_1
+xlq rst qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
+xlqb pwm q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
+
+* OVERVOLTAGE
+xshort q ovp vss vss vdd vdd short sky130_fd_sc_hd__or2_1
+
+* NON-OVERLAP
+* The PMOS gates go to vout before the NMOS close, and the NMOS open before the PMOS gates return.
+xpoff short nforce_late vss vss vdd vdd poff sky130_fd_sc_hd__or2_1
+xnf short poff_late vss vss vdd vdd nforce sky130_fd_sc_hd__and2_1
+xdp1 poff vss vss vdd vdd pd1 sky130_fd_sc_hd__dlygate4sd3_1 $ 0.5 ns each at tt
+xdp2 pd1 vss vss vdd vdd pd2 sky130_fd_sc_hd__dlygate4sd3_1
+xdp3 pd2 vss vss vdd vdd pd3 sky130_fd_sc_hd__dlygate4sd3_1
+xdp4 pd3 vss vss vdd vdd pd4 sky130_fd_sc_hd__dlygate4sd3_1
+xdp5 pd4 vss vss vdd vdd poff_late sky130_fd_sc_hd__dlygate4sd3_1
+xdn1 nforce vss vss vdd vdd nd1 sky130_fd_sc_hd__dlygate4sd3_1
+xdn2 nd1 vss vss vdd vdd nd2 sky130_fd_sc_hd__dlygate4sd3_1
+xdn3 nd2 vss vss vdd vdd nd3 sky130_fd_sc_hd__dlygate4sd3_1
+xdn4 nd3 vss vss vdd vdd nd4 sky130_fd_sc_hd__dlygate4sd3_1
+xdn5 nd4 vss vss vdd vdd nforce_late sky130_fd_sc_hd__dlygate4sd3_1
+
+* OUTPUTS
+xbpoff poff vss vss vdd vdd p_off sky130_fd_sc_hd__buf_2
+xbnf nforce vss vss vdd vdd n_force sky130_fd_sc_hd__buf_2
+xbpg ready vss vss vdd vdd pgood sky130_fd_sc_hd__buf_2
+xdrop vss vss vdd vdd tie_hi dropout sky130_fd_sc_hd__conb_1 $ held low until the dropout monitor exists
+
+.ends ctrl

@@ -1,0 +1,55 @@
+.subckt ea vref vfb vea ready ibias vdd vss
+
+* BIAS
+xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA reference diode
+xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2x unit, 4 uA tail
+xmsink vea ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 4x unit, 8 uA output sink
+
+* INPUT PAIR
+xmminus mirror minus tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 40 um2 for offset, weak inversion
+xmplus first vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 40 um2 for offset, weak inversion
+
+* LOAD MIRROR
+xmload mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2, dominant offset term
+xmout first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches diode side
+
+* OUTPUT STAGE
+xmdrive vea first vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 4x load, 8 uA, no systematic offset
+
+* MILLER COMPENSATION
+* Rc is held near 1/gm of the driver. A larger value puts a pole with the driver gate
+* capacitance close to the unity-gain frequency and the amplifier rings.
+xrc first zero vss sky130_fd_pr__res_high_po w=1 l=60 $ 20k
+xcc zero vea sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+
+* LOOP NETWORK
+xrz1 vea rz1 vss sky130_fd_pr__res_high_po w=1 l=191 $ Rz 250k in four segments
+xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=1 l=191
+xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=1 l=191
+xrz4 rz3 integrator vss sky130_fd_pr__res_high_po w=1 l=191
+xcz1 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ Cz 80 pF in four plates
+xcz2 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcz3 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcz4 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ Cp 4 pF
+
+* READY INVERTER
+xmholdn hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdp hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* INPUT SELECT
+xmfbn vfb ready minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, gate load only
+xmfbp vfb hold minus vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtapn tap hold minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtapp tap ready minus vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PRESET DIVIDER
+* While ready is low the amplifier servos a tap 3/11 of the way from vea to vdd onto vref,
+* so vea settles at (vref - 3/11 vdd) / (8/11), 0.56 V at 1.8 V. The pair never has to
+* work at a 0.56 V common mode this way.
+xmdivider top ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider off once ready
+xrtop top tap vss sky130_fd_pr__res_high_po w=1 l=894 $ 291k, 8 of 11 parts
+xrbottom tap vea vss sky130_fd_pr__res_high_po w=1 l=335 $ 109k, 3 of 11 parts
+xcspeedup vea tap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, cancels the tap pole against the input gate
+
+.ends ea
