@@ -20,7 +20,7 @@ save v(vout) v(xdut.p_off) v(xdut.xctrl.q) v(xdut.ovp) v(xdut.ready) v(xdut.vea)
 tran 2n 120u 0 10n uic
 
 * MEASURES
-meas tran vout_v avg v(vout) from=100u to=120u
+meas tran vout_avg avg v(vout) from=100u to=120u
 meas tran vout_max max v(vout) from=100u to=120u
 meas tran vout_min min v(vout) from=100u to=120u
 * The PWM latch's own duty, so that a short forced by ovp does not count as regulation.
@@ -41,7 +41,7 @@ let i_in_short = ishort / share_short
 let i_in_conduction = iconducting / (1 - share_short)
 let depth = 200 * abs(i_in_short - i_in_conduction) / (i_in_short + i_in_conduction + abs(i_in_short - i_in_conduction))
 
-echo "vout_v = $&vout_v"
+echo "vout_v = $&vout_avg"
 let fig_off_duty_pct = 100 * pwm_avg / 1.8
 echo "off_duty_pct = $&fig_off_duty_pct"
 echo "lsk_depth_pct = $&depth"

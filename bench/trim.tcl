@@ -104,7 +104,7 @@ proc figure {log name} {
 # RUNS
 set cwd [pwd]
 cd $rundir
-spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
     if {$env(SIGNOFF_CORNER) eq "tt"} {

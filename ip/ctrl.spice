@@ -1,10 +1,12 @@
 .subckt ctrl clk pwm ready ovp p_off n_force pgood dropout vdd vss
 
 * PWM LATCH
-* Reset-dominant NOR latch: each clock starts conduction, and the comparator sets the short
-* whenever the ramp is above vea, so a vea below the ramp still gives the short after the clock.
+* Reset-dominant NOR latch. A clock starts conduction only while the ramp is below vea, so a
+* vea under the ramp skips the period and the output can regulate with no load.
 xnrdy ready vss vss vdd vdd nready sky130_fd_sc_hd__inv_1
-xrst clk nready vss vss vdd vdd rst sky130_fd_sc_hd__or2_1
+xclkb clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
+xstart clkb pwm vss vss vdd vdd start sky130_fd_sc_hd__nor2_1
+xrst start nready vss vss vdd vdd rst sky130_fd_sc_hd__or2_1
 xlq rst qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
 xlqb pwm q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
 

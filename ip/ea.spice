@@ -27,11 +27,26 @@ xrz1 vea rz1 vss sky130_fd_pr__res_high_po w=1 l=191 $ Rz 250k in four segments
 xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=1 l=191
 xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=1 l=191
 xrz4 rz3 integrator vss sky130_fd_pr__res_high_po w=1 l=191
-xcz1 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ Cz 80 pF in four plates
-xcz2 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcz3 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcz4 integrator vfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcz1 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ Cz 80 pF in four plates
+xcz2 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcz3 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcz4 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ Cp 4 pF
+
+* INTEGRATOR CLAMP
+* While ready is low Cz is held between a stiff vdd/2 and the preset level, which is the state
+* it must have at release. Left on vfb, the 80 pF would lag the ramping output by 8 us and
+* release the loop with a large false error. The string draws 45 uA during start-up only.
+xmhalf halftop ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once ready
+xrhalf1 halftop half vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, 0.8 us against Cz
+xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.6 kOhm
+xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12.4 kOhm, low = 0.31 vdd = the preset
+xmczn plate ready vfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with Rz 250k
+xmczp plate hold vfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmchn plate hold half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmchp plate ready half vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcln integrator hold low vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmclp integrator ready low vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * READY INVERTER
 xmholdn hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
