@@ -2,7 +2,8 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lskrect.toml
 
-.PHONY: all regulate test short-tests signoff drive drive-check trim-test review clean
+.PHONY: all regulate test short-tests signoff drive drive-check review review-loopsign review-vgs-phase \
+	review-startup-codes review-startup-wrong clean
 
 all: regulate
 
@@ -25,6 +26,24 @@ drive:
 
 drive-check:
 	tclsh bench/drive.tcl --check 2.85
+
+# DESIGN REVIEW RUNS
+# Outside CI; their results are kept in doc/design_notes.rst.
+CORNERS := tt ss_cold ff_hot
+
+review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong
+
+review-loopsign:
+	$(SIGNOFF) sim $(CONFIG) loopsign --corner tt
+
+review-vgs-phase:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) vgs --corner $$corner --at carrier_deg=0,90,180,270 || exit 1; done
+
+review-startup-codes:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at code=0,15 || exit 1; done
+
+review-startup-wrong:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup_wrong --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

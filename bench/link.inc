@@ -1,7 +1,10 @@
 * INDUCTIVE LINK
 * Series-tuned primary driven at 6.78 MHz through 1 Ohm, parallel-tuned secondary on rfp and rfn.
-* The bench sets the drive amplitude on node lk_amp, and vprim reads the primary current.
-blink lk_src 0 v = v(lk_amp) * sin(2 * pi * 6.78meg * time)
+* The bench sets the drive amplitude on node lk_amp and may shift the carrier phase against
+* the PWM clock with carrier_deg. vprim reads the primary current.
+.param carrier_deg=0
+.param carrier_rad={carrier_deg * 3.14159265 / 180}
+blink lk_src 0 v = v(lk_amp) * sin(2 * pi * 6.78meg * time + carrier_rad)
 rlink_src lk_src lk_a 1
 vprim lk_a lk_b 0
 clink_1 lk_b lk_c 224p

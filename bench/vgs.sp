@@ -5,6 +5,8 @@ vgs: from 0 V, amplitude 3.3 V, 0.5 mA, 120 us
 .include bench/drive.inc
 .include bench/link.inc
 vamp lk_amp 0 {vdrv}
+* Carrier phase against the PWM clock, swept outside CI with --at carrier_deg=...
+.param carrier_rad={carrier_deg * 3.14159265 / 180}
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc

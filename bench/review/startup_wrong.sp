@@ -1,0 +1,10 @@
+startup_wrong: the startup bench with the level shifters and the PWM latch preset to the short
+.param code=8
+
+* WRONG STATE
+* Both level shifters in the short position and the PWM latch set at power-up.
+.ic v(xdut.xgmux1.short_hv)=1 v(xdut.xgmux1.short_b_hv)=0
+.ic v(xdut.xgmux2.short_hv)=1 v(xdut.xgmux2.short_b_hv)=0
+.ic v(xdut.xctrl.q)=1 v(xdut.xctrl.qb)=0
+.include bench/startup.inc
+.end

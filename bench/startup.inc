@@ -1,0 +1,44 @@
+* SOURCES
+.include bench/drive.inc
+.include bench/link.inc
+vamp lk_amp 0 {vdrv}
+.include bench/vref.inc
+.include bench/dut.inc
+.include bench/trim_pins.inc
+
+* LOAD
+* A 1 mA sink that gives way below 0.1 V, so the empty output is not pulled negative.
+bload vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
+
+.control
+set num_threads=1
+save v(vout) v(xdut.ready)
+tran 2n 100u 0 10n uic
+
+* FINAL LEVEL
+meas tran final avg v(vout) from=90u to=100u
+meas tran vpeak max v(vout) from=0 to=100u
+meas tran t_ready when v(xdut.ready)=0.9 rise=1
+
+* SETTLING
+* Last 1 us average, in 0.5 us steps, outside 20 mV of the final level.
+let steps = 198
+let settle = 0
+let k = 0
+while k < steps
+  let t0 = k * 0.5u
+  let t1 = t0 + 1u
+  meas tran window avg v(vout) from=$&t0 to=$&t1
+  if abs(window - final) gt 0.02
+    let settle = t1
+  end
+  let k = k + 1
+end
+
+let fig_settle_us = settle * 1e6
+let fig_ready_us = t_ready * 1e6
+echo "settle_us = $&fig_settle_us"
+echo "vout_v = $&final"
+echo "ready_us = $&fig_ready_us"
+echo "vout_peak_v = $&vpeak"
+.endc

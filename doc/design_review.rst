@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by
+hand and with a cycle-averaged loop model. The table keeps every fault that held for the plan,
+the fix now in the design, and the test or run that covers it. Rows named in the last column
+are rows of ``signoff/lskrect.toml``; make targets are outside CI and their results are kept in
+``doc/design_notes.rst``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Loop sign. With the network from vea to vfb, vfb is the inverting input, so vea falls
+       as vout rises. A high vea meaning a long short makes vout run away towards 3.4 V.
+     - Each clock starts conduction and the PWM comparator starts the short when the ramp
+       passes vea. The hold presets vea low in the ramp.
+     - function_typ and function; the fault ``ea_inputs_swapped``; ``make review-loopsign``
+   * - 2
+     - serious
+     - Coil terminal unclamped in the non-overlap gaps. The coil current slews the tank at
+       0.2 V/ns to about 6 V in a 30 ns gap.
+     - The PMOS off level is vout, so a PMOS conducts into vout above vout + |Vtp| during a
+       gap. Gaps are a few ns.
+     - vgs_max at every corner, tank_peak_v in regulate; ``make review-vgs-phase`` sweeps the
+       carrier phase against the PWM clock
+   * - 3
+     - serious
+     - Memoryless bench reference. min(vout/2, 0.90 V) falls again when vout dips, and a die
+       trimmed to code 0 collapses towards 1 V.
+     - The bench reference is min(vout_peak/2, 0.90 V) with vout_peak the highest vout so far.
+     - ``make review-startup-codes`` (codes 0 and 15)
+   * - 4
+     - serious
+     - A 0.5 to 5 mA step dips vout by about 0.2 V, below the old hysteresis of ready, and the
+       start-up sequence repeats inside the 5 mA window.
+     - ready is latched and cleared only by the power-on detector. loadstep also steps back
+       to 0.5 mA.
+     - ready_held_loadstep and vout_peak_loadstep
+   * - 5
+     - serious
+     - Released at 1.856 V with no short, the loop overshoots to 2.1 to 2.3 V and takes 90 to
+       120 us to settle.
+     - ready at 1.82 V (tap 0.495), vea preset to 80 % short with the integrator clamped, and
+       ovp at 1.90 V after ready.
+     - startup_time, startup_level, vgs_max; vout_peak_v printed by vgs, startup and loadstep
+   * - 6
+     - serious
+     - No passive path below 1 V, a level shifter that may power up in the short position,
+       and a PWM latch that may power up set.
+     - The multiplexers conduct when unpowered, the short needs an active pull from the vdd
+       domain, and the power-on detector holds the short off.
+     - startup at every corner; ``make review-startup-wrong`` presets the level shifters and
+       the PWM latch to the wrong state
+   * - 7
+     - serious
+     - Benches judged on a transient, and the simulation budget unproven.
+     - Benches start preset and measure after 100 us. The first whole-IP run was timed.
+     - the timing in ``doc/design_notes.rst``
+   * - 8
+     - moderate
+     - The quiescent bench measured the hold, not the regulating controller.
+     - iq is taken while regulating with no load, as the mean current of vdd over whole PWM
+       periods.
+     - quiescent
+   * - 9
+     - moderate
+     - Efficiency depends on where the input power is taken.
+     - pce_pct is the load power over the mean power into rfp and rfn over whole carrier
+       periods.
+     - efficiency (stretch)
+   * - 10
+     - moderate
+     - The margin of the ready comparator while vref tracks is small, and a false ready stays
+       latched.
+     - ready only above the power-on threshold, and cmp_rdy sized for a small offset.
+     - not built yet (the cmp_rdy mismatch run is pending)
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. Each was checked
+against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Resolution
+     - Covered by
+   * - 1
+     - The overvoltage tap shares the feedback string, whose vfb node the amplifier holds at
+       vref, so the tap cannot see vout rise.
+     - Fixed. The ready and ovp taps come from a string of their own (``divider``).
+     - vout_peak_loadstep (at most 1.95 V)
+   * - 2
+     - The free-running PWM beats with the carrier at about 20 kHz and can add 24 to 40 mV of
+       ripple between the tested sawtooth frequencies.
+     - Still open. Restarting the ramp at a coil zero crossing is not built.
+     - pending ``ripple-beat``
+   * - 3
+     - ready can latch while vref still tracks, and the loop then stops near 1.2 V.
+     - The tap filter is the string's own impedance against the comparator input. Start-up
+       with mismatch at 3.3 V, 2 mA and a low code is not run yet.
+     - pending ``startup-mismatch``
+   * - 4
+     - The quiescent row measured vdd only, while the drivers, multiplexers and divider drew
+       from vout.
+     - Fixed. Every controller block, the divider and NMOS drivers included, is supplied from
+       vdd, so iq_ua is the whole controller current.
+     - quiescent
+   * - 5
+     - The untrimmed mismatch row reported the tt result at every corner.
+     - Fixed. At ss_cold and ff_hot the trim bench runs the same sample at its own corner at
+       mid-code before switching to the chosen code, and untrimmed_v comes from that run.
+     - vout_untrimmed_mismatch
