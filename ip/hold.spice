@@ -29,6 +29,11 @@ xml2b readyb readyq readyb_n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xml2c readyb set vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xml2d readyb readyq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* The capacitors tie the latch to its last state within a simulator step and make it power
+* up cleared. Without them a 10 ns step at tt flipped it with both inputs low.
+xclq readyq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, powers up low
+xclqb readyb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, powers up high
+
 * OUTPUT BUFFERS
 xmo1p nready readyq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo1n nready readyq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

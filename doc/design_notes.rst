@@ -1,0 +1,102 @@
+Design notes
+============
+
+These notes keep each design failure met on the way, with its cause and fix, and the figures
+that were read from the waveforms. Unless a note says otherwise, a figure is from the
+transistor schematics (no layout is extracted yet), and the run that made it is named.
+
+Regulation at tt
+----------------
+
+``make regulate`` (``signoff sim signoff/lskrect.toml regulate --corner tt``, schematic, amplitude
+2.85 V, 2 mA) reads as follows over the window of 100 to 120 us:
+
+- The output mean is 1.8002 V with 27.2 mV of ripple peak to peak.
+- The PWM latch asks for the short 79.2 % of the time, so the bridge conducts about 21 % of
+  each 1 us period at this load. ovp was never asserted (its duty is 4e-5 %).
+- The tank peaks at 2.34 V between rfp and rfn.
+- ready stayed set. Its lowest level in the window is 1.786 V, which is the vdd rail itself.
+- The primary current changes by 26.8 % between the two states.
+
+The first whole-IP run (regulate, 120 us of simulated time) took 92 s of one core, about
+1.3 CPU-minutes per 100 us. That is well inside the 3 CPU-minutes that the simulation budget
+assumed, so no fingers were merged and no preset window was shortened. Every wide device is
+already a single device with fingers (nf).
+
+CI_TIMING
+
+Design failures
+---------------
+
+Kit and simulator
+~~~~~~~~~~~~~~~~~
+
+- A mid-line ``*`` is not a comment in ngspice. On an instance line the text after it is parsed
+  as parameters, so a size written in a comment can silently replace the real one. Every
+  end-of-line comment uses ``$``.
+- ``sky130_fd_pr__pfet_g5v0d10v5`` at 1200 um total width gave "could not find a valid
+  modelname". The model bins stop at 1.01 mm. MP1 and MP2 are two 600 um devices (``m=2`` on the
+  kit device, which shares one mismatch draw, acceptable for a power switch).
+- A PMOS of L = 20 um in the power-on detector stopped the ss_cold run with a fatal negative
+  Pclm from the model. The longest device is now 8 um.
+- res_high_po is about 1 kOhm per um at 0.35 um width (the kit's 325 Ohm/sq model), not the
+  2 kOhm/sq of res_xhigh_po. Lengths were set from a measured run of the divider.
+- ``.ic`` does not take parameters, and ``echo`` cannot evaluate an expression. Each bench sets
+  its own initial vea, and every printed figure is a ``let`` first.
+- The trim bench runs its own decks in the run folder, where the relative ``.include`` of the
+  top level was not found. It writes a ``.spiceinit`` with the project root on the source path.
+
+Power-on detector
+~~~~~~~~~~~~~~~~~
+
+The first detector let por_ok follow vdd below 0.9 V, because the threshold device beat its
+long load at low supply. A 0.13 pF MIM from the detector node to vdd and a stronger load fixed
+it. The threshold is now 1.41 V at tt, 1.57 V at ss_cold and 1.20 V at ff_hot (vdd ramp of
+1.8 V in 20 us, scratch runs of the hold block alone). The spread is wide, but the lowest
+threshold is above the 1.0 V at which the NMOS drivers release, and the highest is 0.25 V below
+ready.
+
+Minimum conduction and no-load regulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a reset-dominant PWM latch that every clock reset, each period conducted for at least the
+clock pulse and the comparator delay. That delivers more than the controller draws, so with no
+load the output climbed to the ovp level. The iq bench at tt read 98.7 uA at 1.900 V. A clock
+now starts conduction only while the ramp is below vea, so a vea under the ramp skips the
+period. The iq bench then read 83.9 uA at 1.792 V (``signoff sim ... iq --corner tt``).
+
+Loop-sign fault and ovp
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the amplifier inputs swapped, ovp holds the output near 1.90 V and forces the short for
+part of each period, so the bridge's short duty stays between 5 and 95 %. The regulate bench
+therefore reports the duty of the PWM latch alone as off_duty_pct, and ovp's own duty as
+ovp_duty_pct. A circuit that regulates only through ovp reads near 0 %.
+
+Start-up overshoot
+~~~~~~~~~~~~~~~~~~
+
+The startup bench (amplitude 2.4 V, 1 mA, tt) first settled only after 88.5 us. The waveforms
+showed vfb lagging vout/2 by about 0.1 V at release, because Cz (80 pF) hangs on the divider
+node and the 100 kOhm divider gives it an 8 us time constant while vout ramps at 55 mV/us. The
+amplifier released with a large false error, drove vea to 0.76 V, and the output overshot to
+the ovp level (1.907 V). From there the integrator recovers at only about 6 mV/us of vea. Three
+attempts were made (scratch runs of the startup deck at tt):
+
+#. Cz's lower plate on vref while ready is low. vfb then followed vout, but the plate loaded
+   the bench reference, which lagged, and ready latched falsely at vout = 1.46 V. Reverted.
+#. Cz's lower plate on a switched 20 kOhm copy of vdd/2 with Rz shorted. The preset servo of
+   the amplifier could not hold vea against the 80 pF, vea sat at 0.72 V, and the settle time
+   was 84.5 us.
+#. Cz held between the switched vdd/2 copy and a preset level from the same string (0.31 vdd).
+   The output now peaks at 1.869 V, without ovp, and settles in 60.5 us (ready at 29.1 us).
+
+The row startup_time (at most 40 us) stays pending at 60.5 us. What is left is the preset duty,
+which is too high for 1 mA at 2.4 V (vea needs about 0.48 V, the preset is 0.56 V), and the slow
+integral recovery. A preset that follows the load, or a faster integrator during the first
+periods after ready, are the next steps.
+
+Review runs
+-----------
+
+REVIEW_RUNS

@@ -1,0 +1,108 @@
+# lskrect
+
+lskrect is a regulating LSK rectifier, a hard analog macro in SKY130 for an inductively powered
+implant. It rectifies the secondary coil of a 6.78 MHz link and delivers a trimmed 1.80 V into
+100 nF with no regulator after it. The bridge's own switches are gated once per 1 MHz period
+between conduction and a short of the secondary, and the duty of that gating holds the output.
+Each change of state moves the load that the primary coil sees, so the reader can watch its
+coil current and learn whether it sends too much or too little power (load-shift keying). The
+technique follows "A Novel Wireless Power and Data Transmission AC to DC Converter for an
+Implantable Device" (Liu and Tang, Section II).
+
+```
+          rfp ──┬──────────────────────────────┐
+   coil   117p  │   bridge (5 V devices)        │── vout ──┬── 100 nF, load
+          rfn ──┴──  MP1 MP2  MN1 MN2  MP3-6    │          │
+                     ▲   ▲     ▲   ▲   nw1 nw2  │         vdd (joined to vout outside)
+               gmux1 ┘   └ gmux2  ndrv1 ndrv2   │          │
+                 ▲ p_off         ▲ n_force       │   divider (trim[3:0]) ── vfb, taps
+                 └──── ctrl ─────┘◄── pwm ◄── cmp_pwm ◄── saw, vea ◄── ea ◄── vfb, vref
+                        ▲   ▲   ▲
+                     clk│   │   └ ovp ◄── hold ◄── cmp_rdy ◄── tap, vref
+                       saw  └ ready ◄──┘   (por, ready latch)
+                               bias ◄── vref
+```
+
+## Results
+
+Every figure below is from transistor schematics with junction areas and estimated wire loads
+(no layout is extracted yet), simulated in ngspice by `signoff run signoff/lskrect.toml` in the
+CI run recorded in `doc/design_notes.rst`. Rows marked pending are listed with their reasons in
+`signoff/pending`.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| rfp, rfn | inout | -0.8 to 3.5 V | Secondary coil terminals (117 pF tank capacitor outside) |
+| vout | power out | 0 to 1.95 V | Regulated output (100 nF outside) |
+| vdd | power in | vout | Controller supply, joined to vout outside the macro |
+| vss | ground | 0 | Ground |
+| vref | input | 0 to 0.90 V | Reference, 0.90 V once settled |
+| trim3 to trim0 | input | vdd logic | Output trim, about 8 mV a code, mid-code 8 (1000) |
+| pgood | output | vdd logic | ready |
+| dropout | output | vdd logic | Held low; the dropout monitor is not built yet |
+
+## Key parameters
+
+| Parameter | Value |
+|---|---|
+| Carrier | 6.78 MHz |
+| PWM clock | 1 MHz (0.84 to 1.18 MHz over corners, unit bench of saw) |
+| Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
+| Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
+| Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Bridge | PMOS 1200/0.5 um, NMOS 1000/0.5 um, g5v0d10v5 |
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| bridge | ip/bridge.spice | MP1, MP2, MN1, MN2 and the body ties MP3 to MP6 |
+| gmux | ip/gmux.spice | level shifter and transmission gates on a PMOS gate (opposite terminal or vout) |
+| ndrv | ip/ndrv.spice | common-gate comparator and driver of one NMOS, force input |
+| divider | ip/divider.spice | feedback string with 4-bit trim, separate string for the ready and ovp taps |
+| ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp |
+| cmp | ip/cmp.spice | continuous-time two-stage comparator (PWM and ready/ovp) |
+| saw | ip/saw.spice | resistor-set ramp on a MIM, Schmitt-trigger reset, clock |
+| bias | ip/bias.spice | vref across a res_high_po sets every bias current |
+| hold | ip/hold.spice | power-on detector, tap selection, ready latch and ovp |
+| ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap (sky130_fd_sc_hd cells) |
+| lskrect | ip/lskrect.spice | top level, instances and wire loads only |
+
+## Testbenches
+
+| Bench | Run | Figures |
+|---|---|---|
+| regulate | preset, the corner's amplitude, 2 mA, 120 us, window 100 to 120 us | vout_v, off_duty_pct, lsk_depth_pct |
+| trim | command (bench/trim.tcl): mid-code at tt, trim/trim.tcl picks the code, then the corner or sample at mid-code and with that code | untrimmed_v, vout_v, code |
+| loadstep | preset, 0.5 mA to 80 us, 5 mA to 200 us, 0.5 mA to 240 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v |
+| linestep | preset, 2 mA, amplitude 2.4, 2.85 and 3.3 V for 80 us each | line_reg_mv |
+| vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 120 us | vgs_max_v, vout_peak_v |
+| startup | from 0 V, amplitude 2.4 V, 1 mA, 100 us | settle_us, vout_v |
+| iq | preset, amplitude 2.85 V, no load, 120 us | iq_ua |
+
+The link (bench/link.inc) is the published one: a series-tuned primary driven through 1 Ohm and
+a parallel-tuned secondary. The amplitude of a bench is the secondary peak that its drive gives
+when the rectifier alone, held in conduction, feeds 5 mA into 100 nF at tt. bench/drive.inc
+holds those drives and is generated by `make drive` from bench/drive.sp (bench/drive.tcl). The
+reference is min(vout_peak/2, 0.90 V) through 10 kOhm and 5 pF.
+
+## Use
+
+`make` runs the main job, the regulate bench at tt, and prints its figures. `make test` runs
+what CI runs: the short tests (the production trim script and one point of the generated drive),
+then `signoff run signoff/lskrect.toml` whole. `make review` runs the design-review benches,
+which are outside CI. The production trim is `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints
+the code that brings the measured mid-code output nearest 1.80 V and fails on a missing, garbled
+or out-of-range reading.
+
+## Tools
+
+- `signoff`, the project's sign-off command (installed on the machine). Its last line is the
+  verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+  pending list.
+- ngspice 45 and the sky130A PDK under $PDK_ROOT (sky130_fd_pr devices, sky130_fd_sc_hd cells).
+- tclsh 8.6 with tcltest, GNU make.
