@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lskrect.toml
 
 .PHONY: all regulate test short-tests signoff drive drive-check review review-loopsign review-vgs-phase \
-	review-startup-codes review-startup-wrong clean
+	review-startup-codes review-startup-wrong review-cmp-offset clean
 
 all: regulate
 
@@ -31,19 +31,22 @@ drive-check:
 # Outside CI; their results are kept in doc/design_notes.rst.
 CORNERS := tt ss_cold ff_hot
 
-review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong
+review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset
 
 review-loopsign:
 	$(SIGNOFF) sim $(CONFIG) loopsign --corner tt
 
 review-vgs-phase:
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) vgs --corner $$corner --at carrier_deg=0,90,180,270 || exit 1; done
+	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) vgs --corner $$corner --at carrier_deg=0,90,180,270 || status=1; done; exit $$status
 
 review-startup-codes:
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at code=0,15 || exit 1; done
+	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at code=0,15 || status=1; done; exit $$status
+
+review-cmp-offset:
+	$(SIGNOFF) sim $(CONFIG) cmp_offset --corner tt --samples 8
 
 review-startup-wrong:
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup_wrong --corner $$corner || exit 1; done
+	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup_wrong --corner $$corner || status=1; done; exit $$status
 
 clean:
 	rm -rf build

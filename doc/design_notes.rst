@@ -25,6 +25,20 @@ already a single device with fingers (nf).
 
 CI_TIMING
 
+Departures from the plan
+------------------------
+
+- Every controller block, the divider and the NMOS drivers included, runs from vdd. The iq
+  bench's vdd current is then the whole controller current, and the divider senses the output
+  at the vdd pin, which is joined to vout outside.
+- Each gate multiplexer uses the well of the terminal that it passes (nw2 for gmux1, nw1 for
+  gmux2) as its high supply and PMOS body. That well is the higher of the terminal and vout,
+  which is all that the pass devices need, so no separate vmax node is drawn.
+- The ready and ovp taps have a string of their own (1 Mohm), because vfb is the amplifier's
+  virtual ground while the loop is linear.
+- The PWM latch skips a period when vea is below the ramp, so the output regulates with no
+  load (see below).
+
 Design failures
 ---------------
 
@@ -91,12 +105,44 @@ attempts were made (scratch runs of the startup deck at tt):
 #. Cz held between the switched vdd/2 copy and a preset level from the same string (0.31 vdd).
    The output now peaks at 1.869 V, without ovp, and settles in 60.5 us (ready at 29.1 us).
 
-The row startup_time (at most 40 us) stays pending at 60.5 us. What is left is the preset duty,
-which is too high for 1 mA at 2.4 V (vea needs about 0.48 V, the preset is 0.56 V), and the slow
-integral recovery. A preset that follows the load, or a faster integrator during the first
-periods after ready, are the next steps.
+The CI run then measured 49.5 to 63 us over the three corners. Three more attempts tried to
+close the rest (scratch runs of the startup deck at each corner, loadstep where the loop moved):
+
+4. Preset lowered to 0.49 V. tt settled in 38 us with a 1.825 V peak, but ss_cold undershot
+   to 1.776 V and crept back in 73.5 us, because ss_cold needs vea near 0.55 V.
+5. Preset 0.52 V with Cz halved to 40 pF, so the integral tail (Rz Cz) is 10 us instead of
+   20 us. Start-up took 44, 34 and 54 us at tt, ss_cold and ff_hot, but the loadstep ringing
+   at ff_hot and 3.3 V rose to 27.6 %, over the 25 % of loop_stability. Rejected.
+6. Preset 0.52 V with Cz of 60 pF. Start-up took 55, 36.5 and 42 us. Rejected.
+
+The design keeps Cz at 80 pF and the 0.56 V preset, and startup_time stays pending. The
+spread of the required vea over corners (0.48 to 0.55 V at 1 mA) and the 20 us tail of the
+type-II zero are the causes. A fixed preset cannot match every corner, so the next step is a
+preset that follows the duty the rectifier needed during the hold, or a faster integrator for
+the first periods after ready that does not move the small-signal loop.
 
 Review runs
 -----------
 
-REVIEW_RUNS
+These runs answer the design review and are outside CI (``make review``). Each was run once
+on the schematic at the commit before the CI run named above, with ``signoff sim``.
+
+- ``make review-loopsign`` (tt): a 2 nC charge step lifts vout by 21.4 mV at 60 us. The PWM
+  latch's short duty over the next 5 us grows from 78.5 % to 79.5 %, which is the right sign.
+- ``make review-vgs-phase``: the carrier is shifted by 0, 90, 180 and 270 degrees against the
+  PWM clock in the vgs bench. The largest gate-source voltage is 2.44 V at tt, 2.49 V at
+  ss_cold and 2.85 V at ff_hot (90 degrees), all under 5.0 V. vout peaks at 1.89 to 1.91 V
+  on the way up, held by ovp.
+- ``make review-startup-codes``: start-up at codes 0 and 15 reaches the level of the code and
+  does not collapse. Code 0 settles at 1.744, 1.740 and 1.741 V and code 15 at 1.862, 1.859
+  and 1.853 V (tt, ss_cold, ff_hot). The code-15 level at tt is 1.7 mV over the 1.86 V bound,
+  which is the designed end of the trim range rather than a wrong lock. Settling takes 42.5
+  to 77 us, over 40 us, as in startup_time.
+- ``make review-startup-wrong``: with both level shifters preset to the short position and the
+  PWM latch preset set, start-up still reaches 1.805, 1.798 and 1.792 V (tt, ss_cold, ff_hot),
+  with ready at 24.6, 33.6 and 19.1 us and settling in 80.5, 64.5 and 78 us.
+- ``make review-cmp-offset`` (tt, 8 mismatch samples of cmp and bias): the trip point of the
+  comparator lies between -4.4 and +6.0 mV of vref, a sigma of 3.2 mV. The budget of the ready
+  comparator is 2 mV at 3 sigma, so this fails by a factor of about 5. The input pair and the
+  mirror must grow, and since both comparators share the cell, the ramp load must be checked
+  with it. It stays on the pending list.

@@ -83,8 +83,9 @@ First review
      - moderate
      - The margin of the ready comparator while vref tracks is small, and a false ready stays
        latched.
-     - ready only above the power-on threshold, and cmp_rdy sized for a small offset.
-     - not built yet (the cmp_rdy mismatch run is pending)
+     - ready only above the power-on threshold. cmp_rdy is not yet sized for the 2 mV
+       (3 sigma) budget.
+     - ``make review-cmp-offset``; it fails (3.2 mV sigma) and is pending
 
 Second review
 -------------
@@ -112,8 +113,10 @@ against the circuit as built.
      - pending ``ripple-beat``
    * - 3
      - ready can latch while vref still tracks, and the loop then stops near 1.2 V.
-     - The tap filter is the string's own impedance against the comparator input. Start-up
-       with mismatch at 3.3 V, 2 mA and a low code is not run yet.
+     - Open. The tap is filtered only by the string's 250 kOhm against the comparator's input
+       capacitance, about 30 ns by estimate against the 50 ns of the bench's reference filter.
+       Start-up with mismatch at 3.3 V, 2 mA and a low code is not run yet, and the comparator
+       offset (``make review-cmp-offset``) is larger than the margin.
      - pending ``startup-mismatch``
    * - 4
      - The quiescent row measured vdd only, while the drivers, multiplexers and divider drew
