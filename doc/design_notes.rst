@@ -8,22 +8,32 @@ transistor schematics (no layout is extracted yet), and the run that made it is 
 Regulation at tt
 ----------------
 
-``make regulate`` (``signoff sim signoff/lskrect.toml regulate --corner tt``, schematic, amplitude
-2.85 V, 2 mA) reads as follows over the window of 100 to 120 us:
+The regulate bench at tt (amplitude 2.85 V, 2 mA) in the CI run of commit 5bfd966 (schematic)
+reads as follows over the window of 100 to 120 us:
 
-- The output mean is 1.8002 V with 27.2 mV of ripple peak to peak.
-- The PWM latch asks for the short 79.2 % of the time, so the bridge conducts about 21 % of
+- The output mean is 1.7992 V with 29.3 mV of ripple peak to peak.
+- The PWM latch asks for the short 79.1 % of the time, so the bridge conducts about 21 % of
   each 1 us period at this load. ovp was never asserted (its duty is 4e-5 %).
 - The tank peaks at 2.34 V between rfp and rfn.
-- ready stayed set. Its lowest level in the window is 1.786 V, which is the vdd rail itself.
-- The primary current changes by 26.8 % between the two states.
+- ready stayed set. Its lowest level in the window is 1.784 V, which is the vdd rail itself.
+- The primary current differs by 27.1 % between the two states. The same figure is 52.6 % at
+  ss_cold and 0.07 % at ff_hot. The primary's envelope has a time constant of about 2 us,
+  longer than the PWM period, so this figure depends on where in the envelope each state falls
+  and is not yet a dependable measure of the load shift.
 
-The first whole-IP run (regulate, 120 us of simulated time) took 92 s of one core, about
-1.3 CPU-minutes per 100 us. That is well inside the 3 CPU-minutes that the simulation budget
-assumed, so no fingers were merged and no preset window was shortened. Every wide device is
-already a single device with fingers (nf).
+The first whole-IP run (regulate, 120 us of simulated time, an earlier commit) took 92 s of
+one core, about 1.3 CPU-minutes per 100 us. That is well inside the 3 CPU-minutes that the
+simulation budget assumed, so no fingers were merged and no preset window was shortened.
+Every wide device is already a single device with fingers (nf).
 
-CI_TIMING
+CI of commit 5bfd966 (``.ci/run`` on a clean clone, 8 cores, empty HOME) took 967 s of wall
+time: about 30 s of short tests (mostly the drive check), 733 s for the rows and 201 s for the
+planted fault. Its verdict was SIGNOFF OPEN with function_typ met at 79.1 %.
+
+The trim runs of that CI show that a one-code step moved the 20 us mean of the output by
+anything from 0.2 to 12.5 mV, against the designed 8 mV. The output carries a slow wander of
+a few mV, which is the beat between the free-running PWM and the carrier (second review,
+case 2). Every trimmed output still lies within 1.793 and 1.805 V.
 
 Departures from the plan
 ------------------------
@@ -105,7 +115,7 @@ attempts were made (scratch runs of the startup deck at tt):
 #. Cz held between the switched vdd/2 copy and a preset level from the same string (0.31 vdd).
    The output now peaks at 1.869 V, without ovp, and settles in 60.5 us (ready at 29.1 us).
 
-The CI run then measured 49.5 to 63 us over the three corners. Three more attempts tried to
+A whole signoff run at commit deb292d then measured 49.5 to 63 us over the three corners. Three more attempts tried to
 close the rest (scratch runs of the startup deck at each corner, loadstep where the loop moved):
 
 4. Preset lowered to 0.49 V. tt settled in 38 us with a 1.825 V peak, but ss_cold undershot
@@ -115,7 +125,8 @@ close the rest (scratch runs of the startup deck at each corner, loadstep where 
    at ff_hot and 3.3 V rose to 27.6 %, over the 25 % of loop_stability. Rejected.
 6. Preset 0.52 V with Cz of 60 pF. Start-up took 55, 36.5 and 42 us. Rejected.
 
-The design keeps Cz at 80 pF and the 0.56 V preset, and startup_time stays pending. The
+The design keeps Cz at 80 pF and the 0.56 V preset, and startup_time stays pending (58 to
+61.5 us in the CI run of commit 5bfd966). The
 spread of the required vea over corners (0.48 to 0.55 V at 1 mA) and the 20 us tail of the
 type-II zero are the causes. A fixed preset cannot match every corner, so the next step is a
 preset that follows the duty the rectifier needed during the hold, or a faster integrator for
@@ -125,7 +136,8 @@ Review runs
 -----------
 
 These runs answer the design review and are outside CI (``make review``). Each was run once
-on the schematic at the commit before the CI run named above, with ``signoff sim``.
+on the schematic at commit a0981e2, whose circuits are those of the CI run, with
+``signoff sim``.
 
 - ``make review-loopsign`` (tt): a 2 nC charge step lifts vout by 21.4 mV at 60 us. The PWM
   latch's short duty over the next 5 us grows from 78.5 % to 79.5 %, which is the right sign.
