@@ -14,7 +14,7 @@ vamp lk_amp 0 {vdrv}
 .control
 set num_threads=1
 save v(vout) v(xdut.clk) i(vjoin)
-tran 2n 120u 0 10n uic
+tran 0.5n 120u 0 0.5n uic
 
 * WHOLE PWM PERIODS
 * From the first clock after 100 us to the last clock of the run.

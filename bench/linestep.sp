@@ -17,7 +17,7 @@ iload vout 0 pwl(0 0 1u 0 1.1u 2m)
 .control
 set num_threads=1
 save v(vout)
-tran 2n 240u 0 10n uic
+tran 0.5n 240u 0 0.5n uic
 meas tran v24 avg v(vout) from=60u to=80u
 meas tran v285 avg v(vout) from=140u to=160u
 meas tran v33 avg v(vout) from=220u to=240u

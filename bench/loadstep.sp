@@ -17,7 +17,7 @@ iload vout 0 pwl(0 0 1u 0 1.1u 0.5m 80u 0.5m 80.1u 5m 200u 5m 200.1u 0.5m)
 .control
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
-tran 2n 240u 0 10n uic
+tran 0.5n 240u 0 0.5n uic
 
 * LEVELS
 meas tran vlight avg v(vout) from=60u to=80u

@@ -17,7 +17,7 @@ iload vout 0 pwl(0 0 1u 0 1.1u 2m)
 .control
 set num_threads=1
 save v(vout) v(xdut.p_off) v(xdut.xctrl.q) v(xdut.ovp) v(xdut.ready) v(xdut.vea) v(xdut.saw) v(rfp) v(rfn) i(vprim) i(vjoin)
-tran 2n 120u 0 10n uic
+tran 0.5n 120u 0 0.5n uic
 
 * MEASURES
 meas tran vout_avg avg v(vout) from=100u to=120u

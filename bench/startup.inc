@@ -13,7 +13,7 @@ bload vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
 .control
 set num_threads=1
 save v(vout) v(xdut.ready)
-tran 2n 100u 0 10n uic
+tran 0.5n 100u 0 0.5n uic
 
 * FINAL LEVEL
 meas tran final avg v(vout) from=90u to=100u

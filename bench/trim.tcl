@@ -68,7 +68,7 @@ iload vout 0 pwl(0 0 1u 0 1.1u 2m)
 .control
 set num_threads=1
 save v(vout)
-tran 2n @STOP@ 0 10n uic
+tran 0.5n @STOP@ 0 0.5n uic
 meas tran vmid avg v(vout) from=100u to=120u
 echo "mid_v = $&vmid"
 if @STOP@ gt 120u

@@ -17,16 +17,26 @@ xshort q ovp vss vss vdd vdd short sky130_fd_sc_hd__or2_1
 * The PMOS gates go to vout before the NMOS close, and the NMOS open before the PMOS gates return.
 xpoff short nforce_late vss vss vdd vdd poff sky130_fd_sc_hd__or2_1
 xnf short poff_late vss vss vdd vdd nforce sky130_fd_sc_hd__and2_1
-xdp1 poff vss vss vdd vdd pd1 sky130_fd_sc_hd__dlygate4sd3_1 $ 0.5 ns each at tt
+xdp1 poff vss vss vdd vdd pd1 sky130_fd_sc_hd__dlygate4sd3_1 $ 0.35 ns each at tt, 3.5 ns in all
 xdp2 pd1 vss vss vdd vdd pd2 sky130_fd_sc_hd__dlygate4sd3_1
 xdp3 pd2 vss vss vdd vdd pd3 sky130_fd_sc_hd__dlygate4sd3_1
 xdp4 pd3 vss vss vdd vdd pd4 sky130_fd_sc_hd__dlygate4sd3_1
-xdp5 pd4 vss vss vdd vdd poff_late sky130_fd_sc_hd__dlygate4sd3_1
+xdp5 pd4 vss vss vdd vdd pd5 sky130_fd_sc_hd__dlygate4sd3_1
+xdp6 pd5 vss vss vdd vdd pd6 sky130_fd_sc_hd__dlygate4sd3_1
+xdp7 pd6 vss vss vdd vdd pd7 sky130_fd_sc_hd__dlygate4sd3_1
+xdp8 pd7 vss vss vdd vdd pd8 sky130_fd_sc_hd__dlygate4sd3_1
+xdp9 pd8 vss vss vdd vdd pd9 sky130_fd_sc_hd__dlygate4sd3_1
+xdp10 pd9 vss vss vdd vdd poff_late sky130_fd_sc_hd__dlygate4sd3_1
 xdn1 nforce vss vss vdd vdd nd1 sky130_fd_sc_hd__dlygate4sd3_1
 xdn2 nd1 vss vss vdd vdd nd2 sky130_fd_sc_hd__dlygate4sd3_1
 xdn3 nd2 vss vss vdd vdd nd3 sky130_fd_sc_hd__dlygate4sd3_1
 xdn4 nd3 vss vss vdd vdd nd4 sky130_fd_sc_hd__dlygate4sd3_1
-xdn5 nd4 vss vss vdd vdd nforce_late sky130_fd_sc_hd__dlygate4sd3_1
+xdn5 nd4 vss vss vdd vdd nd5 sky130_fd_sc_hd__dlygate4sd3_1
+xdn6 nd5 vss vss vdd vdd nd6 sky130_fd_sc_hd__dlygate4sd3_1
+xdn7 nd6 vss vss vdd vdd nd7 sky130_fd_sc_hd__dlygate4sd3_1
+xdn8 nd7 vss vss vdd vdd nd8 sky130_fd_sc_hd__dlygate4sd3_1
+xdn9 nd8 vss vss vdd vdd nd9 sky130_fd_sc_hd__dlygate4sd3_1
+xdn10 nd9 vss vss vdd vdd nforce_late sky130_fd_sc_hd__dlygate4sd3_1
 
 * OUTPUTS
 xbpoff poff vss vss vdd vdd p_off sky130_fd_sc_hd__buf_2

@@ -19,7 +19,7 @@ istep 0 vout pwl(0 0 60u 0 60.05u 2m 61u 2m 61.05u 0)
 .control
 set num_threads=1
 save v(vout) v(xdut.xctrl.q)
-tran 2n 70u 0 10n uic
+tran 0.5n 70u 0 0.5n uic
 meas tran before avg v(xdut.xctrl.q) from=55u to=60u
 meas tran after avg v(xdut.xctrl.q) from=61u to=66u
 meas tran vbefore avg v(vout) from=59u to=60u
