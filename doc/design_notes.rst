@@ -8,46 +8,35 @@ transistor schematics (no layout is extracted yet), and the run that made it is 
 Regulation at tt
 ----------------
 
-The regulate bench at tt (amplitude 2.85 V, 2 mA) in the CI run of commit 5bfd966 (schematic)
-reads as follows over the window of 100 to 120 us:
+The regulate bench at tt (amplitude 2.85 V, 2 mA) in the CI run of commit fb5fac0 (schematic,
+0.5 ns step) reads as follows over the window of 100 to 120 us:
 
-- The output mean is 1.7992 V with 29.3 mV of ripple peak to peak.
-- The PWM latch asks for the short 79.1 % of the time, so the bridge conducts about 21 % of
-  each 1 us period at this load. ovp was never asserted (its duty is 4e-5 %).
-- The tank peaks at 2.34 V between rfp and rfn.
-- ready stayed set. Its lowest level in the window is 1.784 V, which is the vdd rail itself.
-- The primary current differs by 27.1 % between the two states. The same figure is 52.6 % at
-  ss_cold and 0.07 % at ff_hot. The primary's envelope has a time constant of about 2 us,
-  longer than the PWM period, so this figure depends on where in the envelope each state falls
-  and is not yet a dependable measure of the load shift.
+- The output mean is 1.7993 V with 22.9 mV of ripple peak to peak.
+- The PWM latch asks for the short 66.0 % of the time, so the bridge conducts about a third
+  of each 1 us period at this load. ovp was never asserted (its duty is 4e-5 %).
+- The tank peaks at 2.35 V between rfp and rfn.
+- ready stayed set. Its lowest level in the window is 1.788 V, which is the vdd rail itself.
+- The primary current differs by 48.4 % between the two states (46.7 % at ss_cold, 53.8 % at
+  ff_hot). The primary's envelope has a time constant of about 2 us, longer than the PWM
+  period, so this figure depends on where in the envelope each state falls. With the 10 ns
+  step of the earlier runs it had swung from 0.07 to 53 % over the corners.
 
 The first whole-IP run (regulate, 120 us of simulated time, an earlier commit) took 92 s of
-one core, about 1.3 CPU-minutes per 100 us. That is well inside the 3 CPU-minutes that the
-simulation budget assumed, so no fingers were merged and no preset window was shortened.
-Every wide device is already a single device with fingers (nf).
+one core, about 1.3 CPU-minutes per 100 us, with a 10 ns maximum step. That step turned out to
+hide the logic edges, and with the 0.5 ns step adopted since, the same bench costs 4.7
+CPU-minutes per 100 us. CI still fits in 44 minutes, so no fingers were merged and no preset
+window was shortened. Every wide device is already a single device with fingers (nf).
 
-CI of commit 5bfd966 (``.ci/run`` on a clean clone, 8 cores, empty HOME) took 967 s of wall
-time: about 30 s of short tests (mostly the drive check), 733 s for the rows and 201 s for the
-planted fault. Its verdict was SIGNOFF OPEN with function_typ met at 79.1 %.
+CI of commit fb5fac0 (``.ci/run`` on a clean clone, 8 cores, empty HOME) took 2652 s of wall
+time: about 30 s of short tests (mostly the drive check), 2169 s for the rows and 454 s for the
+planted fault. Its verdict was SIGNOFF OPEN with function_typ met at 66.0 %. That is under the
+90 minutes allowed but above the 30 minutes aimed at, because every bench now runs with a
+0.5 ns step (see below). The earlier CI of commit 5bfd966, with a 10 ns step, took 967 s.
 
-The trim runs of that CI show that a one-code step moved the 20 us mean of the output by
-anything from 0.2 to 12.5 mV, against the designed 8 mV. The output carries a slow wander of
-a few mV, which is the beat between the free-running PWM and the carrier (second review,
-case 2). Every trimmed output still lies within 1.793 and 1.805 V.
-
-Departures from the plan
-------------------------
-
-- Every controller block, the divider and the NMOS drivers included, runs from vdd. The iq
-  bench's vdd current is then the whole controller current, and the divider senses the output
-  at the vdd pin, which is joined to vout outside.
-- Each gate multiplexer uses the well of the terminal that it passes (nw2 for gmux1, nw1 for
-  gmux2) as its high supply and PMOS body. That well is the higher of the terminal and vout,
-  which is all that the pass devices need, so no separate vmax node is drawn.
-- The ready and ovp taps have a string of their own (1 Mohm), because vfb is the amplifier's
-  virtual ground while the loop is linear.
-- The PWM latch skips a period when vea is below the ramp, so the output regulates with no
-  load (see below).
+The trim runs show that a one-code step moves the 20 us mean of the output by anything from
+0.2 to 12.5 mV (CI of commit 5bfd966), against the designed 8 mV. The output carries a slow
+wander of a few mV, which is the beat between the free-running PWM and the carrier (second
+review, case 2). Every trimmed output still lies between 1.793 and 1.808 V.
 
 Design failures
 ---------------
@@ -69,6 +58,27 @@ Kit and simulator
   its own initial vea, and every printed figure is a ``let`` first.
 - The trim bench runs its own decks in the run folder, where the relative ``.include`` of the
   top level was not found. It writes a ``.spiceinit`` with the project root on the source path.
+
+Simulator step and the non-overlap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 10 ns maximum step the PWM logic and its delay chains switched inside one time step. In
+the regulate bench at tt, p_off and n_force rose and fell within 0.1 ns of each other, so the
+non-overlap was not simulated at all and the gaps at the bridge were not resolved. Every bench
+now runs with a 0.5 ns maximum step. A 10 ns step with trtol=1 also resolved the edges but ran
+slower (35 s against 28 s for 12 us of regulate at tt). The cost of the regulate bench rose from
+1.3 to 4.7 CPU-minutes per 100 us (338 s for 120 us at tt), above the 3 CPU-minutes that the
+plan assumed. With the edges resolved, the short duty at tt fell from 79.2 % to 66.0 % and the
+ripple from 27 to 23 mV, so the figures of the earlier runs hid the gaps.
+
+The non-overlap at the ctrl outputs (0.5 ns step, 12 us of regulate, scratch runs) was 1.6 to
+2.1 ns at tt with five delay cells a side, short of the 2 ns budget. With eight cells it was 2.5
+to 3.2 ns at tt and 2.2 to 2.7 ns at ff_hot, but at ss_cold 1.7 to 1.9 ns entering the short
+and once 0.36 ns leaving it, which is not explained yet. Ten cells a side are now in place. Their
+non-overlap at the corners has not been measured, and it stays on the pending list.
+
+The drive search (bench/drive.sp) still runs with a 5 ns maximum step, because it holds the
+rectifier in conduction and has no logic edges. It was not re-run with 0.5 ns.
 
 Power-on detector
 ~~~~~~~~~~~~~~~~~
@@ -125,8 +135,9 @@ close the rest (scratch runs of the startup deck at each corner, loadstep where 
    at ff_hot and 3.3 V rose to 27.6 %, over the 25 % of loop_stability. Rejected.
 6. Preset 0.52 V with Cz of 60 pF. Start-up took 55, 36.5 and 42 us. Rejected.
 
-The design keeps Cz at 80 pF and the 0.56 V preset, and startup_time stays pending (58 to
-61.5 us in the CI run of commit 5bfd966). The
+The design keeps Cz at 80 pF and the 0.56 V preset, and startup_time stays pending. It read 58
+to 61.5 us in the CI run of commit 5bfd966 (10 ns step), and 38, 48 and 36 us at tt, ss_cold
+and ff_hot in the CI run of commit fb5fac0 (0.5 ns step), so only ss_cold misses now. The
 spread of the required vea over corners (0.48 to 0.55 V at 1 mA) and the 20 us tail of the
 type-II zero are the causes. A fixed preset cannot match every corner, so the next step is a
 preset that follows the duty the rectifier needed during the hold, or a faster integrator for
@@ -136,25 +147,25 @@ Review runs
 -----------
 
 These runs answer the design review and are outside CI (``make review``). Each was run once
-on the schematic at commit a0981e2, whose circuits are those of the CI run, with
-``signoff sim``.
+with ``signoff sim`` on the schematic of commit fb5fac0, with the 0.5 ns step of the CI run.
 
-- ``make review-loopsign`` (tt): a 2 nC charge step lifts vout by 21.4 mV at 60 us. The PWM
-  latch's short duty over the next 5 us grows from 78.5 % to 79.5 %, which is the right sign.
+- ``make review-loopsign`` (tt): a 2 nC charge step lifts vout by 21.6 mV at 60 us. The PWM
+  latch's short duty over the next 5 us grows from 65.8 % to 69.6 %, which is the right sign.
 - ``make review-vgs-phase``: the carrier is shifted by 0, 90, 180 and 270 degrees against the
-  PWM clock in the vgs bench. The largest gate-source voltage is 2.44 V at tt, 2.49 V at
-  ss_cold and 2.85 V at ff_hot (90 degrees), all under 5.0 V. vout peaks at 1.89 to 1.91 V
-  on the way up, held by ovp.
+  PWM clock in the vgs bench. The largest gate-source voltage is 2.67 V at tt, 2.58 V at
+  ss_cold and 2.83 V at ff_hot (90 and 270 degrees), all under 5.0 V. vout peaks at 1.87 to
+  1.88 V on the way up.
 - ``make review-startup-codes``: start-up at codes 0 and 15 reaches the level of the code and
-  does not collapse. Code 0 settles at 1.744, 1.740 and 1.741 V and code 15 at 1.862, 1.859
-  and 1.853 V (tt, ss_cold, ff_hot). The code-15 level at tt is 1.7 mV over the 1.86 V bound,
-  which is the designed end of the trim range rather than a wrong lock. Settling takes 42.5
-  to 77 us, over 40 us, as in startup_time.
+  does not collapse. Code 15 settles at 1.860, 1.862 and 1.855 V (tt, ss_cold, ff_hot), in 34
+  to 38.5 us. Code 0 settles at 1.738, 1.740 and 1.731 V in 42.5 to 68.5 us. So code 0 lands
+  up to 9 mV under the 1.74 V bound at ff_hot, and code 15 is 2 mV over 1.86 V at ss_cold.
+  Both are at the ends of the trim range, which spans 60 mV either side of mid-code. This is
+  not a wrong lock, but the target exits with an error and the misses are kept here.
 - ``make review-startup-wrong``: with both level shifters preset to the short position and the
-  PWM latch preset set, start-up still reaches 1.805, 1.798 and 1.792 V (tt, ss_cold, ff_hot),
-  with ready at 24.6, 33.6 and 19.1 us and settling in 80.5, 64.5 and 78 us.
-- ``make review-cmp-offset`` (tt, 8 mismatch samples of cmp and bias): the trip point of the
-  comparator lies between -4.4 and +6.0 mV of vref, a sigma of 3.2 mV. The budget of the ready
-  comparator is 2 mV at 3 sigma, so this fails by a factor of about 5. The input pair and the
-  mirror must grow, and since both comparators share the cell, the ramp load must be checked
-  with it. It stays on the pending list.
+  PWM latch preset set, start-up still reaches 1.796, 1.799 and 1.798 V (tt, ss_cold, ff_hot),
+  with ready at 25.6, 35.9 and 20.8 us and settling in 53.5, 48 and 42.5 us.
+- ``make review-cmp-offset`` (tt, 8 mismatch samples of cmp and bias, 5 ns step, slow ramps
+  only): the trip point of the comparator lies between -4.4 and +6.0 mV of vref, a sigma of
+  3.2 mV. The budget of the ready comparator is 2 mV at 3 sigma, so this fails by a factor of
+  about 5. The input pair and the mirror must grow, and since both comparators share the
+  cell, the ramp load must be checked with it. It stays on the pending list.

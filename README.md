@@ -27,29 +27,29 @@ Implantable Device" (Liu and Tang, Section II).
 
 Every figure below is from transistor schematics with junction areas and estimated wire loads
 (no layout is extracted yet). They come from `signoff run signoff/lskrect.toml` in the CI run
-of commit 5bfd966 (`.ci/run` on a clean clone, verdict SIGNOFF OPEN). Pending rows are listed
+of commit fb5fac0 (`.ci/run` on a clean clone, verdict SIGNOFF OPEN). Pending rows are listed
 with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 79.1 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 67.6 to 85.2 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.798 to 1.799 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.793 to 1.807 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.798 to 1.799 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.793 to 1.805 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 41.6 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.80 mV/mA | ff_hot, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 8.2 % | ff_hot, 3.3 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 12.2 mV | tt | met |
-| vgs_max, any 5 V device | at most 5.0 V | 2.48 V | ss_cold, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 58 to 61.5 us | all corners | pending |
-| startup_level | 1.74 to 1.86 V | 1.798 to 1.800 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 84.0 uA | tt | met |
-| efficiency at 5 mA (stretch) | at least 55 % | 64.3 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 27.1 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.909 V | ss_cold, 3.3 V | met |
-| ready_held_loadstep (own row) | at least 1.2 V | 1.545 V | ff_hot, 2.4 V | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 66.0 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 60.0 to 67.6 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.799 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.792 to 1.808 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.799 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.794 to 1.808 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 33.0 mV | tt, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 1.22 mV/mA | ss_cold, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 4.0 % | ss_cold, 3.3 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.1 mV | tt | met |
+| vgs_max, any 5 V device | at most 5.0 V | 2.64 V | tt, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA | at most 40 us | 36 to 48 us | ss_cold misses | pending |
+| startup_level | 1.74 to 1.86 V | 1.797 to 1.799 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 83.7 uA | tt | met |
+| efficiency at 5 mA (stretch) | at least 55 % | 74.4 % | tt, 3.3 V | met |
+| lsk_depth (stretch) | at least 20 % | 48.4 % | tt | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.907 V | ss_cold, 3.3 V | met |
+| ready_held_loadstep (own row) | at least 1.2 V | 1.509 V | tt, 2.4 V | met |
 | model_agreement, logic, flow rows | | not built | | pending |
 
 ## Ports
