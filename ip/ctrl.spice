@@ -17,7 +17,7 @@ xshort q ovp vss vss vdd vdd short sky130_fd_sc_hd__or2_1
 * The PMOS gates go to vout before the NMOS close, and the NMOS open before the PMOS gates return.
 xpoff short nforce_late vss vss vdd vdd poff sky130_fd_sc_hd__or2_1
 xnf short poff_late vss vss vdd vdd nforce sky130_fd_sc_hd__and2_1
-xdp1 poff vss vss vdd vdd pd1 sky130_fd_sc_hd__dlygate4sd3_1 $ 0.35 ns each at tt, 3.5 ns in all
+xdp1 poff vss vss vdd vdd pd1 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.35 ns each at tt by estimate, not yet measured at ten
 xdp2 pd1 vss vss vdd vdd pd2 sky130_fd_sc_hd__dlygate4sd3_1
 xdp3 pd2 vss vss vdd vdd pd3 sky130_fd_sc_hd__dlygate4sd3_1
 xdp4 pd3 vss vss vdd vdd pd4 sky130_fd_sc_hd__dlygate4sd3_1
