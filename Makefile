@@ -1,6 +1,9 @@
 # lskrect: regulating LSK rectifier, SKY130
 SIGNOFF ?= signoff
 CONFIG := signoff/lskrect.toml
+# Parallel simulations: the container's CPU quota where one is set, else every core.
+JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
+	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
 .PHONY: all regulate test short-tests signoff drive drive-check review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset clean
@@ -18,7 +21,7 @@ short-tests:
 	tclsh tests/run.tcl
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 # GENERATED DRIVE
 drive:

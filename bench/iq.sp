@@ -1,4 +1,4 @@
-iq: preset, amplitude 2.85 V, no load, 120 us
+iq: preset, amplitude 2.85 V, no load, 30 us, whole PWM periods from 15 us
 .param code=8
 
 * SOURCES
@@ -8,17 +8,18 @@ vamp lk_amp 0 {vdrv}
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
+* vea that holds the output with no load, where the latch skips periods.
+.param vea_pre=0.45
 .include bench/preset.inc
-.ic v(xdut.vea)=0.45 v(xdut.xea.integrator)=0.45
 
 .control
 set num_threads=1
 save v(vout) v(xdut.clk) i(vjoin)
-tran 0.5n 120u 0 0.5n uic
+tran 5n 30u 0 5n
 
 * WHOLE PWM PERIODS
-* From the first clock after 100 us to the last clock of the run.
-meas tran t_first when v(xdut.clk)=0.9 rise=1 td=100u
+* From the first clock after 15 us to the last clock of the run.
+meas tran t_first when v(xdut.clk)=0.9 rise=1 td=15u
 meas tran t_last when v(xdut.clk)=0.9 rise=last
 meas tran idd avg i(vjoin) from=$&t_first to=$&t_last
 meas tran vout_avg avg v(vout) from=$&t_first to=$&t_last

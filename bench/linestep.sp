@@ -1,26 +1,27 @@
-linestep: preset, 2 mA, amplitude 2.4, 2.85 and 3.3 V for 80 us each
+linestep: preset, 2 mA, amplitude 2.4 V to 25 us, 2.85 V to 65 us, 3.3 V to 105 us
 .param code=8
 
 * SOURCES
 .include bench/drive.inc
 .include bench/link.inc
-vamp lk_amp 0 pwl(0 {drive_2p40} 80u {drive_2p40} 81u {drive_2p85} 160u {drive_2p85} 161u {drive_3p30})
+vamp lk_amp 0 pwl(0 {drive_2p40} 25u {drive_2p40} 26u {drive_2p85} 65u {drive_2p85} 66u {drive_3p30})
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
+* vea that holds 2 mA at 2.4 V, from bench/vea_2ma.inc.
+.param vea_pre=0.680
 .include bench/preset.inc
-.ic v(xdut.vea)=0.65 v(xdut.xea.integrator)=0.65
 
 * LOAD
-iload vout 0 pwl(0 0 1u 0 1.1u 2m)
+iload vout 0 dc 2m
 
 .control
 set num_threads=1
 save v(vout)
-tran 0.5n 240u 0 0.5n uic
-meas tran v24 avg v(vout) from=60u to=80u
-meas tran v285 avg v(vout) from=140u to=160u
-meas tran v33 avg v(vout) from=220u to=240u
+tran 5n 105u 0 5n
+meas tran v24 avg v(vout) from=15u to=25u
+meas tran v285 avg v(vout) from=50u to=65u
+meas tran v33 avg v(vout) from=90u to=105u
 let high = v24
 let low = v24
 if v285 gt high

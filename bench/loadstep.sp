@@ -1,4 +1,4 @@
-loadstep: preset, 0.5 mA to 80 us, 5 mA to 200 us, 0.5 mA to 240 us
+loadstep: preset, 0.5 mA to 25 us, 5 mA to 140 us, 0.5 mA to 148 us
 .param code=8
 
 * SOURCES
@@ -8,32 +8,34 @@ vamp lk_amp 0 {vdrv}
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
+* vea that holds 0.5 mA: 0.46 V at 3.3 V (scratch run of this deck at tt), and by estimate
+* 0.50 V at 2.4 V, where the same current needs a longer conduction.
+.param vea_pre={0.50 - 0.04 * (amp - 2.4) / 0.9}
 .include bench/preset.inc
-.ic v(xdut.vea)=0.5 v(xdut.xea.integrator)=0.5
 
 * LOAD
-iload vout 0 pwl(0 0 1u 0 1.1u 0.5m 80u 0.5m 80.1u 5m 200u 5m 200.1u 0.5m)
+iload vout 0 pwl(0 0.5m 25u 0.5m 25.1u 5m 140u 5m 140.1u 0.5m)
 
 .control
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
-tran 0.5n 240u 0 0.5n uic
+tran 5n 148u 0 5n
 
 * LEVELS
-meas tran vlight avg v(vout) from=60u to=80u
-meas tran vheavy avg v(vout) from=180u to=200u
-meas tran vheavy_max max v(vout) from=180u to=200u
-meas tran vheavy_min min v(vout) from=180u to=200u
-meas tran vpeak max v(vout) from=200u to=240u
-meas tran ready_min min v(xdut.ready) from=2u to=240u
+meas tran vlight avg v(vout) from=15u to=25u
+meas tran vheavy avg v(vout) from=120u to=140u
+meas tran vheavy_max max v(vout) from=120u to=140u
+meas tran vheavy_min min v(vout) from=120u to=140u
+meas tran vpeak max v(vout) from=140u to=148u
+meas tran ready_min min v(xdut.ready) from=0 to=148u
 
 * STEP RESPONSE
 * vout averaged over 1 us, one PWM period, in 0.5 us steps after the 0.5 to 5 mA step.
-let steps = 240
+let steps = 228
 let smooth = vector(steps)
 let k = 0
 while k < steps
-  let t0 = 80u + k * 0.5u
+  let t0 = 25u + k * 0.5u
   let t1 = t0 + 1u
   meas tran window avg v(vout) from=$&t0 to=$&t1
   let smooth[k] = window
@@ -61,9 +63,9 @@ let ringing = 100 * (second - vheavy) / (vheavy - first)
 * EFFICIENCY
 * Input power at rfp and rfn over 135 whole carrier periods at 5 mA.
 let pin = v(rfp) * i(vinp) + v(rfn) * i(vinn)
-let t_end = 180u + 135 / 6.78meg
-meas tran pin_avg avg pin from=180u to=$&t_end
-meas tran vout_pce avg v(vout) from=180u to=$&t_end
+let t_end = 120u + 135 / 6.78meg
+meas tran pin_avg avg pin from=120u to=$&t_end
+meas tran vout_pce avg v(vout) from=120u to=$&t_end
 let pce = 100 * vout_pce * 5m / pin_avg
 
 let fig_ripple_mv = 1000 * (vheavy_max - vheavy_min)

@@ -13,16 +13,16 @@ bload vout 0 i = 1m * min(max(v(vout), 0) / 0.1, 1)
 .control
 set num_threads=1
 save v(vout) v(xdut.ready)
-tran 0.5n 100u 0 0.5n uic
+tran 5n 70u 0 5n uic
 
 * FINAL LEVEL
-meas tran final avg v(vout) from=90u to=100u
-meas tran vpeak max v(vout) from=0 to=100u
+meas tran final avg v(vout) from=60u to=70u
+meas tran vpeak max v(vout) from=0 to=70u
 meas tran t_ready when v(xdut.ready)=0.9 rise=1
 
 * SETTLING
 * Last 1 us average, in 0.5 us steps, outside 20 mV of the final level.
-let steps = 198
+let steps = 138
 let settle = 0
 let k = 0
 while k < steps

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Trim bench: a mid-code run at tt picks the code with trim/trim.tcl, then this corner or
-# sample runs at mid-code and, from 120 us on, with that code.
+# Trim bench: a mid-code run at tt picks the code with trim/trim.tcl. This corner or sample then
+# runs at mid-code (untrimmed_v) and with that code (vout_v). At tt, and for a mismatch sample,
+# which is a tt run, the first run is both.
 
 set root [pwd]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS} {
@@ -42,15 +43,15 @@ proc typical_header {text} {
 }
 
 # DECK
-proc write_deck {name header code code_next t_stop} {
+# Every run starts from the regulating preset at 2 mA and code, and averages vout over the end of
+# the run: 15 to 35 us at mid-code, 10 to 25 us with the chosen code, whose level is near the
+# 1.80 V preset already.
+proc write_deck {name header code t_from t_stop} {
     global root rundir env
-    set body [string map [list @ROOT@ $root @CODE@ $code @NEXT@ $code_next @STOP@ $t_stop] {trim run
+    set body [string map [list @ROOT@ $root @CODE@ $code @FROM@ $t_from @STOP@ $t_stop] {trim run
 .include @HEADER@
 .include @NETLIST@
 .param code=@CODE@
-.param code_next=@NEXT@
-.param t_code=120u
-
 
 * SOURCES
 .include @ROOT@/bench/drive.inc
@@ -58,23 +59,19 @@ proc write_deck {name header code code_next t_stop} {
 vamp lk_amp 0 {vdrv}
 .include @ROOT@/bench/vref.inc
 .include @ROOT@/bench/dut.inc
-.include @ROOT@/bench/trim_switch.inc
+.include @ROOT@/bench/trim_pins.inc
+.include @ROOT@/bench/vea_2ma.inc
 .include @ROOT@/bench/preset.inc
-.ic v(xdut.vea)=0.65 v(xdut.xea.integrator)=0.65
 
 * LOAD
-iload vout 0 pwl(0 0 1u 0 1.1u 2m)
+iload vout 0 dc 2m
 
 .control
 set num_threads=1
 save v(vout)
-tran 0.5n @STOP@ 0 0.5n uic
-meas tran vmid avg v(vout) from=100u to=120u
-echo "mid_v = $&vmid"
-if @STOP@ gt 120u
-  meas tran vtrim avg v(vout) from=200u to=220u
-  echo "trimmed_v = $&vtrim"
-end
+tran 5n @STOP@ 0 5n
+meas tran vout_avg avg v(vout) from=@FROM@ to=@STOP@
+echo "vout_v = $&vout_avg"
 .endc
 .end
 }]
@@ -108,21 +105,24 @@ spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdg
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
     if {$env(SIGNOFF_CORNER) eq "tt"} {
-        write_deck mid $env(SIGNOFF_HEADER) 8 8 120u
-        set untrimmed [figure [simulate mid] mid_v]
-        set code [exec tclsh [file join $root trim trim.tcl] $untrimmed]
-        write_deck trimmed $env(SIGNOFF_HEADER) $code $code 120u
-        set trimmed [figure [simulate trimmed] mid_v]
+        write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
+        set untrimmed [figure [simulate mid] vout_v]
         set untrimmed_typical $untrimmed
     } else {
         spit [file join $rundir header_tt.spice] [typical_header $header]
-        write_deck mid_tt [file join $rundir header_tt.spice] 8 8 120u
-        set untrimmed_typical [figure [simulate mid_tt] mid_v]
-        set code [exec tclsh [file join $root trim trim.tcl] $untrimmed_typical]
-        write_deck corner $env(SIGNOFF_HEADER) 8 $code 220u
-        set log [simulate corner]
-        set untrimmed [figure $log mid_v]
-        set trimmed [figure $log trimmed_v]
+        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u
+        set untrimmed_typical [figure [simulate mid_tt] vout_v]
+        write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
+        set untrimmed [figure [simulate mid] vout_v]
+    }
+    set code [exec tclsh [file join $root trim trim.tcl] $untrimmed_typical]
+    if {$code == 8} {
+        # Mid-code is the chosen code: the trimmed circuit is the one just simulated at this
+        # corner or sample, so its output is that run's.
+        set trimmed $untrimmed
+    } else {
+        write_deck trimmed $env(SIGNOFF_HEADER) $code 10u 25u
+        set trimmed [figure [simulate trimmed] vout_v]
     }
 } message]} {
     puts stderr "trim bench: $message"

@@ -1,4 +1,4 @@
-vgs: from 0 V, amplitude 3.3 V, 0.5 mA, 120 us
+vgs: from 0 V, amplitude 3.3 V, 0.5 mA, 40 us
 .param code=8
 
 * SOURCES
@@ -18,7 +18,7 @@ bload vout 0 i = 0.5m * min(max(v(vout), 0) / 0.1, 1)
 .control
 set num_threads=1
 save v(rfn) v(rfp) v(vdd) v(vout) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(xdut.nw1) v(xdut.nw2) v(xdut.p_off) v(xdut.xgmux1.selb) v(xdut.xgmux1.short_b_hv) v(xdut.xgmux1.short_hv) v(xdut.xgmux2.selb) v(xdut.xgmux2.short_b_hv) v(xdut.xgmux2.short_hv) v(xdut.xndrv1.cgate) v(xdut.xndrv1.drive) v(xdut.xndrv1.good) v(xdut.xndrv1.hyst) v(xdut.xndrv1.input) v(xdut.xndrv1.middle) v(xdut.xndrv1.pbias) v(xdut.xndrv1.sense) v(xdut.xndrv1.top) v(xdut.xndrv2.cgate) v(xdut.xndrv2.drive) v(xdut.xndrv2.good) v(xdut.xndrv2.hyst) v(xdut.xndrv2.input) v(xdut.xndrv2.middle) v(xdut.xndrv2.pbias) v(xdut.xndrv2.sense) v(xdut.xndrv2.top)
-tran 0.5n 120u 0 0.5n uic
+tran 5n 40u 0 5n uic
 
 * GATE STRESS
 * Largest gate voltage against either channel terminal of every 5 V device.
@@ -332,8 +332,8 @@ end
 let stress[43] = gate_43
 echo "xndrv2.xnsense gate stress $&gate_43 V"
 
-meas tran vpeak max v(vout) from=0 to=120u
-meas tran vfinal avg v(vout) from=100u to=120u
+meas tran vpeak max v(vout) from=0 to=40u
+meas tran vfinal avg v(vout) from=30u to=40u
 let worst = vecmax(stress)
 echo "vgs_max_v = $&worst"
 echo "vout_peak_v = $&vpeak"

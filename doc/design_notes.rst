@@ -8,35 +8,59 @@ transistor schematics (no layout is extracted yet), and the run that made it is 
 Regulation at tt
 ----------------
 
-The regulate bench at tt (amplitude 2.85 V, 2 mA) in the CI run of commit fb5fac0 (schematic,
-0.5 ns step) reads as follows over the window of 100 to 120 us:
+The regulate bench at tt (amplitude 2.85 V, 2 mA; ``signoff sim signoff/lskrect.toml regulate
+--corner tt`` on the schematic, with the 5 ns step and trtol 1.5 of this state) reads as follows
+over the window of 15 to 30 us after a preset start:
 
-- The output mean is 1.7993 V with 22.9 mV of ripple peak to peak.
-- The PWM latch asks for the short 66.0 % of the time, so the bridge conducts about a third
+- The output mean is 1.8019 V with 23.1 mV of ripple peak to peak.
+- The PWM latch asks for the short 65.7 % of the time, so the bridge conducts about a third
   of each 1 us period at this load. ovp was never asserted (its duty is 4e-5 %).
-- The tank peaks at 2.35 V between rfp and rfn.
-- ready stayed set. Its lowest level in the window is 1.788 V, which is the vdd rail itself.
-- The primary current differs by 48.4 % between the two states (46.7 % at ss_cold, 53.8 % at
-  ff_hot). The primary's envelope has a time constant of about 2 us, longer than the PWM
-  period, so this figure depends on where in the envelope each state falls. With the 10 ns
-  step of the earlier runs it had swung from 0.07 to 53 % over the corners.
+- The tank peaks at 2.39 V between rfp and rfn.
+- ready stayed set. Its lowest level in the window is 1.790 V, which is the vdd rail itself.
+- The non-overlap is at least 4.29 ns entering the short and 4.73 ns leaving it (2.61 and
+  3.47 ns at ss_cold).
+- The primary current differs by 53.6 % between the two states (50.6 % at ss_cold). The
+  primary's envelope has a time constant of about 2 us, longer than the PWM period, so this
+  figure depends on where in the envelope each state falls.
+
+The earlier runs, which started from 0 V with a 0.5 ns step and read 100 to 120 us, gave
+1.7993 V, 22.9 mV and 66.0 % here (CI of commit fb5fac0). Their entering edges were not
+resolved (see below), so they simulated an overlap on every entry into the short.
+
+The trim runs show that a one-code step moves the mean of the output by 8 to 16 mV (``signoff
+sim ... trim --corner tt``, eight samples), against the designed 8 mV. The output carries a
+slow wander of a few mV, which is the beat between the free-running PWM and the carrier (second
+review, case 2), and the trimmed runs are read 10 to 25 us after their start. Every trimmed
+output lies between 1.788 and 1.807 V.
+
+Cost of CI
+----------
 
 The first whole-IP run (regulate, 120 us of simulated time, an earlier commit) took 92 s of
-one core, about 1.3 CPU-minutes per 100 us, with a 10 ns maximum step. That step turned out to
-hide the logic edges, and with the 0.5 ns step adopted since, the same bench costs 4.7
-CPU-minutes per 100 us. CI still fits in 44 minutes, so no fingers were merged and no preset
-window was shortened. Every wide device is already a single device with fingers (nf).
+one core, about 1.3 CPU-minutes per 100 us, with a 10 ns maximum step. That step hid the logic
+edges. With the 0.5 ns step adopted next, CI of commit fb5fac0 took 2652 s on an eight-core
+machine, whose core ran the regulate bench at 4.7 CPU-minutes per 100 us.
 
-CI of commit fb5fac0 (``.ci/run`` on a clean clone, 8 cores, empty HOME) took 2652 s of wall
-time: about 30 s of short tests (mostly the drive check), 2169 s for the rows and 454 s for the
-planted fault. Its verdict was SIGNOFF OPEN with function_typ met at 66.0 %. That is under the
-90 minutes allowed but above the 30 minutes aimed at, because every bench now runs with a
-0.5 ns step (see below). The earlier CI of commit 5bfd966, with a 10 ns step, took 967 s.
+CI runs on two cores, and the machine used here runs that deck about three times slower: a
+12 us scratch run of regulate at tt with the 0.5 ns step and twenty delay cells took 115 s, or
+16 CPU-minutes per 100 us. The benches then held about 6300 us of simulated time (loadstep and
+linestep 240 us a run, trim up to 340 us a corner), about 17500 CPU-s at that rate, and the CI
+run on record stopped at its 7200 s limit with loadstep and linestep still running after their
+30 minutes.
 
-The trim runs show that a one-code step moves the 20 us mean of the output by anything from
-0.2 to 12.5 mV (CI of commit 5bfd966), against the designed 8 mV. The output carries a slow
-wander of a few mV, which is the beat between the free-running PWM and the carrier (second
-review, case 2). Every trimmed output still lies between 1.793 and 1.808 V.
+The cost was cut without dropping a row, a corner or a sample:
+
+- one delay chain of twelve cells instead of two of ten (fewer devices, see below);
+- KLU and device bypass;
+- a 5 ns maximum step with trtol 1.5, which resolves both edges where the 0.5 ns step with the
+  default trtol resolved one;
+- benches that start from an operating point at their preset (see below), so that regulate,
+  iq and the trim runs read 15 to 35 us after the start instead of 100 to 120 us, loadstep is
+  148 us, linestep 105 us, vgs 40 us and startup 70 us;
+- no trimmed run when the chosen code is mid-code, since that circuit was just simulated.
+
+The regulate bench now costs 156 s for 40 us at tt on this machine alone (trtol 2), about
+6.5 CPU-minutes per 100 us, and a whole CI holds about 2300 us of simulated time.
 
 Design failures
 ---------------
@@ -64,21 +88,93 @@ Simulator step and the non-overlap
 
 With a 10 ns maximum step the PWM logic and its delay chains switched inside one time step. In
 the regulate bench at tt, p_off and n_force rose and fell within 0.1 ns of each other, so the
-non-overlap was not simulated at all and the gaps at the bridge were not resolved. Every bench
-now runs with a 0.5 ns maximum step. A 10 ns step with trtol=1 also resolved the edges but ran
-slower (35 s against 28 s for 12 us of regulate at tt). The cost of the regulate bench rose from
-1.3 to 4.7 CPU-minutes per 100 us (338 s for 120 us at tt), above the 3 CPU-minutes that the
-plan assumed. With the edges resolved, the short duty at tt fell from 79.2 % to 66.0 % and the
-ripple from 27 to 23 mV, so the figures of the earlier runs hid the gaps.
+non-overlap was not simulated at all. The 0.5 ns step adopted next (commits fb5fac0 to 6d18b02)
+resolved the edge that leaves the short, but not the one that enters it. A 12 us scratch run of
+regulate at tt with a dump of p_off, n_force and the chain's nodes showed every node of the
+delay chain rising within the same 0.5 ns as the latch output. With the default trtol of 7 the
+implicit step converges with all the high-gain stages of the chain switched, and the truncation
+error test passes it. So n_force rose together with p_off on every entry into the short in all
+runs before this note, an overlap that the circuit does not have, and the 3.7 ns gap seen
+leaving the short was the only one simulated.
 
-The non-overlap at the ctrl outputs (0.5 ns step, 12 us of regulate, scratch runs) was 1.6 to
-2.1 ns at tt with five delay cells a side, short of the 2 ns budget. With eight cells it was 2.5
-to 3.2 ns at tt and 2.2 to 2.7 ns at ff_hot, but at ss_cold 1.7 to 1.9 ns entering the short
-and once 0.36 ns leaving it, which is not explained yet. Ten cells a side are now in place. Their
-non-overlap at the corners has not been measured, and it stays on the pending list.
+trtol is now set with the other options in signoff/lskrect.toml. 12 us scratch runs of regulate
+at tt and ss_cold, with the gap of every edge read from a dump (tt: 5 ns maximum step unless
+named):
 
-The drive search (bench/drive.sp) still runs with a 5 ns maximum step, because it holds the
-rectifier in conduction and has no logic edges. It was not re-run with 0.5 ns.
+- trtol 7 (default), 0.5 or 1 ns step: the entering gap is 0 on every edge.
+- trtol 3, trtol 2 at a 5 or 2 ns step, reltol 2e-3, or chgtol 1e-13: at ss_cold one or two of
+  ten entering edges still switch inside one step.
+- trtol 2 at a 1 ns step, trtol 1.5 or trtol 1 at a 5 ns step: every edge resolved at both
+  corners.
+
+Every bench now runs with trtol 1.5 and a 5 ns maximum step, with the KLU solver and device
+bypass, which cut the cost by 20 % and 31 % in the same scratch runs without moving the gaps.
+The regulate bench prints the smallest gap of ten periods in each direction, nonoverlap_in_ns
+and nonoverlap_out_ns, so that an edge integrated in one step shows as a figure near or below
+zero at its corner.
+
+The two delay chains (ten dlygate4sd3 cells a side) are now one chain of twelve: p_off is
+short OR late and n_force is short AND late, so the PMOS gates leave at once and return one chain
+delay after the short ends, and the NMOS are forced one chain delay after it begins and
+released at once. A short or a gap briefer than the chain keeps p_off high throughout. One chain
+of ten gave 3.2 to 3.5 ns entering and 3.6 to 3.9 ns leaving at tt, but 2.0 to 2.1 ns entering
+at ss_cold, so two cells were added. With twelve, the scratch runs gave 2.4 to 2.6 ns entering
+and 3.2 to 3.4 ns leaving at ss_cold, and 3.4 to 3.5 and 3.7 to 3.8 ns at ff_hot. The single
+chain also removed 80 transistors, which cut the cost of a run by 28 %.
+
+The drive search (bench/drive.sp) runs with a 5 ns maximum step and the default trtol, because it
+holds the rectifier in conduction and has no logic edges.
+
+Operating-point presets
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulating benches used to start with ``uic``: every node at 0 V except the preset ones. In
+the first microsecond the bias, the amplifier and the comparators started up, vea went to 1.07 V
+and the integrator to 0.84 V, and the output rose to 1.89 V (scratch run of regulate at tt). The
+20 us integral tail of the loop then took the rest of the run, which is why the windows sat at
+100 to 120 us. Without ``uic`` the same nodes are held while ngspice finds an operating point,
+so every other node starts settled, and the output stayed within 10 mV of 1.80 V from the
+start at tt.
+
+The level of vea still sets how long a run takes to settle. With vea preset to 0.65 V, ff_hot
+(which needs 0.58 V at 2 mA) swung to 1.84 V and was 6 mV from its level after 56 us; preset to
+0.585 V it settled within 15 us. The benches therefore take vea_pre as a parameter through a
+switch that opens in the first nanosecond (``.ic`` takes no parameters), and bench/vea_2ma.inc
+interpolates it in the amplitude from the three corners' levels.
+
+Three more faults of the operating point showed on mismatch samples of the trim bench, whose
+first runs read 1.88 to 1.90 V or collapsed:
+
+- vdd and vout were both held, across the 0 V source vjoin. The two held levels spoil the
+  operating point: vfb came out 15 mV off the divider's ratio, and the loop spent the run
+  recovering from the false error. Only vout is held now.
+- With the ramp free, the operating point parked it at the top, so no clock came, the latch
+  never conducted, and the output fell at the full 2 mA for 20 us until the power-on detector
+  restarted the circuit. With the ramp held low instead, gmin stepping failed and left ovp at
+  mid-rail. The ramp is now held at 0.45 V and ovp at 0 V.
+- On three of eight samples dynamic gmin stepping still failed, and the true gmin stepping that
+  followed left every logic node, the taps and the coil terminals near mid-rail. The coil
+  terminals float at DC on the leakage of the bridge. Held at 0 V, where the carrier starts,
+  the operating point converged on every sample, and the eight mid-code outputs read 1.787 to
+  1.810 V (``signoff sim ... trim --corner tt``).
+- With that, one trimmed run (sample 4 at code 9) still fell into true gmin stepping. The
+  operating point had run out of its 100 Newton iterations, not diverged: with itl1=500 it
+  converges directly, to the same levels as its neighbours. itl1=500 is set with the other
+  options.
+- ref_src, the output of a behavioural source, was held too. It is no longer.
+
+A preset output that is off its level by a few millivolts still costs time: 15 mV too high at
+tt, the amplifier pulled vea down to 0.40 V within 3 us, the output undershot by 30 mV and was
+back within 3 mV only after 30 us. The mismatch samples start up to about 8 mV from their level.
+
+Production trim at a half step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+trim/trim.tcl refused a mismatch sample whose mid-code output read 1.7880 V: "outside the trim
+range (best code 9 leaves 4.0 mV)". The reading lay halfway between codes 9 and 10, and the
+range test, meant for the end codes, compared every result with half of the step at mid-code,
+which is a hair smaller than the step there. The test now applies to codes 0 and 15 only, and
+the short test trim-half-step holds the case.
 
 Power-on detector
 ~~~~~~~~~~~~~~~~~
@@ -137,7 +233,9 @@ close the rest (scratch runs of the startup deck at each corner, loadstep where 
 
 The design keeps Cz at 80 pF and the 0.56 V preset, and startup_time stays pending. It read 58
 to 61.5 us in the CI run of commit 5bfd966 (10 ns step), and 38, 48 and 36 us at tt, ss_cold
-and ff_hot in the CI run of commit fb5fac0 (0.5 ns step), so only ss_cold misses now. The
+and ff_hot in the CI run of commit fb5fac0 (0.5 ns step). With the entering edges resolved
+(trtol 1.5, one delay chain) it reads 39, 36 and 48.5 us (``signoff sim ... startup`` at each
+corner, 70 us runs), so ff_hot misses now and ss_cold meets. The
 spread of the required vea over corners (0.48 to 0.55 V at 1 mA) and the 20 us tail of the
 type-II zero are the causes. A fixed preset cannot match every corner, so the next step is a
 preset that follows the duty the rectifier needed during the hold, or a faster integrator for

@@ -14,29 +14,24 @@ xlqb pwm q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
 xshort q ovp vss vss vdd vdd short sky130_fd_sc_hd__or2_1
 
 * NON-OVERLAP
-* The PMOS gates go to vout before the NMOS close, and the NMOS open before the PMOS gates return.
-xpoff short nforce_late vss vss vdd vdd poff sky130_fd_sc_hd__or2_1
-xnf short poff_late vss vss vdd vdd nforce sky130_fd_sc_hd__and2_1
-xdp1 poff vss vss vdd vdd pd1 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.35 ns each at tt by estimate, not yet measured at ten
-xdp2 pd1 vss vss vdd vdd pd2 sky130_fd_sc_hd__dlygate4sd3_1
-xdp3 pd2 vss vss vdd vdd pd3 sky130_fd_sc_hd__dlygate4sd3_1
-xdp4 pd3 vss vss vdd vdd pd4 sky130_fd_sc_hd__dlygate4sd3_1
-xdp5 pd4 vss vss vdd vdd pd5 sky130_fd_sc_hd__dlygate4sd3_1
-xdp6 pd5 vss vss vdd vdd pd6 sky130_fd_sc_hd__dlygate4sd3_1
-xdp7 pd6 vss vss vdd vdd pd7 sky130_fd_sc_hd__dlygate4sd3_1
-xdp8 pd7 vss vss vdd vdd pd8 sky130_fd_sc_hd__dlygate4sd3_1
-xdp9 pd8 vss vss vdd vdd pd9 sky130_fd_sc_hd__dlygate4sd3_1
-xdp10 pd9 vss vss vdd vdd poff_late sky130_fd_sc_hd__dlygate4sd3_1
-xdn1 nforce vss vss vdd vdd nd1 sky130_fd_sc_hd__dlygate4sd3_1
-xdn2 nd1 vss vss vdd vdd nd2 sky130_fd_sc_hd__dlygate4sd3_1
-xdn3 nd2 vss vss vdd vdd nd3 sky130_fd_sc_hd__dlygate4sd3_1
-xdn4 nd3 vss vss vdd vdd nd4 sky130_fd_sc_hd__dlygate4sd3_1
-xdn5 nd4 vss vss vdd vdd nd5 sky130_fd_sc_hd__dlygate4sd3_1
-xdn6 nd5 vss vss vdd vdd nd6 sky130_fd_sc_hd__dlygate4sd3_1
-xdn7 nd6 vss vss vdd vdd nd7 sky130_fd_sc_hd__dlygate4sd3_1
-xdn8 nd7 vss vss vdd vdd nd8 sky130_fd_sc_hd__dlygate4sd3_1
-xdn9 nd8 vss vss vdd vdd nd9 sky130_fd_sc_hd__dlygate4sd3_1
-xdn10 nd9 vss vss vdd vdd nforce_late sky130_fd_sc_hd__dlygate4sd3_1
+* One delay chain serves both edges. p_off = short OR late: the PMOS gates go to vout as the
+* short begins and return one chain delay after it ends. n_force = short AND late: the NMOS
+* close one chain delay after the short begins and open as it ends. A short or a gap briefer
+* than the chain keeps p_off high throughout, so no edge order can join vout to ground.
+xpoff short late vss vss vdd vdd poff sky130_fd_sc_hd__or2_1
+xnf short late vss vss vdd vdd nforce sky130_fd_sc_hd__and2_1
+xd1 short vss vss vdd vdd d1 sky130_fd_sc_hd__dlygate4sd3_1 $ twelve cells: ten gave 3.3 ns at tt but 2.0 ns at ss_cold, see doc/design_notes.rst
+xd2 d1 vss vss vdd vdd d2 sky130_fd_sc_hd__dlygate4sd3_1
+xd3 d2 vss vss vdd vdd d3 sky130_fd_sc_hd__dlygate4sd3_1
+xd4 d3 vss vss vdd vdd d4 sky130_fd_sc_hd__dlygate4sd3_1
+xd5 d4 vss vss vdd vdd d5 sky130_fd_sc_hd__dlygate4sd3_1
+xd6 d5 vss vss vdd vdd d6 sky130_fd_sc_hd__dlygate4sd3_1
+xd7 d6 vss vss vdd vdd d7 sky130_fd_sc_hd__dlygate4sd3_1
+xd8 d7 vss vss vdd vdd d8 sky130_fd_sc_hd__dlygate4sd3_1
+xd9 d8 vss vss vdd vdd d9 sky130_fd_sc_hd__dlygate4sd3_1
+xd10 d9 vss vss vdd vdd d10 sky130_fd_sc_hd__dlygate4sd3_1
+xd11 d10 vss vss vdd vdd d11 sky130_fd_sc_hd__dlygate4sd3_1
+xd12 d11 vss vss vdd vdd late sky130_fd_sc_hd__dlygate4sd3_1
 
 * OUTPUTS
 xbpoff poff vss vss vdd vdd p_off sky130_fd_sc_hd__buf_2

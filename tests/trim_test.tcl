@@ -31,6 +31,10 @@ test trim-range-ends {the two ends of the 60 mV window reach the end codes} -bod
     list [lindex [run_trim 1.742] 1] [lindex [run_trim 1.862] 1]
 } -result {15 0}
 
+test trim-half-step {a reading halfway between two codes inside the range is trimmed} -body {
+    run_trim 1.788
+} -result {0 9}
+
 # BAD INPUT
 test trim-garbled {a garbled reading fails} -body {
     lindex [run_trim 1.8x] 0

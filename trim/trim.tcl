@@ -43,9 +43,11 @@ namespace eval trim {
             }
         }
 
-        # A result on the end code that still misses by more than half a step is out of range.
+        # A result on an end code that still misses by more than half a step is out of range.
+        # Inside the range the steps differ slightly, so a reading halfway between two codes
+        # may miss by a hair more than half of the step at mid-code, and is still in range.
         set step [expr {$measured * ([gain 9] - [gain 8])}]
-        if {$best_error > 0.5 * $step} {
+        if {($best == 0 || $best == $codes - 1) && $best_error > 0.5 * $step} {
             error [format "measured output %.4f V is outside the trim range (best code %d leaves %.1f mV)" \
                 $measured $best [expr {1000.0 * $best_error}]]
         }
