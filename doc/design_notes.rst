@@ -56,7 +56,7 @@ The cost was cut without dropping a row, a corner or a sample:
   default trtol resolved one;
 - benches that start from an operating point at their preset (see below), so that regulate,
   iq and the trim runs read 15 to 35 us after the start instead of 100 to 120 us, loadstep is
-  148 us, linestep 105 us, vgs 40 us and startup 70 us;
+  163 us, linestep 170 us, vgs 40 us and startup 70 us;
 - no trimmed run when the chosen code is mid-code, since that circuit was just simulated.
 
 The regulate bench now costs 156 s for 40 us at tt on this machine alone (trtol 2), about
@@ -162,6 +162,22 @@ first runs read 1.88 to 1.90 V or collapsed:
   converges directly, to the same levels as its neighbours. itl1=500 is set with the other
   options.
 - ref_src, the output of a behavioural source, was held too. It is no longer.
+
+A change of amplitude is slower to settle than a preset. linestep with 40 us a level read 19.4 mV
+at ss_cold, 1 mV under its limit: 25 to 40 us after the step to 2.85 V the output still sat
+20 mV high (1.820 V), and 50 to 65 us after it 1.7975 V. With 65 us a level, read over the last
+15 us, the figure is 6.0 mV there (``signoff sim ... linestep --corner ss_cold``). The bench
+prints the early levels too (vout_2p85_early_v, vout_3p30_early_v), so the tail stays visible.
+The first level has its own tail, from the preset: vea_pre for 2 mA at 2.4 V is the ss_cold
+level, and at ff_hot the output read 1.811 V over 15 to 25 us, which made the figure 15.7 mV.
+The first level now lasts 40 us and is read over 25 to 40 us.
+
+The light level of loadstep has the same fault. vea at 0.5 mA depends on the process more than
+the preset's interpolation in amplitude knows: read 15 to 25 us after the start, it was 25 mV
+high at ff_hot and 2.4 V (load_regulation 4.8 mV/mA, against 5) and 19 mV low at ss_cold and
+3.3 V (-2.6 mV/mA). The light phase now lasts 40 us and is read over 30 to 40 us. What is left of
+the tail still counts in load_reg_mv_per_ma, which is therefore a pessimistic figure at
+ff_hot and can be negative at ss_cold.
 
 A preset output that is off its level by a few millivolts still costs time: 15 mV too high at
 tt, the amplifier pulled vea down to 0.40 V within 3 us, the output undershot by 30 mV and was

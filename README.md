@@ -98,8 +98,8 @@ with their reasons in `signoff/pending`.
 |---|---|---|
 | regulate | preset, the corner's amplitude, 2 mA, 30 us, window 15 to 30 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns |
 | trim | command (bench/trim.tcl): mid-code at tt (35 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (35 us) and with that code (25 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code |
-| loadstep | preset, 0.5 mA to 25 us, 5 mA to 140 us, 0.5 mA to 148 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v |
-| linestep | preset, 2 mA, amplitude 2.4 V to 25 us, 2.85 V to 65 us, 3.3 V to 105 us | line_reg_mv |
+| loadstep | preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v |
+| linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
 | iq | preset, amplitude 2.85 V, no load, 30 us | iq_ua |
