@@ -8,9 +8,8 @@ transistor schematics (no layout is extracted yet), and the run that made it is 
 Regulation at tt
 ----------------
 
-The regulate bench at tt (amplitude 2.85 V, 2 mA; ``signoff sim signoff/lskrect.toml regulate
---corner tt`` on the schematic, with the 5 ns step and trtol 1.5 of this state) reads as follows
-over the window of 15 to 30 us after a preset start:
+The regulate bench at tt (amplitude 2.85 V, 2 mA) in the CI run of commit 2061019 (schematic,
+5 ns step, trtol 1.5) reads as follows over the window of 15 to 30 us after a preset start:
 
 - The output mean is 1.8019 V with 23.1 mV of ripple peak to peak.
 - The PWM latch asks for the short 65.7 % of the time, so the bridge conducts about a third
@@ -27,8 +26,8 @@ The earlier runs, which started from 0 V with a 0.5 ns step and read 100 to 120 
 1.7993 V, 22.9 mV and 66.0 % here (CI of commit fb5fac0). Their entering edges were not
 resolved (see below), so they simulated an overlap on every entry into the short.
 
-The trim runs show that a one-code step moves the mean of the output by 8 to 16 mV (``signoff
-sim ... trim --corner tt``, eight samples), against the designed 8 mV. The output carries a
+The trim runs show that a one-code step moves the mean of the output by 8 to 20 mV (CI of commit
+2061019, seven of eight samples trimmed), against the designed 8 mV. The output carries a
 slow wander of a few mV, which is the beat between the free-running PWM and the carrier (second
 review, case 2), and the trimmed runs are read 10 to 25 us after their start. Every trimmed
 output lies between 1.788 and 1.807 V.
@@ -42,8 +41,8 @@ edges. With the 0.5 ns step adopted next, CI of commit fb5fac0 took 2652 s on an
 machine, whose core ran the regulate bench at 4.7 CPU-minutes per 100 us.
 
 CI runs on two cores, and the machine used here runs that deck about three times slower: a
-12 us scratch run of regulate at tt with the 0.5 ns step and twenty delay cells took 115 s, or
-16 CPU-minutes per 100 us. The benches then held about 6300 us of simulated time (loadstep and
+12 us scratch run of regulate at tt with the 0.5 ns step and twenty delay cells took 115 s (with
+four other runs on the machine), or 16 CPU-minutes per 100 us. The benches then held about 6300 us of simulated time (loadstep and
 linestep 240 us a run, trim up to 340 us a corner), about 17500 CPU-s at that rate, and the CI
 run on record stopped at its 7200 s limit with loadstep and linestep still running after their
 30 minutes.
@@ -59,8 +58,18 @@ The cost was cut without dropping a row, a corner or a sample:
   163 us, linestep 170 us, vgs 40 us and startup 70 us;
 - no trimmed run when the chosen code is mid-code, since that circuit was just simulated.
 
-The regulate bench now costs 156 s for 40 us at tt on this machine alone (trtol 2), about
-6.5 CPU-minutes per 100 us, and a whole CI holds about 2300 us of simulated time.
+The regulate bench now costs about 130 s for its 30 us at each corner (trtol 1.5, from the run
+folders of the CI run below), about 7 CPU-minutes per 100 us, and a whole CI holds about 2600 us
+of simulated time: loadstep 980, trim about 600, linestep 510, startup 210, vgs 120, regulate
+120 with the planted fault, iq 30.
+
+CI of commit 2061019 (``.ci/run`` on a clean clone, held to two cores with ``taskset -c 0,1``,
+empty HOME, ``signoff run -j 2``) took 6735 s of wall time: 6404 s for the rows and 250 s for
+the planted fault, the rest being the short tests and start-up. Its verdict was SIGNOFF OPEN with
+function_typ met at 65.7 %. That is under the 7200 s limit by 465 s only. A CI machine slower than this one by more
+than 7 % would again stop at the limit, so the margin is thin, and the next cut has to come from
+the circuit: the 20 us integral tail of the loop (Rz Cz) and the slow recovery of a 5 mA step
+set the length of every preset window, of loadstep and of linestep.
 
 Design failures
 ---------------
@@ -170,7 +179,11 @@ at ss_cold, 1 mV under its limit: 25 to 40 us after the step to 2.85 V the outpu
 prints the early levels too (vout_2p85_early_v, vout_3p30_early_v), so the tail stays visible.
 The first level has its own tail, from the preset: vea_pre for 2 mA at 2.4 V is the ss_cold
 level, and at ff_hot the output read 1.811 V over 15 to 25 us, which made the figure 15.7 mV.
-The first level now lasts 40 us and is read over 25 to 40 us.
+The first level now lasts 40 us and is read over 25 to 40 us. In the CI run of commit 2061019
+the figure is 7.5 mV at ff_hot and 6.7 mV at ss_cold, but 17.2 mV at tt: there the first level
+still reads 1.8125 V against 1.7987 and 1.7954 V at 2.85 and 3.3 V, because tt at 2.4 V needs
+less vea than the ss_cold level that the preset takes. The row is met, and the figure is
+mostly that tail. A preset that knows the process, or a faster integral path, would remove it.
 
 The light level of loadstep has the same fault. vea at 0.5 mA depends on the process more than
 the preset's interpolation in amplitude knows: read 15 to 25 us after the start, it was 25 mV

@@ -27,29 +27,31 @@ Implantable Device" (Liu and Tang, Section II).
 
 Every figure below is from transistor schematics with junction areas and estimated wire loads
 (no layout is extracted yet). They come from `signoff run signoff/lskrect.toml` in the CI run
-of commit fb5fac0 (`.ci/run` on a clean clone, verdict SIGNOFF OPEN). Pending rows are listed
-with their reasons in `signoff/pending`.
+of commit 2061019 (`.ci/run` on a clean clone, two cores, empty HOME, verdict SIGNOFF OPEN). Pending
+rows are listed with their reasons in `signoff/pending`. The preset benches read their windows
+15 to 40 us after the start, so a figure that compares two levels (load and line regulation)
+keeps part of the loop's 20 us settling tail and errs on the high side (doc/design_notes.rst).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 66.0 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 60.0 to 67.6 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.799 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.792 to 1.808 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.799 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.794 to 1.808 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 33.0 mV | tt, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 1.22 mV/mA | ss_cold, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 4.0 % | ss_cold, 3.3 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.1 mV | tt | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 65.7 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 62.3 to 71.3 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.801 to 1.802 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.785 to 1.810 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.801 to 1.803 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.788 to 1.807 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 38.3 mV | ss_cold, 2.4 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 2.15 mV/mA | ss_cold, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 3.8 % | ff_hot, 2.4 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 17.2 mV | tt | met |
 | vgs_max, any 5 V device | at most 5.0 V | 2.64 V | tt, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 36 to 48 us | ss_cold misses | pending |
-| startup_level | 1.74 to 1.86 V | 1.797 to 1.799 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 83.7 uA | tt | met |
-| efficiency at 5 mA (stretch) | at least 55 % | 74.4 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 48.4 % | tt | met |
+| startup_time, 2.4 V, 1 mA | at most 40 us | 39, 36 and 48.5 us | ff_hot misses | pending |
+| startup_level | 1.74 to 1.86 V | 1.793 to 1.804 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 87.1 uA | tt | met |
+| efficiency at 5 mA (stretch) | at least 55 % | 71.3 % | tt, 3.3 V | met |
+| lsk_depth (stretch) | at least 20 % | 53.6 % | tt | met |
 | vout_peak_loadstep (own row) | at most 1.95 V | 1.907 V | ss_cold, 3.3 V | met |
-| ready_held_loadstep (own row) | at least 1.2 V | 1.509 V | tt, 2.4 V | met |
+| ready_held_loadstep (own row) | at least 1.2 V | 1.504 V | ff_hot, 2.4 V | met |
 | model_agreement, logic, flow rows | | not built | | pending |
 
 ## Ports
@@ -75,6 +77,7 @@ with their reasons in `signoff/pending`.
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Bridge | PMOS 1200/0.5 um, NMOS 1000/0.5 um, g5v0d10v5 |
+| Non-overlap | one chain of twelve dlygate4sd3 cells; 2.61 to 4.29 ns entering the short, 3.47 to 4.73 ns leaving it (regulate, 2 mA, three corners) |
 
 ## Blocks
 
@@ -119,7 +122,8 @@ device bypass ([spice] in signoff/lskrect.toml); doc/design_notes.rst says why.
 
 `make` runs the main job, the regulate bench at tt, and prints its figures. `make test` runs
 what CI runs: the short tests (the production trim script and one point of the generated drive),
-then `signoff run signoff/lskrect.toml` whole. `make review` runs the design-review benches,
+then `signoff run signoff/lskrect.toml` whole, with as many parallel runs as the machine's CPU
+quota (or its cores) allows. On two cores it takes about 6700 s (doc/design_notes.rst). `make review` runs the design-review benches,
 which are outside CI. The production trim is `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints
 the code that brings the measured mid-code output nearest 1.80 V and fails on a missing, garbled
 or out-of-range reading.
