@@ -77,7 +77,7 @@ keeps part of the loop's 20 us settling tail and errs on the high side (doc/desi
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Bridge | PMOS 1200/0.5 um, NMOS 1000/0.5 um, g5v0d10v5 |
-| Non-overlap | one chain of twelve dlygate4sd3 cells; 2.61 to 4.29 ns entering the short, 3.47 to 4.73 ns leaving it (regulate, 2 mA, three corners) |
+| Non-overlap | one chain of twelve dlygate4sd3 cells; 2.61 to 4.29 ns entering the short, 3.47 to 4.73 ns leaving it (regulate, 2 mA, three corners, CI run of commit 2061019, schematic) |
 
 ## Blocks
 
