@@ -270,6 +270,64 @@ type-II zero are the causes. A fixed preset cannot match every corner, so the ne
 preset that follows the duty the rectifier needed during the hold, or a faster integrator for
 the first periods after ready that does not move the small-signal loop.
 
+Ready comparator
+~~~~~~~~~~~~~~~~
+
+cmp_rdy compares an untrimmed tap with vref, so its offset moves the ready and ovp levels
+directly, and its budget is 2 mV at 3 sigma. The shared cmp cell gave a 3.2 mV sigma. The
+kit's threshold mismatch coefficients (models_global.spice) explain most of it: 3.4 mV um for
+nfet_01v8, 5.9 for pfet_01v8 and 10.9 for pfet_01v8_lvt, which is the input pair of cmp.
+The PWM comparator keeps cmp, which needs the PMOS pair for its 0.4 to 1.2 V ramp, and the
+ready comparator got a cell of its own. The steps, each with ``make review-cmp-offset``
+(8 samples at tt) unless named:
+
+#. The low-threshold PMOS pair grown to 160 um2 a side with a 64 um2 mirror: 1.15 mV sigma.
+   The output also chattered for about 0.2 us at the trip of the slow ramp, which put the
+   falling measure on the rising edge. The bench now looks for the falling trip after 22 us.
+#. An NMOS pair of 160 um2 with a pfet_01v8 mirror: 0.61 mV sigma, but that mirror needs
+   1.24 V of gate voltage at 2 uA, which left the pair 0.25 V of drain voltage at tt.
+#. A pfet_01v8_lvt mirror with the gain stage sized against it. A mismatch between the two
+   gave up to 1.9 mV of systematic offset, so the gain device was sized by a DC sweep until
+   the nominal trip sat within 0.2 mV of vref at all three corners.
+#. The mirror sides made of two 10 um devices in series (24 samples: 0.44 mV sigma). The
+   rising delay at 10 mV overdrive was then 300 ns, against the 200 ns that ovp allows. The
+   tail went from 4 to 6 uA and the gain stage from 4 to 2 uA, the mirror was narrowed to
+   4 um, which leaves its share of the offset unchanged, and the pair went to 120 um2.
+
+The cell as built draws 6.5 uA from vdd at tt (5.6 at ss_cold, 9.0 at ff_hot) plus its 2 uA
+reference. Its figures from ``signoff sim ... cmp_offset``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Offset
+     - Rising delay
+     - Falling delay
+   * - tt, 8 samples (``make review-cmp-offset``)
+     - -0.45 to +0.89 mV, sigma 0.45 mV
+     - 173 to 187 ns
+     - 210 to 238 ns
+   * - tt, 24 samples
+     - -0.73 to +0.89 mV, sigma 0.48 mV
+     - 164 to 187 ns
+     - 210 to 250 ns
+   * - tt, ss_cold, ff_hot, no mismatch
+     - 0.00, -0.07, +0.16 mV
+     - 174, 172, 172 ns
+     - 225, 225, 218 ns
+
+The delay is taken for a step from 10 mV below vref to 10 mV above it through the 250 kOhm of
+the tap. The tap's filter against the pair is a large part of it: with the 160 um2 pair of
+step 4 the rising delay was 222 ns through the resistor and 121 ns without it. Three sigma is 1.3 mV
+from the eight samples and 1.45 mV from the 24.
+
+A scratch run ramped vdd from 0 to 1.8 V in 20 us with vref at vdd/2 and the tap at 0.495 vdd.
+Both cmp and cmp_rdy pulse high once while the bias block starts, cmp_rdy at vdd 1.19, 1.32
+and 1.05 V (tt, ss_cold, ff_hot) and cmp at about the same levels. Each is below the power-on
+threshold of its corner, which holds ready clear. With vdd then ramped to 1.86 V, cmp_rdy
+trips at 1.8195 to 1.8199 V.
+
 Review runs
 -----------
 
@@ -293,6 +351,5 @@ with ``signoff sim`` on the schematic of commit fb5fac0, with the 0.5 ns step of
   with ready at 25.6, 35.9 and 20.8 us and settling in 53.5, 48 and 42.5 us.
 - ``make review-cmp-offset`` (tt, 8 mismatch samples of cmp and bias, 5 ns step, slow ramps
   only): the trip point of the comparator lies between -4.4 and +6.0 mV of vref, a sigma of
-  3.2 mV. The budget of the ready comparator is 2 mV at 3 sigma, so this fails by a factor of
-  about 5. The input pair and the mirror must grow, and since both comparators share the
-  cell, the ramp load must be checked with it. It stays on the pending list.
+  3.2 mV. The budget of the ready comparator is 2 mV at 3 sigma, so this failed by a factor of
+  about 5. The ready comparator is now a cell of its own (see Ready comparator above).

@@ -17,7 +17,7 @@ xctrl clk pwm ready ovp p_off n_force pgood dropout vdd vss ctrl
 
 * START-UP AND OVERVOLTAGE
 xbias vref ib1 ib2 ib3 ib4 ib5 ib6 vdd vss bias
-xcmp_rdy tap vref cmp_rdy ib3 vdd vss cmp
+xcmp_rdy tap vref cmp_rdy ib3 vdd vss cmp_rdy
 xhold cmp_rdy tap_hi tap_lo tap ready ovp vdd vss hold
 
 * WIRE LOADS

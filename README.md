@@ -88,7 +88,8 @@ keeps part of the loop's 20 us settling tail and errs on the high side (doc/desi
 | ndrv | ip/ndrv.spice | common-gate comparator and driver of one NMOS, force input |
 | divider | ip/divider.spice | feedback string with 4-bit trim, separate string for the ready and ovp taps |
 | ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp |
-| cmp | ip/cmp.spice | continuous-time two-stage comparator (PWM and ready/ovp) |
+| cmp | ip/cmp.spice | continuous-time two-stage comparator with a low-threshold PMOS pair (PWM) |
+| cmp_rdy | ip/cmp_rdy.spice | two-stage comparator with a large NMOS pair, sized for offset (ready and ovp) |
 | saw | ip/saw.spice | resistor-set ramp on a MIM, Schmitt-trigger reset, clock |
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current |
 | hold | ip/hold.spice | power-on detector, tap selection, ready latch and ovp |
