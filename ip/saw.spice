@@ -1,12 +1,14 @@
 .subckt saw saw clk ibias vdd vss
 
 * BIAS MIRRORS
-xnref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA reference diode, two units
+xnref1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA reference diode, two units
+xnref2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpb bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half, 1 uA into the pmos diode
 xpref bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA pmos reference
 
 * RAMP
-xpchg saw bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x, 2 uA charge current
+xpchg1 saw bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 2 uA charge current
+xpchg2 saw bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcramp saw vss sky130_fd_pr__cap_mim_m3_1 w=33.8 l=34.8 $ 2.4 pF, 1 us at 2 uA over 0.8 V
 
 * TOP DETECTOR
