@@ -83,9 +83,9 @@ First review
      - moderate
      - The margin of the ready comparator while vref tracks is small, and a false ready stays
        latched.
-     - ready only above the power-on threshold. cmp_rdy is not yet sized for the 2 mV
-       (3 sigma) budget.
-     - ``make review-cmp-offset``; it fails (3.2 mV sigma) and is pending
+     - ready only above the power-on threshold. cmp_rdy is a cell of its own with a large
+       NMOS pair, sized for the 2 mV (3 sigma) budget.
+     - ``make review-cmp-offset`` (0.45 mV sigma over 8 samples)
 
 Second review
 -------------
@@ -115,8 +115,8 @@ against the circuit as built.
      - ready can latch while vref still tracks, and the loop then stops near 1.2 V.
      - Open. The tap is filtered only by the string's 250 kOhm against the comparator's input
        capacitance, about 30 ns by estimate against the 50 ns of the bench's reference filter.
-       Start-up with mismatch at 3.3 V, 2 mA and a low code is not run yet, and the comparator
-       offset (``make review-cmp-offset``) is larger than the margin.
+       Start-up with mismatch at 3.3 V, 2 mA and a low code is not run yet. The comparator
+       offset is 1.3 mV at 3 sigma (``make review-cmp-offset``).
      - pending ``startup-mismatch``
    * - 4
      - The quiescent row measured vdd only, while the drivers, multiplexers and divider drew
