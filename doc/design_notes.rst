@@ -328,6 +328,85 @@ and 1.05 V (tt, ss_cold, ff_hot) and cmp at about the same levels. Each is below
 threshold of its corner, which holds ready clear. With vdd then ramped to 1.86 V, cmp_rdy
 trips at 1.8195 to 1.8199 V.
 
+Block benches
+~~~~~~~~~~~~~
+
+Four short decks in bench/blocks check the blocks alone at each corner, with the rows of
+``# BLOCK ROWS`` in signoff/lskrect.toml. A ringing of 25 % of the step stands for the 45 degree
+phase margin of the block budgets. Each deck takes the bias block for its currents, so the
+rows see the currents that the macro really gets.
+
+- ea_follower joins vfb to vea, which shorts Cp and the Rz Cz branch and leaves the Miller
+  amplifier as a follower of vref, loaded with 0.2 pF for cmp_pwm. At high frequency the
+  closed loop of the macro feeds back through Cp almost as fully, so the follower is the
+  harder case.
+- ea_preset holds ready low, with vfb on a 100 kOhm Thevenin of the feedback string, so the
+  tap servo drives vea against Cp and Rz as it does during the hold.
+- bias_loop steps the reference of the bias block and reads the resistor voltage (vset).
+- bias_saw_start ramps vdd from 0 to 1.8 V in 20 us, with the reference at min(vdd/2, 0.9 V)
+  through 10 kOhm and 5 pF, and feeds saw from the bias block. Its bound of 20 us, the end of
+  the ramp, is set by ready. ready can latch as soon as the output passes 1.82 V, which in the
+  start-up bench happens 21 to 36 us after the start, and the loop needs its bias and its clock
+  from then on. The currents follow vdd/2 up the ramp, so they reach 90 % at about 18 us when
+  the loop follows.
+
+Results of ``signoff sim`` at each corner (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ea_follower ringing_pct
+     - at most 25 %
+     - 5.8
+     - 3.9
+     - 8.7
+   * - ea_preset ringing_pct
+     - at most 25 %
+     - 10.4
+     - 9.3
+     - 12.9
+   * - bias_loop ringing_pct
+     - at most 25 %
+     - 186
+     - 423
+     - 821
+   * - bias_saw_start level_pct
+     - 90 to 110 %
+     - 72.4
+     - 65.1
+     - 80.7
+   * - bias_saw_start start_us
+     - at most 20 us
+     - 19.2
+     - 19.3
+     - 19.1
+   * - bias_saw_start clock_us
+     - at most 20 us
+     - 10.3
+     - 12.2
+     - 10.0
+   * - bias_saw_start freq_mhz
+     - 0.75 to 1.25 MHz
+     - 0.811
+     - 0.678
+     - 0.983
+
+The bias loop does not regulate. Its output mirror diode (pfet_01v8, 4/2 um) needs 1.15 V or
+more of gate voltage at 2 uA, so the follower's drain sits near 0.65 V at tt, the amplifier
+output is at vdd, and vset stays at 0.651, 0.587 and 0.726 V (tt, ss_cold, ff_hot) against
+vref 0.90 V. A 10 mV step moves vset by 0.06 mV or less, so the ringing figure is noise. Every
+bias current is therefore 1.46, 1.22 and 1.79 uA instead of 2 uA, and saw, which was tuned on
+a behavioural 2 uA reference (bench/blocks/saw.sp), runs at 0.68 MHz at ss_cold. The same
+deck with vref at 0.5 V (a scratch run) follows the step within 0.2 mV with 0.3 % overshoot
+at each corner, so the loop itself is stable and the fault is headroom. These three rows are
+pending. The fix (a low-threshold output mirror, or a lower voltage across the resistor)
+moves every bias current of the macro, so it needs the whole-circuit benches again.
+
 Review runs
 -----------
 
