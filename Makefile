@@ -6,7 +6,7 @@ JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
 .PHONY: all regulate test short-tests signoff drive drive-check review review-loopsign review-vgs-phase \
-	review-startup-codes review-startup-wrong review-cmp-offset clean
+	review-startup-codes review-startup-wrong review-cmp-offset review-crossings clean
 
 all: regulate
 
@@ -34,7 +34,7 @@ drive-check:
 # Outside CI; their results are kept in doc/design_notes.rst.
 CORNERS := tt ss_cold ff_hot
 
-review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset
+review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings
 
 review-loopsign:
 	$(SIGNOFF) sim $(CONFIG) loopsign --corner tt
@@ -50,6 +50,14 @@ review-cmp-offset:
 
 review-startup-wrong:
 	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup_wrong --corner $$corner || status=1; done; exit $$status
+
+# The shortest bench of each block at each crossing of the ranges
+CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low
+CROSSING_BENCHES := ea_follower bias_loop bias_saw_start ndrv
+
+review-crossings:
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim bench/review/crossings.toml $$bench --corner $$corner || status=1; done; done; exit $$status
 
 clean:
 	rm -rf build

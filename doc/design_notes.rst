@@ -432,3 +432,70 @@ with ``signoff sim`` on the schematic of commit fb5fac0, with the 0.5 ns step of
   only): the trip point of the comparator lies between -4.4 and +6.0 mV of vref, a sigma of
   3.2 mV. The budget of the ready comparator is 2 mV at 3 sigma, so this failed by a factor of
   about 5. The ready comparator is now a cell of its own (see Ready comparator above).
+- ``make review-crossings`` runs the shortest bench of each block (ea_follower, bias_loop,
+  bias_saw_start, ndrv) at four crossings of the ranges (bench/review/crossings.toml): ss at
+  -20 C and ff at 85 C, both at vdd 1.62 V with their usual passives, and ff and ss at 27 C and
+  1.8 V against high and low passives. It was run once on the schematic of the block benches'
+  commit, with ``signoff sim`` at each crossing:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Limit
+       - slow_cold_low
+       - fast_hot_low
+       - fast_rc_high
+       - slow_rc_low
+     * - ea_follower ringing_pct
+       - at most 25 %
+       - 17.8
+       - 11.0
+       - 3.4
+       - 8.4
+     * - bias_loop ringing_pct
+       - at most 25 %
+       - 3868
+       - 240
+       - 738
+       - 1657
+     * - bias_saw_start level_pct
+       - 90 to 110 %
+       - 52.8
+       - 70.4
+       - 75.0
+       - 69.4
+     * - bias_saw_start start_us
+       - at most 20 us
+       - 19.4
+       - 19.2
+       - 19.2
+       - 19.2
+     * - bias_saw_start clock_us
+       - at most 20 us
+       - 13.5
+       - 11.1
+       - 10.5
+       - 10.6
+     * - bias_saw_start freq_mhz
+       - 0.75 to 1.25 MHz
+       - 0.560
+       - 0.854
+       - 0.650
+       - 1.026
+     * - ndrv toff_ns
+       - at most 5 ns
+       - 4.88
+       - 4.55
+       - 4.60
+       - 4.25
+     * - ndrv iq_ua
+       - at most 25 uA
+       - 10.2
+       - 13.2
+       - 10.0
+       - 13.6
+
+  ea and ndrv hold their limits at every crossing, ndrv with 0.12 ns to spare at slow_cold_low.
+  The bias loop is saturated at every crossing as at the main corners (vset 0.43 V at
+  slow_cold_low, 0.88 uA), and the saw runs at 0.56 MHz there and 0.65 MHz at fast_rc_high.

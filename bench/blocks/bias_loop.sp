@@ -1,10 +1,12 @@
 bias testbench: reference loop, 10 mV steps of vref
 
 * SUPPLY
+* The reference is min(vdd/2, 0.9 V), as the macro's at this supply.
+.param vr = {min(vdd/2, 0.9)}
 vsup vdd 0 {vdd}
 
 * STEP
-vstep vref 0 pwl(0 0.9 2u 0.9 2.001u 0.91 8u 0.91 8.001u 0.9)
+vstep vref 0 pwl(0 {vr} 2u {vr} 2.001u {vr+0.01} 8u {vr+0.01} 8.001u {vr})
 
 * DEVICE UNDER TEST
 xdut vref ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias

@@ -33,7 +33,7 @@ xload6 d6 d6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TARGET CURRENT
 * A copy of the bias resistor across the settled reference gives the level at this corner.
-vtarget target 0 0.9
+vtarget target 0 {min(vdd/2, 0.9)}
 xrtarget target 0 0 sky130_fd_pr__res_high_po w=0.35 l=448
 
 .control

@@ -1,8 +1,10 @@
 ea follower testbench: Miller loop in unity gain, 10 mV steps
 
 * SUPPLY AND BIAS
+* The reference is min(vdd/2, 0.9 V), as the macro's at this supply.
+.param vr = {min(vdd/2, 0.9)}
 vsup vdd 0 {vdd}
-vbiasref biasref 0 0.9
+vbiasref biasref 0 {vr}
 xbias biasref ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias
 rib2 ib2 0 100k
 rib3 ib3 0 100k
@@ -11,7 +13,7 @@ rib5 ib5 0 100k
 rib6 ib6 0 100k
 
 * STEP
-vstep vref 0 pwl(0 0.9 2u 0.9 2.001u 0.91 6u 0.91 6.001u 0.9)
+vstep vref 0 pwl(0 {vr} 2u {vr} 2.001u {vr+0.01} 6u {vr+0.01} 6.001u {vr})
 vready ready 0 {vdd}
 
 * DEVICE UNDER TEST
@@ -21,7 +23,7 @@ cload vea 0 0.2p $ input of cmp_pwm and its wire, upper estimate
 
 .control
 set num_threads=1
-save v(vea)
+save v(vea) v(vref)
 tran 1n 10u 0 2n
 
 * OVERSHOOT
@@ -35,7 +37,8 @@ let up_pct = 100 * (peak_up - after_up) / (after_up - before_up)
 let down_pct = 100 * (after_down - peak_down) / (after_up - after_down)
 let ringing_pct = max(up_pct, down_pct)
 let step_mv = 1000 * (after_up - before_up)
-let offset_mv = 1000 * (before_up - 0.9)
+meas tran vref_before find v(vref) at=1.99u
+let offset_mv = 1000 * (before_up - vref_before)
 echo "ringing_pct = $&ringing_pct"
 echo "step_mv = $&step_mv"
 echo "offset_mv = $&offset_mv"

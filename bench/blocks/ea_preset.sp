@@ -1,8 +1,10 @@
 ea preset testbench: tap servo while ready is low, 10 mV steps of vref
 
 * SUPPLY AND BIAS
+* The reference is min(vdd/2, 0.9 V), as the macro's at this supply.
+.param vr = {min(vdd/2, 0.9)}
 vsup vdd 0 {vdd}
-vbiasref biasref 0 0.9
+vbiasref biasref 0 {vr}
 xbias biasref ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias
 rib2 ib2 0 100k
 rib3 ib3 0 100k
@@ -11,7 +13,7 @@ rib5 ib5 0 100k
 rib6 ib6 0 100k
 
 * STEP
-vstep vref 0 pwl(0 0.9 2u 0.9 2.001u 0.91 10u 0.91 10.001u 0.9)
+vstep vref 0 pwl(0 {vr} 2u {vr} 2.001u {vr+0.01} 10u {vr+0.01} 10.001u {vr})
 vready ready 0 0
 
 * DEVICE UNDER TEST
