@@ -107,6 +107,10 @@ keeps part of the loop's 20 us settling tail and errs on the high side (doc/desi
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
 | iq | preset, amplitude 2.85 V, no load, 30 us | iq_ua |
+| ea_follower | ea as a follower of vref, 10 mV steps, 10 us | ringing_pct |
+| ea_preset | ea with ready low (tap servo), 10 mV steps of vref, 18 us | ringing_pct, preset_v |
+| bias_loop | bias alone, 10 mV steps of vref, 14 us | ringing_pct, step_mv, vset_v, ib_ua |
+| bias_saw_start | bias and saw, vdd from 0 V over 20 us, 34 us | level_pct, start_us, clock_us, freq_mhz |
 
 The link (bench/link.inc) is the published one: a series-tuned primary driven through 1 Ohm and
 a parallel-tuned secondary. The amplitude of a bench is the secondary peak that its drive gives
