@@ -6,7 +6,7 @@ JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
 .PHONY: all regulate test short-tests signoff drive drive-check review review-loopsign review-vgs-phase \
-	review-startup-codes review-startup-wrong review-cmp-offset review-crossings clean
+	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal clean
 
 all: regulate
 
@@ -20,8 +20,11 @@ test: short-tests signoff
 short-tests:
 	tclsh tests/run.tcl
 
+# Every configuration in signoff/, the locked limits being included, not run.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # GENERATED DRIVE
 drive:
@@ -34,7 +37,8 @@ drive-check:
 # Outside CI; their results are kept in doc/design_notes.rst.
 CORNERS := tt ss_cold ff_hot
 
-review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings
+review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings \
+	review-large-signal
 
 review-loopsign:
 	$(SIGNOFF) sim $(CONFIG) loopsign --corner tt
@@ -54,6 +58,11 @@ review-startup-wrong:
 # The shortest bench of each block at each crossing of the ranges
 CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low
 CROSSING_BENCHES := ea_follower bias_loop bias_saw_start ndrv
+
+review-large-signal:
+	status=0; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) startup_load --corner $$corner --at amp=2.4,3.3 || status=1; \
+		$(SIGNOFF) sim $(CONFIG) startup_sink --corner $$corner --at amp=2.4,3.3 || status=1; done; exit $$status
 
 review-crossings:
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -1,4 +1,4 @@
-loadstep: preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us
+loadstep: preset, 0.5 mA to 25 us, 5 mA to 85 us, 0.5 mA to 93 us
 .param code=8
 
 * SOURCES
@@ -14,28 +14,28 @@ vamp lk_amp 0 {vdrv}
 .include bench/preset.inc
 
 * LOAD
-iload vout 0 pwl(0 0.5m 40u 0.5m 40.1u 5m 155u 5m 155.1u 0.5m)
+iload vout 0 pwl(0 0.5m 25u 0.5m 25.1u 5m 85u 5m 85.1u 0.5m)
 
 .control
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
-tran 5n 163u 0 5n
+tran 5n 93u 0 5n
 
 * LEVELS
-meas tran vlight avg v(vout) from=30u to=40u
-meas tran vheavy avg v(vout) from=135u to=155u
-meas tran vheavy_max max v(vout) from=135u to=155u
-meas tran vheavy_min min v(vout) from=135u to=155u
-meas tran vpeak max v(vout) from=155u to=163u
-meas tran ready_min min v(xdut.ready) from=0 to=163u
+meas tran vlight avg v(vout) from=15u to=25u
+meas tran vheavy avg v(vout) from=65u to=85u
+meas tran vheavy_max max v(vout) from=65u to=85u
+meas tran vheavy_min min v(vout) from=65u to=85u
+meas tran vpeak max v(vout) from=85u to=93u
+meas tran ready_min min v(xdut.ready) from=0 to=93u
 
 * STEP RESPONSE
 * vout averaged over 1 us, one PWM period, in 0.5 us steps after the 0.5 to 5 mA step.
-let steps = 228
+let steps = 118
 let smooth = vector(steps)
 let k = 0
 while k < steps
-  let t0 = 40u + k * 0.5u
+  let t0 = 25u + k * 0.5u
   let t1 = t0 + 1u
   meas tran window avg v(vout) from=$&t0 to=$&t1
   let smooth[k] = window
@@ -60,12 +60,23 @@ while k < steps
 end
 let ringing = 100 * (second - vheavy) / (vheavy - first)
 
+* RECOVERY
+* Time from the step to the end of the last 1 us average more than 10 mV from the heavy level.
+let recovery = 0
+let k = 0
+while k < steps
+  if abs(smooth[k] - vheavy) gt 0.01
+    let recovery = (k * 0.5u) + 1u
+  end
+  let k = k + 1
+end
+
 * EFFICIENCY
 * Input power at rfp and rfn over 135 whole carrier periods at 5 mA.
 let pin = v(rfp) * i(vinp) + v(rfn) * i(vinn)
-let t_end = 135u + 135 / 6.78meg
-meas tran pin_avg avg pin from=135u to=$&t_end
-meas tran vout_pce avg v(vout) from=135u to=$&t_end
+let t_end = 65u + 135 / 6.78meg
+meas tran pin_avg avg pin from=65u to=$&t_end
+meas tran vout_pce avg v(vout) from=65u to=$&t_end
 let pce = 100 * vout_pce * 5m / pin_avg
 
 let fig_ripple_mv = 1000 * (vheavy_max - vheavy_min)
@@ -76,6 +87,8 @@ echo "ringing_pct = $&ringing"
 echo "pce_pct = $&pce"
 echo "vout_peak_v = $&vpeak"
 echo "ready_min_v = $&ready_min"
+let fig_recovery_us = 1e6 * recovery
+echo "recovery_us = $&fig_recovery_us"
 let fig_dip_mv = 1000 * (vheavy - first)
 echo "dip_mv = $&fig_dip_mv"
 .endc

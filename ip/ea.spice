@@ -33,6 +33,43 @@ xcz3 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcz4 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ Cp 4 pF
 
+* INTEGRATOR BOOST
+* The voltage across Rz is 1.25 times the output error, whatever the trim code. Beyond about
+* 25 mV across Rz (20 mV of output) a dead-zone transconductor adds up to 2.6 uA across Cz, in
+* at one plate and out at the other, so the integral catches up three times faster while the
+* proportional path is left alone. Inside the dead zone it carries nothing, so the
+* small-signal loop is unchanged. It is off while ready is low.
+xmbn pboost ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of ibias into the pmos unit
+xmbp pboost pboost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, about 0.35 uA
+xmben pboost ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every unit off until ready
+* The PWM ripple on vea is filtered off the pair's input. Rectified by the dead zone it
+* would otherwise leave a net current across Cz and shift the output by 10 to 15 mV.
+xrbf vea vea_slow vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 kOhm
+xcbf vea_slow vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF, 2 us against 1 MHz ripple
+xmbt btail pboost vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=23.2 ps=23.2 $ nine units, 3 uA tail
+xmba sdown vea_slow btail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ deep weak inversion, tanh of vea - integrator
+xmbb sup integrator btail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ matched to xmba
+xmbda sdown sdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbdb sup sup vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Each side is compared with 5/9 of the tail, drawn from the same unit so that the ratio holds.
+xmbua xdown sdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbub xup sup vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbta xdown pboost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=14.1 ps=14.1 $ five units, 5/9 of the tail
+xmbtb xup pboost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=14.1 ps=14.1 $ five units, 5/9 of the tail
+xmbxa xdown xdown vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the excess only
+xmbxb xup xup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Up: into the integrator side, out of the plate side. Down: the reverse.
+xmbou integrator xup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x excess
+xmbcu kup xup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbku kup kup vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbsu plate kup vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbod plate xdown vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x excess
+xmbcd kdown xdown vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbkd kdown kdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbsd integrator kdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * INTEGRATOR CLAMP
 * While ready is low Cz is held between a stiff vdd/2 and the preset level, which is the state
 * it must have at release. Left on vfb, the 80 pF would lag the ramping output by 8 us and
