@@ -5,7 +5,7 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test short-tests signoff drive drive-check review review-loopsign review-vgs-phase \
+.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset clean
 
 all: regulate
@@ -20,8 +20,21 @@ test: short-tests signoff
 short-tests:
 	tclsh tests/run.tcl
 
-signoff:
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+signoff: layout
+	status=0; for config in $(CONFIG) signoff/bridge.toml signoff/gmux.toml; do \
+		$(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
+
+# LAYOUT
+# Batch Magic with the kit's magicrc; GDS and .mag go to build/layout.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	$(MAGIC) layout/bridge.tcl < /dev/null
+	$(MAGIC) layout/gmux.tcl < /dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/bridge.gds doc/bridge_layout.png 500
+	$(PYTHON_EXE) layout/render.py build/layout/gmux.gds doc/gmux_layout.png 900
 
 # GENERATED DRIVE
 drive:

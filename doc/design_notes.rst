@@ -71,6 +71,93 @@ than 7 % would again stop at the limit, so the margin is thin, and the next cut 
 the circuit: the 20 us integral tail of the loop (Rz Cz) and the slow recovery of a 5 mA step
 set the length of every preset window, of loadstep and of linestep.
 
+Layout of the power stage
+-------------------------
+
+The bridge and the gate multiplexer are drawn by layout/bridge.tcl and layout/gmux.tcl, which
+place the kit's own Magic device generators (``sky130::..._draw``) and wire them by hand.
+``make layout`` runs both in batch Magic and writes the .mag and GDS files to build/layout.
+Each block has its own configuration (signoff/bridge.toml, signoff/gmux.toml) with one row on the
+block alone, and both pass DRC and LVS.
+
+.. image:: bridge_layout.png
+.. image:: gmux_layout.png
+
+Bridge
+~~~~~~
+
+- The fingers are as wide as the model bins allow without a long gate line: 150 um for the
+  PMOS and 125 um for the NMOS. The extracted bridge holds 36 transistors where the 20 um
+  fingers of the first schematic would have given 224.
+- MP1 and MP2 sit in separate wells (nw1, nw2), so they cannot share a diffusion. MP1 is split
+  into two halves of four fingers either side of MP2's eight, which puts both centroids on the
+  same axis.
+- MN1 and MN2 share one row of sixteen fingers with vss on every other strip. The fingers pair
+  up on their drain strips in the order MN1 MN2 MN2 MN1 MN1 MN2 MN2 MN1 (common centroid).
+- Horizontal metal2 bands cross every finger, and each strip is tied by via1 to the band of its
+  own net (vout, nw1, rfp, rfn, nw2, vout from top to bottom over the PMOS, vss, rfp, rfn, vss
+  over the NMOS). Metal3 straps join the two vout bands and the two vss bands.
+- The body ties MP3 and MP4 share their nw1 strip and sit across the nw1 band at the left,
+  MP5 and MP6 likewise on nw2 at the right. Every guard ring is tied to its band on both sides.
+- MP1 and MN1 take their gates at the top of the fingers, MP2 and MN2 at the bottom.
+
+Wire resistance is not extracted (parasitics "c"). A drain strip runs up to 63 um of metal1
+before it meets its band, which adds resistance that no bench sees yet.
+
+Gate multiplexer
+~~~~~~~~~~~~~~~~
+
+- The devices stand in one row with their gates contacted at the bottom only, so every strip
+  leaves upwards on metal1 to a metal2 track and every gate downwards.
+- The pass PMOS run xmtp xmop xmop xmtp on one diffusion with out on the strips between them.
+  The level shifter pairs share their middle strip (vss, well).
+- The first layout ran every track across the whole block. Its extracted delay was 10.59 ns at
+  ss_cold against 7.45 ns on the schematic, and the same netlist without its wire capacitors gave
+  7.46 ns. The tracks now end at their last drop, and short_hv and short_b_hv no longer lie side
+  by side, which brought the delay to 9.16 ns.
+
+Block results
+~~~~~~~~~~~~~
+
+``signoff run`` on each configuration, extracted netlists:
+
+================================= ========== ======= ======= ======= ==========
+Row                               Limit      tt      ss_cold ff_hot  Status
+================================= ========== ======= ======= ======= ==========
+bridge_drop, 26 mA (V)            0.25 max   0.402   0.398   0.411   missed
+gmux_delay (ns)                   10 max     8.35    9.16    7.86    met
+================================= ========== ======= ======= ======= ==========
+
+The bridge misses its block budget, and so does its schematic (0.401 V at tt). At the 26 mA
+point the conducting PMOS takes 0.30 V and the NMOS 0.10 V (tt). The PMOS were sized for 6 Ohm
+at 3 V of gate drive, but the gate multiplexer gives them the opposite terminal, so the drive
+is the terminal's own level of about 2.1 V and the PMOS reads near 12 Ohm. The bench drives the
+bridge from a Norton form of the coil at resonance (26 mA peak in parallel with 4.7 uH and
+117 pF), the PMOS gates from the opposite terminal through 1 kOhm and the NMOS gates from 1.8 V
+pulses through 1 kOhm. The bridge's own peak current in that bench is 31 mA.
+
+The multiplexer bench holds the opposite terminal at 0 V through 10 Ohm with the tank
+capacitor, feeds sel from 0.5 ns edges through 500 Ohm, and loads out with MP1 of the bridge
+and 0.3 pF of wire. The longer edge is the return to conduction in every corner.
+
+The planted fault tests/faults/bridge_well_untied.patch leaves MP2's guard ring off the nw2
+band. LVS catches it (MP2's well becomes a net of its own).
+
+Cost of the extracted blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One regulate run at tt (30 us) with the layout keys of both blocks in a scratch copy of
+signoff/lskrect.toml took 345 CPU-s, against 287 CPU-s with ``--schematic`` (both runs side by
+side on this machine, with the first gmux layout). The figures agree: off_duty_pct 65.27 and
+65.19 %, vout 1.7982 V in both.
+
+Once the bridge's layout key is in signoff/lskrect.toml, the nine estimated wire loads of
+ip/lskrect.spice (cw_rfp, cw_rfn, cw_vout, cw_gp1, cw_gp2, cw_gn1, cw_gn2, cw_nw1, cw_nw2) are
+all on ports of the bridge and must go, because the extraction carries its own. The extracted
+totals are 0.56 pF on rfp and on rfn, 0.67 pF on vout, 0.11 pF on gp1 and gp2 (with 0.02 pF
+more in each gate multiplexer), 0.09 pF on gn1 and gn2, 0.33 pF on nw1 and 0.25 pF on nw2.
+Neither the straps between the blocks nor the ndrv gate lines are drawn yet.
+
 Design failures
 ---------------
 

@@ -54,6 +54,18 @@ keeps part of the loop's 20 us settling tail and errs on the high side (doc/desi
 | ready_held_loadstep (own row) | at least 1.2 V | 1.504 V | ff_hot, 2.4 V | met |
 | model_agreement, logic, flow rows | | not built | | pending |
 
+The bridge and the gate multiplexer are drawn (layout/, `make layout`) and have configurations of
+their own, signoff/bridge.toml and signoff/gmux.toml. Both pass DRC and LVS. Their rows are read on
+the extracted netlists (`signoff run` on each configuration, doc/design_notes.rst):
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| bridge_drop, at 26 mA | at most 0.25 V | 0.411 V | ff_hot | pending |
+| gmux_delay, sel to the PMOS gate | at most 10 ns | 9.16 ns | ss_cold | met |
+
+The rows of signoff/lskrect.toml still simulate the schematics of both blocks, since their layout
+keys are not in that configuration yet.
+
 ## Ports
 
 | Port | Direction | Range | Function |
@@ -76,7 +88,7 @@ keeps part of the loop's 20 us settling tail and errs on the high side (doc/desi
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
-| Bridge | PMOS 1200/0.5 um, NMOS 1000/0.5 um, g5v0d10v5 |
+| Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
 | Non-overlap | one chain of twelve dlygate4sd3 cells; 2.61 to 4.29 ns entering the short, 3.47 to 4.73 ns leaving it (regulate, 2 mA, three corners, CI run of commit 2061019, schematic) |
 
 ## Blocks
@@ -106,6 +118,8 @@ keeps part of the loop's 20 us settling tail and errs on the high side (doc/desi
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
 | iq | preset, amplitude 2.85 V, no load, 30 us | iq_ua |
+| drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
+| switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
 
 The link (bench/link.inc) is the published one: a series-tuned primary driven through 1 Ohm and
 a parallel-tuned secondary. The amplitude of a bench is the secondary peak that its drive gives
@@ -122,11 +136,13 @@ device bypass ([spice] in signoff/lskrect.toml); doc/design_notes.rst says why.
 
 `make` runs the main job, the regulate bench at tt, and prints its figures. `make test` runs
 what CI runs: the short tests (the production trim script and one point of the generated drive),
-then `signoff run signoff/lskrect.toml` whole, with as many parallel runs as the machine's CPU
-quota (or its cores) allows. On two cores it takes about 6700 s (doc/design_notes.rst). `make review` runs the design-review benches,
-which are outside CI. The production trim is `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints
-the code that brings the measured mid-code output nearest 1.80 V and fails on a missing, garbled
-or out-of-range reading.
+then `make layout`, which draws the bridge and the gate multiplexer into build/layout, and
+`signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
+many parallel runs as the machine's CPU quota (or its cores) allows. On two cores it takes about
+6700 s (doc/design_notes.rst), of which the two block configurations take about 70 s. `make review`
+runs the design-review benches, which are outside CI. The production trim is
+`tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
+output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
 
 ## Tools
 
@@ -134,4 +150,6 @@ or out-of-range reading.
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
   pending list.
 - ngspice 45 and the sky130A PDK under $PDK_ROOT (sky130_fd_pr devices, sky130_fd_sc_hd cells).
+- Magic 8.3 and netgen for the layouts, and KLayout's Python module ($PYTHON_EXE) for the
+  pictures in doc/ (`make layout-png`).
 - tclsh 8.6 with tcltest, GNU make.
