@@ -147,9 +147,10 @@ Cost of the extracted blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One regulate run at tt (30 us) with the layout keys of both blocks in a scratch copy of
-signoff/lskrect.toml took 345 CPU-s, against 287 CPU-s with ``--schematic`` (both runs side by
-side on this machine, with the first gmux layout). The figures agree: off_duty_pct 65.27 and
-65.19 %, vout 1.7982 V in both.
+signoff/lskrect.toml took 355 CPU-s, against 287 CPU-s with ``--schematic``, so the extracted
+blocks cost about a quarter more. A first run on the earlier gmux layout took 345 CPU-s. Each
+run shared the machine with one other simulation. The figures agree: off_duty_pct 65.11 % and
+vout 1.7980 V extracted, 65.19 % and 1.7982 V on the schematic.
 
 Once the bridge's layout key is in signoff/lskrect.toml, the nine estimated wire loads of
 ip/lskrect.spice (cw_rfp, cw_rfn, cw_vout, cw_gp1, cw_gp2, cw_gn1, cw_gn2, cw_nw1, cw_nw2) are
