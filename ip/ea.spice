@@ -35,8 +35,8 @@ xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ Cp 4 pF
 
 * INTEGRATOR BOOST
 * The voltage across Rz is 1.25 times the output error, whatever the trim code. Beyond about
-* 25 mV across Rz (20 mV of output) a dead-zone transconductor adds up to 2.6 uA across Cz, in
-* at one plate and out at the other, so the integral catches up three times faster while the
+* 25 mV across Rz (20 mV of output) a dead-zone transconductor adds up to about 0.4 uA across
+* Cz, in at one plate and out at the other, so the integral catches up faster while the
 * proportional path is left alone. Inside the dead zone it carries nothing, so the
 * small-signal loop is unchanged. It is off while ready is low.
 xmbn pboost ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of ibias into the pmos unit
@@ -60,13 +60,19 @@ xmbtb xup pboost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 p
 xmbxa xdown xdown vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the excess only
 xmbxb xup xup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Up: into the integrator side, out of the plate side. Down: the reverse.
-xmbou integrator xup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x excess
-xmbcu kup xup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Up: into the integrator side, out of the plate side. Down: the reverse. One unit in series
+* with each output caps the boost near 0.4 uA. Uncapped, the integrator outran the output after
+* a 0.5 to 5 mA step at 2.4 V and the recovery overshot.
+xmblu1 lup pboost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, the cap
+xmbou integrator xup lup vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x excess
+xmblu2 lcu pboost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, the cap
+xmbcu kup xup lcu vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbku kup kup vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbsu plate kup vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbod plate xdown vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x excess
-xmbcd kdown xdown vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbld1 ldown pboost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, the cap
+xmbod plate xdown ldown vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x excess
+xmbld2 lcd pboost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, the cap
+xmbcd kdown xdown lcd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbkd kdown kdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbsd integrator kdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
