@@ -1,10 +1,10 @@
-linestep: preset, 2 mA, amplitude 2.4 V to 30 us, 2.85 V to 70 us, 3.3 V to 110 us
+linestep: preset, 2 mA, amplitude 2.4 V to 35 us, 2.85 V to 90 us, 3.3 V to 145 us
 .param code=8
 
 * SOURCES
 .include bench/drive.inc
 .include bench/link.inc
-vamp lk_amp 0 pwl(0 {drive_2p40} 30u {drive_2p40} 31u {drive_2p85} 70u {drive_2p85} 71u {drive_3p30})
+vamp lk_amp 0 pwl(0 {drive_2p40} 35u {drive_2p40} 36u {drive_2p85} 90u {drive_2p85} 91u {drive_3p30})
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
@@ -18,12 +18,12 @@ iload vout 0 dc 2m
 .control
 set num_threads=1
 save v(vout)
-tran 5n 110u 0 5n
-meas tran v24 avg v(vout) from=20u to=30u
-meas tran v285 avg v(vout) from=58u to=70u
-meas tran v33 avg v(vout) from=98u to=110u
-meas tran v285_early avg v(vout) from=36u to=48u
-meas tran v33_early avg v(vout) from=76u to=88u
+tran 5n 145u 0 5n
+meas tran v24 avg v(vout) from=22u to=35u
+meas tran v285 avg v(vout) from=77u to=90u
+meas tran v33 avg v(vout) from=132u to=145u
+meas tran v285_early avg v(vout) from=50u to=63u
+meas tran v33_early avg v(vout) from=105u to=118u
 let high = v24
 let low = v24
 if v285 gt high

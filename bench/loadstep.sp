@@ -1,4 +1,4 @@
-loadstep: preset, 0.5 mA to 25 us, 5 mA to 85 us, 0.5 mA to 93 us
+loadstep: preset, 0.5 mA to 30 us, 5 mA to 145 us, 0.5 mA to 153 us
 .param code=8
 
 * SOURCES
@@ -14,28 +14,28 @@ vamp lk_amp 0 {vdrv}
 .include bench/preset.inc
 
 * LOAD
-iload vout 0 pwl(0 0.5m 25u 0.5m 25.1u 5m 85u 5m 85.1u 0.5m)
+iload vout 0 pwl(0 0.5m 30u 0.5m 30.1u 5m 145u 5m 145.1u 0.5m)
 
 .control
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
-tran 5n 93u 0 5n
+tran 5n 153u 0 5n
 
 * LEVELS
-meas tran vlight avg v(vout) from=15u to=25u
-meas tran vheavy avg v(vout) from=65u to=85u
-meas tran vheavy_max max v(vout) from=65u to=85u
-meas tran vheavy_min min v(vout) from=65u to=85u
-meas tran vpeak max v(vout) from=85u to=93u
-meas tran ready_min min v(xdut.ready) from=0 to=93u
+meas tran vlight avg v(vout) from=20u to=30u
+meas tran vheavy avg v(vout) from=125u to=145u
+meas tran vheavy_max max v(vout) from=125u to=145u
+meas tran vheavy_min min v(vout) from=125u to=145u
+meas tran vpeak max v(vout) from=145u to=153u
+meas tran ready_min min v(xdut.ready) from=0 to=153u
 
 * STEP RESPONSE
 * vout averaged over 1 us, one PWM period, in 0.5 us steps after the 0.5 to 5 mA step.
-let steps = 118
+let steps = 228
 let smooth = vector(steps)
 let k = 0
 while k < steps
-  let t0 = 25u + k * 0.5u
+  let t0 = 30u + k * 0.5u
   let t1 = t0 + 1u
   meas tran window avg v(vout) from=$&t0 to=$&t1
   let smooth[k] = window
@@ -74,9 +74,9 @@ end
 * EFFICIENCY
 * Input power at rfp and rfn over 135 whole carrier periods at 5 mA.
 let pin = v(rfp) * i(vinp) + v(rfn) * i(vinn)
-let t_end = 65u + 135 / 6.78meg
-meas tran pin_avg avg pin from=65u to=$&t_end
-meas tran vout_pce avg v(vout) from=65u to=$&t_end
+let t_end = 125u + 135 / 6.78meg
+meas tran pin_avg avg pin from=125u to=$&t_end
+meas tran vout_pce avg v(vout) from=125u to=$&t_end
 let pce = 100 * vout_pce * 5m / pin_avg
 
 let fig_ripple_mv = 1000 * (vheavy_max - vheavy_min)

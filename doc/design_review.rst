@@ -129,3 +129,57 @@ against the circuit as built.
      - Fixed. At ss_cold and ff_hot the trim bench runs the same sample at its own corner at
        mid-code before switching to the chosen code, and untrimmed_v comes from that run.
      - vout_untrimmed_mismatch
+
+Review of the integrator boost
+------------------------------
+
+The integrator boost and the bias mirror change (``doc/design_notes.rst``, Large-signal path of
+the loop) were reviewed against the specification and the changed plan only. The review worked
+its cases by hand and with a cycle-averaged model of the loop (the bridge as a current source
+switched every half carrier period, the exact Rz, Cz and Cp network, the boost curve from a DC
+run, the 2 us filter and ovp). It ran no transistor simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Resolution
+     - Covered by
+   * - 1
+     - serious
+     - The first boost (up to 2.6 uA) winds the integrator up on a 0.5 to 5 mA step at 2.4 V.
+       The output dips 240 mV, the boost runs near 1.9 uA, the integrator climbs 38 mV/us
+       while the output recovers at only 28 mV/us, and the recovery overshoots by 83 mV. The
+       model gave 35, 33 and 28 % of second extremum (tt, ss_cold, ff_hot) against 3 to 11 %
+       for the linear loop.
+     - Fixed. One unit in series with each boost output caps it near 0.4 uA, which the model
+       put at 14, 17 and 12 %. Freezing the boost while ovp is asserted was also proposed and
+       is not built.
+     - loop_stability at 2.4 and 3.3 V, recovery_us of loadstep
+   * - 2
+     - moderate
+     - The boost pair (low-threshold PMOS) runs out of input range near vea 1.0 V at tt and
+       0.86 V at ss_cold, and lower still while vdd dips under a load step. At 5 mA and 2.4 V
+       the loop needs vea near 0.9 to 1.0 V, so the boost is off for the heavy-load recovery
+       there and the linear loop acts alone.
+     - Open. The boost fades out rather than acting wrongly. A complementary input or sensing
+       the divider current would extend it.
+     - loadstep at 2.4 V (ripple, load_regulation, loop_stability)
+   * - 3
+     - moderate
+     - The low-threshold bias diode still needs 0.75 to 0.89 V, so at ss_cold the follower sits
+       at the edge of triode and the resistor sees 0.884 V. At 1.62 V the currents fall by
+       about 19 %, and while vref tracks in start-up the bias runs at about half current.
+     - Open. At the 1.8 V of every corner the currents are 94 to 114 % of 2 uA (bias_level).
+       Driving the mirror gate from the amplifier and putting the resistor on the PMOS drain
+       would remove the follower from the stack, at the cost of compensating a two-stage loop.
+     - bias_level, bias_startup; ``make review-crossings`` at 1.62 V
+   * - 4
+     - minor
+     - With the bias at its level the saw runs at 0.85 to 1.12 MHz, and the longer period at
+       ss_cold raises the 5 mA ripple a little.
+     - Accepted.
+     - ripple at ss_cold

@@ -82,8 +82,8 @@ xmbsd integrator kdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 * release the loop with a large false error. The string draws 45 uA during start-up only.
 xmhalf halftop ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once ready
 xrhalf1 halftop half vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, 0.8 us against Cz
-xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.6 kOhm
-xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12.4 kOhm, low = 0.31 vdd = the preset
+xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=7.56 $ 8.7 kOhm
+xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=10.48 $ 11.3 kOhm, low = 0.283 vdd = the preset
 xmczn plate ready vfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with Rz 250k
 xmczp plate hold vfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmchn plate hold half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -102,12 +102,14 @@ xmtapn tap hold minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmtapp tap ready minus vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESET DIVIDER
-* While ready is low the amplifier servos a tap 3/11 of the way from vea to vdd onto vref,
-* so vea settles at (vref - 3/11 vdd) / (8/11), 0.56 V at 1.8 V. The pair never has to
-* work at a 0.56 V common mode this way.
+* While ready is low the amplifier servos a tap 0.288 of the way from vea to vdd onto vref,
+* so vea settles at (vref - 0.288 vdd) / 0.712, 0.52 V at release (vdd 1.84 V). The pair
+* never has to work at a 0.52 V common mode this way. The level sits between the needs of
+* the corners at 1 mA (0.43 V at ff_hot to 0.56 V at ss_cold), and the integrator boost
+* takes out the rest after release.
 xmdivider top ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider off once ready
-xrtop top tap vss sky130_fd_pr__res_high_po w=1 l=894 $ 291k, 8 of 11 parts
-xrbottom tap vea vss sky130_fd_pr__res_high_po w=1 l=335 $ 109k, 3 of 11 parts
+xrtop top tap vss sky130_fd_pr__res_high_po w=1 l=875 $ 285k
+xrbottom tap vea vss sky130_fd_pr__res_high_po w=1 l=354 $ 115k
 xcspeedup vea tap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, cancels the tap pole against the input gate
 
 .ends ea
