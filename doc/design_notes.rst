@@ -71,6 +71,88 @@ than 7 % would again stop at the limit, so the margin is thin, and the next cut 
 the circuit: the 20 us integral tail of the loop (Rz Cz) and the slow recovery of a 5 mA step
 set the length of every preset window, of loadstep and of linestep.
 
+Large-signal path of the loop
+-----------------------------
+
+The small-signal loop is kept (two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover
+near 20 kHz). What it lacked is speed on large errors: the integral moves at the divider's error
+current (output error / 200 kOhm) into 80 pF, 2 to 4 mV/us for 30 to 60 mV of error, and every
+start-up, load step and preset bench waited on that 20 us tail. We looked at the startup deck
+with vea, the integrator node and vout written out (scratch deck, 70 us, 2.4 V, 1 mA, schematic,
+commit 4477d8b). After ready the integrator still had to move by 40 mV at tt, 20 mV at ss_cold
+and 110 mV at ff_hot from the 0.56 V preset, and ff_hot took 28 us to do it.
+
+Integrator boost
+~~~~~~~~~~~~~~~~
+
+The voltage across Rz is Rz times the divider's error current, which is 1.25 times the output
+error against the trimmed target, whatever the code. A dead-zone transconductor in ea senses it
+with a low-threshold PMOS pair in weak inversion (vea through a 500 kOhm, 4 pF filter against the
+integrator node). Each side current is compared with 5/9 of the pair's tail, both drawn from one
+PMOS unit, and the excess of a side is mirrored across Cz, in at one plate and out at the other.
+The divider still sets the current through Rz, so the proportional path is unchanged, and inside
+the dead zone the boost carries nothing. Its mirrors are held off while ready is low.
+
+A DC run of the boost alone (ideal 2 uA reference, tt) gives zero inside about 12 mV across Rz,
+0.15 uA at 30 mV, 0.25 uA at 50 mV and 0.39 uA from about 150 mV on, against the linear integral
+current of 0.2 uA at 40 mV of output error. Three faults were met on the way:
+
+- The first cut had a tail of 1.5 uA and thresholds of 1 uA from mirrors of different widths.
+  Its dead zone was 70 mV wide, and start-up at ff_hot was unchanged (51.5 us).
+- Wider pairs and nine tail units against five threshold units made the zone about 15 mV
+  wide, but the PWM ripple on vea, rectified by the dead zone, left a net current across Cz and
+  moved the output 10 to 15 mV. The 2 us filter on the vea input took it out.
+- Uncapped, the boost reached 2.6 uA. The review of the change (doc/design_review.rst) showed
+  with a cycle-averaged model that it winds the integrator up on a 0.5 to 5 mA step at 2.4 V, with
+  a recovery overshoot of 28 to 35 %. One unit in series with each output now caps it near 0.4 uA.
+
+Bias headroom
+~~~~~~~~~~~~~
+
+The block bench of bias (bias_loop) showed that the bias loop never regulated. Its output mirror
+diode, a thick-threshold PMOS of 4/2 um, needed 1.15 V at 2 uA, so the follower that puts vref
+across the resistor had its drain below its source, and the resistor saw 0.59 to 0.73 V. Every
+bias current in the macro was 61 to 89 % of its 2 uA, and the saw ran at 0.68 MHz at ss_cold.
+The diode and its six outputs are now low-threshold PMOS of the same size. ``signoff sim
+bias_loop`` and ``bias_saw_start`` at the three corners give 0.884 to 0.891 V on the resistor,
+1.87 to 2.27 uA, and a clock of 0.85 to 1.12 MHz. Every block now runs at its designed current,
+which moved the vea that each load needs by up to 30 mV downwards.
+
+Start-up runs
+~~~~~~~~~~~~~
+
+The same scratch deck at each corner (2.4 V, 1 mA, settling to 20 mV of the 60 to 70 us level,
+the extracted bridge and gmux in the last two rows):
+
+================================== ====== ======= ======= ================================
+Circuit                            tt     ss_cold ff_hot  Remark
+================================== ====== ======= ======= ================================
+before (commit 4477d8b)            38.5   36.0    50.5    ff_hot integrator 110 mV high
+boost, first cut                   38.5   36.0    51.5    dead zone 70 mV wide
+boost, 15 mV zone, no filter       42.0   46.0    31.5    output moved by rectified ripple
+boost capped, bias fixed           47.5   42.5    37.5    preset 0.56 V now high everywhere
+same, preset 0.52 V at release     41.0   38.5    33.5    kept
+================================== ====== ======= ======= ================================
+
+ff_hot now meets 40 us with room, and tt misses by 1 us. Released at about 1.84 V, 40 mV above
+its target, the loop drives the integrator down, and at tt the boost takes it some 30 mV past its
+need before the output has come down. The output then returns from 15 mV low on the linear tail
+(1.783 V at 60 us against about 1.80 V). startup_time stays pending with these figures.
+
+Load step
+~~~~~~~~~
+
+The loadstep deck with vea and the integrator written out (2.4 V at tt and ss_cold, 3.3 V at
+ff_hot, boost capped, bias fixed, extracted bridge and gmux) showed that the 0.5 to 5 mA step at
+2.4 V is limited by power, not by the loop. The output falls by 270 mV, vea runs into the top of
+its range (1.05 V at tt, where vdd itself has fallen to 1.53 V), and the output climbs back at
+the spare current of the link, 8 mV/us at tt and 4 mV/us at ss_cold. It was still 17 mV low 59 us
+after the step at ss_cold. A heavy window read 40 to 60 us after the step therefore gave 66 to 70
+mV of ripple and 10.7 mV/mA at ss_cold, which is the recovery and not the regulation. The heavy
+window is back at 95 to 115 us after the step. At 3.3 V (ff_hot) the output is back within
+10 mV about 30 us after the step and overshoots by 28 mV (ringing 7.6 %). The boost pair runs out
+of input range near vea 1.0 V, so it adds nothing to the heavy-load recovery at 2.4 V.
+
 Layout of the power stage
 -------------------------
 

@@ -1,18 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain bridge*.mag bridge.gds]
 snap internal
 
 # HELPERS
-proc box_um {x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-}
-
-proc shape {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # square via of side size centred on x y
 proc via {layer x y {size 0.26}} {
     set h [expr {$size / 2.0}]
@@ -24,14 +16,6 @@ proc device {name type params} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $params]
     save $name
-}
-
-proc probe {layers x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    select area $layers
-    set bounds [lmap v [select bbox] {expr {$v / 200.0}}]
-    select clear
-    return $bounds
 }
 
 # Strip k of an nf-finger device sits at (k - nf/2) pitches from its centre, gate j half a pitch right of strip j.

@@ -1,26 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain gmux*.mag gmux.gds]
 snap internal
 
 # HELPERS
-proc box_um {x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-}
-
-proc shape {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc probe {layers x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    select area $layers
-    set bounds [lmap v [select bbox] {expr {$v / 200.0}}]
-    select clear
-    return $bounds
-}
-
 # Every device is contacted at the bottom of its gates only, so that the strips leave upwards on metal1.
 proc device {name type w l nf} {
     load $name

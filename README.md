@@ -99,11 +99,11 @@ keys are not in that configuration yet.
 | gmux | ip/gmux.spice | level shifter and transmission gates on a PMOS gate (opposite terminal or vout) |
 | ndrv | ip/ndrv.spice | common-gate comparator and driver of one NMOS, force input |
 | divider | ip/divider.spice | feedback string with 4-bit trim, separate string for the ready and ovp taps |
-| ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp |
+| ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp, dead-zone integrator boost |
 | cmp | ip/cmp.spice | continuous-time two-stage comparator with a low-threshold PMOS pair (PWM) |
 | cmp_rdy | ip/cmp_rdy.spice | two-stage comparator with a large NMOS pair, sized for offset (ready and ovp) |
 | saw | ip/saw.spice | resistor-set ramp on a MIM, Schmitt-trigger reset, clock |
-| bias | ip/bias.spice | vref across a res_high_po sets every bias current |
+| bias | ip/bias.spice | vref across a res_high_po sets every bias current, low-threshold output mirror |
 | hold | ip/hold.spice | power-on detector, tap selection, ready latch and ovp |
 | ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap (sky130_fd_sc_hd cells) |
 | lskrect | ip/lskrect.spice | top level, instances and wire loads only |
@@ -113,9 +113,9 @@ keys are not in that configuration yet.
 | Bench | Run | Figures |
 |---|---|---|
 | regulate | preset, the corner's amplitude, 2 mA, 30 us, window 15 to 30 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns |
-| trim | command (bench/trim.tcl): mid-code at tt (35 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (35 us) and with that code (25 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code |
-| loadstep | preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v |
-| linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv |
+| trim | command (bench/trim.tcl): mid-code at tt (30 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (30 us) and with that code (22 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code |
+| loadstep | preset, 0.5 mA to 30 us, 5 mA to 145 us, 0.5 mA to 153 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us |
+| linestep | preset, 2 mA, amplitude 2.4 V to 35 us, 2.85 V to 90 us, 3.3 V to 145 us, each read over its last 13 us | line_reg_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
 | iq | preset, amplitude 2.85 V, no load, 30 us | iq_ua |
@@ -124,6 +124,7 @@ keys are not in that configuration yet.
 | bias_loop | bias alone, 10 mV steps of vref, 14 us | ringing_pct, step_mv, vset_v, ib_ua |
 | bias_saw_start | bias and saw, vdd from 0 V over 20 us, 34 us | level_pct, start_us, clock_us, freq_mhz |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
+| startup_load, startup_sink (review) | from 0 V into 360 Ohm, or a 5 mA sink that pgood switches on, 100 us (`make review-large-signal`) | ready_us, vout_v, dip_mv |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
 
 The link (bench/link.inc) is the published one: a series-tuned primary driven through 1 Ohm and
