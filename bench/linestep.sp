@@ -1,10 +1,10 @@
-linestep: preset, 2 mA, amplitude 2.4 V to 35 us, 2.85 V to 90 us, 3.3 V to 145 us
+linestep: preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us
 .param code=8
 
 * SOURCES
 .include bench/drive.inc
 .include bench/link.inc
-vamp lk_amp 0 pwl(0 {drive_2p40} 35u {drive_2p40} 36u {drive_2p85} 90u {drive_2p85} 91u {drive_3p30})
+vamp lk_amp 0 pwl(0 {drive_2p40} 40u {drive_2p40} 41u {drive_2p85} 105u {drive_2p85} 106u {drive_3p30})
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
@@ -18,12 +18,12 @@ iload vout 0 dc 2m
 .control
 set num_threads=1
 save v(vout)
-tran 5n 145u 0 5n
-meas tran v24 avg v(vout) from=22u to=35u
-meas tran v285 avg v(vout) from=77u to=90u
-meas tran v33 avg v(vout) from=132u to=145u
-meas tran v285_early avg v(vout) from=50u to=63u
-meas tran v33_early avg v(vout) from=105u to=118u
+tran 5n 170u 0 5n
+meas tran v24 avg v(vout) from=25u to=40u
+meas tran v285 avg v(vout) from=90u to=105u
+meas tran v33 avg v(vout) from=155u to=170u
+meas tran v285_early avg v(vout) from=65u to=80u
+meas tran v33_early avg v(vout) from=130u to=145u
 let high = v24
 let low = v24
 if v285 gt high

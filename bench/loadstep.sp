@@ -1,4 +1,4 @@
-loadstep: preset, 0.5 mA to 30 us, 5 mA to 145 us, 0.5 mA to 153 us
+loadstep: preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us
 .param code=8
 
 * SOURCES
@@ -14,20 +14,20 @@ vamp lk_amp 0 {vdrv}
 .include bench/preset.inc
 
 * LOAD
-iload vout 0 pwl(0 0.5m 30u 0.5m 30.1u 5m 145u 5m 145.1u 0.5m)
+iload vout 0 pwl(0 0.5m 40u 0.5m 40.1u 5m 155u 5m 155.1u 0.5m)
 
 .control
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
-tran 5n 153u 0 5n
+tran 5n 163u 0 5n
 
 * LEVELS
-meas tran vlight avg v(vout) from=20u to=30u
-meas tran vheavy avg v(vout) from=125u to=145u
-meas tran vheavy_max max v(vout) from=125u to=145u
-meas tran vheavy_min min v(vout) from=125u to=145u
-meas tran vpeak max v(vout) from=145u to=153u
-meas tran ready_min min v(xdut.ready) from=0 to=153u
+meas tran vlight avg v(vout) from=30u to=40u
+meas tran vheavy avg v(vout) from=135u to=155u
+meas tran vheavy_max max v(vout) from=135u to=155u
+meas tran vheavy_min min v(vout) from=135u to=155u
+meas tran vpeak max v(vout) from=155u to=163u
+meas tran ready_min min v(xdut.ready) from=0 to=163u
 
 * STEP RESPONSE
 * vout averaged over 1 us, one PWM period, in 0.5 us steps after the 0.5 to 5 mA step.
@@ -35,7 +35,7 @@ let steps = 228
 let smooth = vector(steps)
 let k = 0
 while k < steps
-  let t0 = 30u + k * 0.5u
+  let t0 = 40u + k * 0.5u
   let t1 = t0 + 1u
   meas tran window avg v(vout) from=$&t0 to=$&t1
   let smooth[k] = window
@@ -74,9 +74,9 @@ end
 * EFFICIENCY
 * Input power at rfp and rfn over 135 whole carrier periods at 5 mA.
 let pin = v(rfp) * i(vinp) + v(rfn) * i(vinn)
-let t_end = 125u + 135 / 6.78meg
-meas tran pin_avg avg pin from=125u to=$&t_end
-meas tran vout_pce avg v(vout) from=125u to=$&t_end
+let t_end = 135u + 135 / 6.78meg
+meas tran pin_avg avg pin from=135u to=$&t_end
+meas tran vout_pce avg v(vout) from=135u to=$&t_end
 let pce = 100 * vout_pce * 5m / pin_avg
 
 let fig_ripple_mv = 1000 * (vheavy_max - vheavy_min)

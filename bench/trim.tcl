@@ -44,7 +44,7 @@ proc typical_header {text} {
 
 # DECK
 # Every run starts from the regulating preset at 2 mA and code, and averages vout over the end of
-# the run: 15 to 30 us at mid-code, 10 to 22 us with the chosen code, whose level is near the
+# the run: 15 to 35 us at mid-code, 10 to 25 us with the chosen code, whose level is near the
 # 1.80 V preset already.
 proc write_deck {name header code t_from t_stop} {
     global root rundir env
@@ -105,14 +105,14 @@ spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdg
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
     if {$env(SIGNOFF_CORNER) eq "tt"} {
-        write_deck mid $env(SIGNOFF_HEADER) 8 15u 30u
+        write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
         set untrimmed [figure [simulate mid] vout_v]
         set untrimmed_typical $untrimmed
     } else {
         spit [file join $rundir header_tt.spice] [typical_header $header]
-        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 30u
+        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u
         set untrimmed_typical [figure [simulate mid_tt] vout_v]
-        write_deck mid $env(SIGNOFF_HEADER) 8 15u 30u
+        write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
         set untrimmed [figure [simulate mid] vout_v]
     }
     set code [exec tclsh [file join $root trim trim.tcl] $untrimmed_typical]
@@ -121,7 +121,7 @@ if {[catch {
         # corner or sample, so its output is that run's.
         set trimmed $untrimmed
     } else {
-        write_deck trimmed $env(SIGNOFF_HEADER) $code 10u 22u
+        write_deck trimmed $env(SIGNOFF_HEADER) $code 10u 25u
         set trimmed [figure [simulate trimmed] vout_v]
     }
 } message]} {
