@@ -71,11 +71,24 @@ than 7 % would again stop at the limit, so the margin is thin, and the next cut 
 the circuit: the 20 us integral tail of the loop (Rz Cz) and the slow recovery of a 5 mA step
 set the length of every preset window, of loadstep and of linestep.
 
+Two-core timing of this state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The state after the layout, the block benches and the ready comparator was not timed on two
+cores. A two-core run of commit 066a177 (clean clone, ``taskset -c 0,1``, empty HOME, with the
+boost) was stopped after 32 minutes. Its runs took 11 s per us of simulated time (a 30 us
+mid-code trim run in 5.6 min at tt) against the 4.3 s/us of the CI run of 2061019. The circuit of
+commit 4477d8b ran at 9.6 s/us on the same machine (regulate at tt, 287 CPU-s with one other
+simulation beside it), so most of the difference is the machine, and the boost added about 15 %.
+At 9.6 s/us the 2600 us of the benches need about 25000 CPU-s, which two cores cannot give in
+7200 s. On eight cores the runs slowed to about 20 s/us each. The eight-core CI run of the state
+that is committed is given in the next paragraph.
+
 Large-signal path of the loop
 -----------------------------
 
-The small-signal loop is kept (two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover
-near 20 kHz). What it lacked is speed on large errors: the integral moves at the divider's error
+The small-signal loop (two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near
+20 kHz) lacks speed on large errors: the integral moves at the divider's error
 current (output error / 200 kOhm) into 80 pF, 2 to 4 mV/us for 30 to 60 mV of error, and every
 start-up, load step and preset bench waited on that 20 us tail. We looked at the startup deck
 with vea, the integrator node and vout written out (scratch deck, 70 us, 2.4 V, 1 mA, schematic,
@@ -85,7 +98,8 @@ and 110 mV at ff_hot from the 0.56 V preset, and ff_hot took 28 us to do it.
 Integrator boost
 ~~~~~~~~~~~~~~~~
 
-The voltage across Rz is Rz times the divider's error current, which is 1.25 times the output
+An integrator boost was built, run and taken out again. The circuit in ip/ea.spice is the one
+without it. The voltage across Rz is Rz times the divider's error current, which is 1.25 times the output
 error against the trimmed target, whatever the code. A dead-zone transconductor in ea senses it
 with a low-threshold PMOS pair in weak inversion (vea through a 500 kOhm, 4 pF filter against the
 integrator node). Each side current is compared with 5/9 of the pair's tail, both drawn from one
@@ -93,7 +107,7 @@ PMOS unit, and the excess of a side is mirrored across Cz, in at one plate and o
 The divider still sets the current through Rz, so the proportional path is unchanged, and inside
 the dead zone the boost carries nothing. Its mirrors are held off while ready is low.
 
-A DC run of the boost alone (ideal 2 uA reference, tt) gives zero inside about 12 mV across Rz,
+A DC run of the last boost alone (ideal 2 uA reference, tt) gives zero inside about 12 mV across Rz,
 0.15 uA at 30 mV, 0.25 uA at 50 mV and 0.39 uA from about 150 mV on, against the linear integral
 current of 0.2 uA at 40 mV of output error. Three faults were met on the way:
 
@@ -104,7 +118,20 @@ current of 0.2 uA at 40 mV of output error. Three faults were met on the way:
   moved the output 10 to 15 mV. The 2 us filter on the vea input took it out.
 - Uncapped, the boost reached 2.6 uA. The review of the change (doc/design_review.rst) showed
   with a cycle-averaged model that it winds the integrator up on a 0.5 to 5 mA step at 2.4 V, with
-  a recovery overshoot of 28 to 35 %. One unit in series with each output now caps it near 0.4 uA.
+  a recovery overshoot of 28 to 35 %. One unit in series with each output then capped it near
+  0.4 uA. That last boost is in ip/ea.spice of commit 066a177.
+
+The boost failed on mismatch. In an eight-core CI run of commit cd25e29 (clean clone, stopped
+before the end), the trim bench read mid-code outputs of 1.859, 1.811, 1.801 and 1.823 V on
+the first four samples at tt, where the circuit without the boost reads 1.785 to 1.810 V. The
+first sample, trimmed to code 0, then read 1.702 V, and the fourth, at code 5, 1.777 V, both
+outside 1.78 to 1.82 V. Its threshold and side mirrors are single devices of 1 to 2 um, so a few
+per cent of mismatch shifts the dead zone by tens of millivolts. A shifted zone leaves a standing
+boost current of up to 0.4 uA through the 200 kOhm of the feedback string, which moves the
+output by up to 80 mV and makes its level depend on the way it was reached. The same run read
+1.817 V at ff_hot with no mismatch. A boost that holds under mismatch needs its threshold set by
+devices sized for matching, or a threshold that does not come from a current ratio, and it has
+to be rerun with the trim samples before it comes back.
 
 Bias headroom
 ~~~~~~~~~~~~~
@@ -113,10 +140,13 @@ The block bench of bias (bias_loop) showed that the bias loop never regulated. I
 diode, a thick-threshold PMOS of 4/2 um, needed 1.15 V at 2 uA, so the follower that puts vref
 across the resistor had its drain below its source, and the resistor saw 0.59 to 0.73 V. Every
 bias current in the macro was 61 to 89 % of its 2 uA, and the saw ran at 0.68 MHz at ss_cold.
-The diode and its six outputs are now low-threshold PMOS of the same size. ``signoff sim
-bias_loop`` and ``bias_saw_start`` at the three corners give 0.884 to 0.891 V on the resistor,
-1.87 to 2.27 uA, and a clock of 0.85 to 1.12 MHz. Every block now runs at its designed current,
-which moved the vea that each load needs by up to 30 mV downwards.
+With the diode and its six outputs made low-threshold PMOS of the same size, ``signoff sim
+bias_loop`` and ``bias_saw_start`` at the three corners gave 0.884 to 0.891 V on the resistor,
+1.87 to 2.27 uA and a clock of 0.85 to 1.12 MHz, and every bias row was met. Every block then
+ran at its designed current, which moved the vea that each load needs by up to 30 mV. The
+whole-circuit benches were run with this change only together with the boost, so it was taken
+out with the boost, and the bias rows stay pending. The presets of the benches (bench/vea_2ma.inc
+and the others) must be read again at the new currents when it comes back.
 
 Start-up runs
 ~~~~~~~~~~~~~
@@ -131,13 +161,14 @@ before (commit 4477d8b)            38.5   36.0    50.5    ff_hot integrator 110 
 boost, first cut                   38.5   36.0    51.5    dead zone 70 mV wide
 boost, 15 mV zone, no filter       42.0   46.0    31.5    output moved by rectified ripple
 boost capped, bias fixed           47.5   42.5    37.5    preset 0.56 V now high everywhere
-same, preset 0.52 V at release     41.0   38.5    33.5    kept
+same, preset 0.52 V at release     41.0   38.5    33.5    last state of the boost
 ================================== ====== ======= ======= ================================
 
-ff_hot now meets 40 us with room, and tt misses by 1 us. Released at about 1.84 V, 40 mV above
+With the boost ff_hot met 40 us with room, and tt missed by 1 us. Released at about 1.84 V, 40 mV above
 its target, the loop drives the integrator down, and at tt the boost takes it some 30 mV past its
 need before the output has come down. The output then returns from 15 mV low on the linear tail
-(1.783 V at 60 us against about 1.80 V). startup_time stays pending with these figures.
+(1.783 V at 60 us against about 1.80 V). With the boost out, startup_time stays pending with
+the figures of the circuit without it.
 
 Load step
 ~~~~~~~~~
@@ -149,7 +180,7 @@ its range (1.05 V at tt, where vdd itself has fallen to 1.53 V), and the output 
 the spare current of the link, 8 mV/us at tt and 4 mV/us at ss_cold. It was still 17 mV low 59 us
 after the step at ss_cold. A heavy window read 40 to 60 us after the step therefore gave 66 to 70
 mV of ripple and 10.7 mV/mA at ss_cold, which is the recovery and not the regulation. The heavy
-window is back at 95 to 115 us after the step. At 3.3 V (ff_hot) the output is back within
+window stays at 95 to 115 us after the step. At 3.3 V (ff_hot) the output is back within
 10 mV about 30 us after the step and overshoots by 28 mV (ringing 7.6 %). The boost pair runs out
 of input range near vea 1.0 V, so it adds nothing to the heavy-load recovery at 2.4 V.
 

@@ -134,7 +134,9 @@ Review of the integrator boost
 ------------------------------
 
 The integrator boost and the bias mirror change (``doc/design_notes.rst``, Large-signal path of
-the loop) were reviewed against the specification and the changed plan only. The review worked
+the loop) were reviewed against the specification and the changed plan only. Both were later
+taken out of the circuit again: the boost moved the output of mismatch samples by up to 57 mV,
+and the bias change had been run on the whole circuit only together with the boost. The review worked
 its cases by hand and with a cycle-averaged model of the loop (the bridge as a current source
 switched every half carrier period, the exact Rz, Cz and Cp network, the boost curve from a DC
 run, the 2 us filter and ovp). It ran no transistor simulation.
@@ -155,9 +157,9 @@ run, the 2 us filter and ovp). It ran no transistor simulation.
        while the output recovers at only 28 mV/us, and the recovery overshoots by 83 mV. The
        model gave 35, 33 and 28 % of second extremum (tt, ss_cold, ff_hot) against 3 to 11 %
        for the linear loop.
-     - Fixed. One unit in series with each boost output caps it near 0.4 uA, which the model
-       put at 14, 17 and 12 %. Freezing the boost while ovp is asserted was also proposed and
-       is not built.
+     - A unit in series with each boost output capped it near 0.4 uA, which the model put at
+       14, 17 and 12 %. Freezing the boost while ovp is asserted was also proposed and was not
+       built. The boost is now out of the circuit.
      - loop_stability at 2.4 and 3.3 V, recovery_us of loadstep
    * - 2
      - moderate
@@ -165,21 +167,22 @@ run, the 2 us filter and ovp). It ran no transistor simulation.
        0.86 V at ss_cold, and lower still while vdd dips under a load step. At 5 mA and 2.4 V
        the loop needs vea near 0.9 to 1.0 V, so the boost is off for the heavy-load recovery
        there and the linear loop acts alone.
-     - Open. The boost fades out rather than acting wrongly. A complementary input or sensing
-       the divider current would extend it.
+     - Open for a later boost. It fades out rather than acting wrongly. A complementary input
+       or sensing the divider current would extend it.
      - loadstep at 2.4 V (ripple, load_regulation, loop_stability)
    * - 3
      - moderate
      - The low-threshold bias diode still needs 0.75 to 0.89 V, so at ss_cold the follower sits
        at the edge of triode and the resistor sees 0.884 V. At 1.62 V the currents fall by
        about 19 %, and while vref tracks in start-up the bias runs at about half current.
-     - Open. At the 1.8 V of every corner the currents are 94 to 114 % of 2 uA (bias_level).
-       Driving the mirror gate from the amplifier and putting the resistor on the PMOS drain
-       would remove the follower from the stack, at the cost of compensating a two-stage loop.
+     - Open. With the low-threshold mirror the currents were 94 to 114 % of 2 uA at the 1.8 V
+       of every corner. Driving the mirror gate from the amplifier and putting the resistor on
+       the PMOS drain would remove the follower from the stack, at the cost of compensating a
+       two-stage loop. The circuit keeps the first mirror for now (pending bias rows).
      - bias_level, bias_startup; ``make review-crossings`` at 1.62 V
    * - 4
      - minor
      - With the bias at its level the saw runs at 0.85 to 1.12 MHz, and the longer period at
        ss_cold raises the 5 mA ripple a little.
-     - Accepted.
+     - Accepted for the bias change when it returns.
      - ripple at ss_cold

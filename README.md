@@ -84,7 +84,7 @@ keys are not in that configuration yet.
 | Parameter | Value |
 |---|---|
 | Carrier | 6.78 MHz |
-| PWM clock | 1 MHz (0.84 to 1.18 MHz over corners, unit bench of saw) |
+| PWM clock | 1 MHz by design; 0.81, 0.68 and 0.98 MHz at tt, ss_cold and ff_hot (bias_saw_start, schematic), because the bias currents are low (pending bias rows) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
@@ -99,11 +99,11 @@ keys are not in that configuration yet.
 | gmux | ip/gmux.spice | level shifter and transmission gates on a PMOS gate (opposite terminal or vout) |
 | ndrv | ip/ndrv.spice | common-gate comparator and driver of one NMOS, force input |
 | divider | ip/divider.spice | feedback string with 4-bit trim, separate string for the ready and ovp taps |
-| ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp, dead-zone integrator boost |
+| ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp |
 | cmp | ip/cmp.spice | continuous-time two-stage comparator with a low-threshold PMOS pair (PWM) |
 | cmp_rdy | ip/cmp_rdy.spice | two-stage comparator with a large NMOS pair, sized for offset (ready and ovp) |
 | saw | ip/saw.spice | resistor-set ramp on a MIM, Schmitt-trigger reset, clock |
-| bias | ip/bias.spice | vref across a res_high_po sets every bias current, low-threshold output mirror |
+| bias | ip/bias.spice | vref across a res_high_po sets every bias current |
 | hold | ip/hold.spice | power-on detector, tap selection, ready latch and ovp |
 | ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap (sky130_fd_sc_hd cells) |
 | lskrect | ip/lskrect.spice | top level, instances and wire loads only |
@@ -113,9 +113,9 @@ keys are not in that configuration yet.
 | Bench | Run | Figures |
 |---|---|---|
 | regulate | preset, the corner's amplitude, 2 mA, 30 us, window 15 to 30 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns |
-| trim | command (bench/trim.tcl): mid-code at tt (30 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (30 us) and with that code (22 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code |
-| loadstep | preset, 0.5 mA to 30 us, 5 mA to 145 us, 0.5 mA to 153 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us |
-| linestep | preset, 2 mA, amplitude 2.4 V to 35 us, 2.85 V to 90 us, 3.3 V to 145 us, each read over its last 13 us | line_reg_mv |
+| trim | command (bench/trim.tcl): mid-code at tt (35 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (35 us) and with that code (25 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code |
+| loadstep | preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us |
+| linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
 | iq | preset, amplitude 2.85 V, no load, 30 us | iq_ua |
@@ -144,8 +144,9 @@ device bypass ([spice] in signoff/lskrect.toml); doc/design_notes.rst says why.
 what CI runs: the short tests (the production trim script and one point of the generated drive),
 then `make layout`, which draws the bridge and the gate multiplexer into build/layout, and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
-many parallel runs as the machine's CPU quota (or its cores) allows. On two cores it takes about
-6700 s (doc/design_notes.rst), of which the two block configurations take about 70 s. `make review`
+many parallel runs as the machine's CPU quota (or its cores) allows. It is not timed on two cores
+in this state, and by the cost measured here it would not finish there in 7200 s
+(doc/design_notes.rst, Cost of CI). The two block configurations take about 70 s. `make review`
 runs the design-review benches, which are outside CI. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
