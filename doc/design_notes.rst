@@ -81,8 +81,15 @@ mid-code trim run in 5.6 min at tt) against the 4.3 s/us of the CI run of 206101
 commit 4477d8b ran at 9.6 s/us on the same machine (regulate at tt, 287 CPU-s with one other
 simulation beside it), so most of the difference is the machine, and the boost added about 15 %.
 At 9.6 s/us the 2600 us of the benches need about 25000 CPU-s, which two cores cannot give in
-7200 s. On eight cores the runs slowed to about 20 s/us each. The eight-core CI run of the state
-that is committed is given in the next paragraph.
+7200 s. On eight cores the runs slowed to about 16 s/us each (20 s/us with the boost).
+
+CI of commit 5f7e525 (``.ci/run`` on a clean clone, all eight cores, empty HOME, ``signoff run
+-j 8``) took 5117 s of wall time: 4727 s for the rows of signoff/lskrect.toml, 222 s for the
+planted fault, and about 100 s for the layouts and their two configurations. Its verdicts were
+SIGNOFF OPEN for lskrect and bridge and SIGNOFF PASS for gmux. signoff started the benches in
+the order of signoff/lskrect.toml, so the third linestep run could start only after 55 minutes
+and ended last. The benches are now listed longest first (commit 45c72ff), which changes no
+figure. That order is not timed yet.
 
 Large-signal path of the loop
 -----------------------------

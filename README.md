@@ -25,34 +25,43 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below is from transistor schematics with junction areas and estimated wire loads
-(no layout is extracted yet). They come from `signoff run signoff/lskrect.toml` in the CI run
-of commit 2061019 (`.ci/run` on a clean clone, two cores, empty HOME, verdict SIGNOFF OPEN). Pending
-rows are listed with their reasons in `signoff/pending`. The preset benches read their windows
-15 to 40 us after the start, so a figure that compares two levels (load and line regulation)
-keeps part of the loop's 20 us settling tail and errs on the high side (doc/design_notes.rst).
+Every figure below is from transistor schematics with junction areas and estimated wire loads,
+except the two block rows of the drawn blocks, which are from their extracted layouts. They come
+from `.ci/run` on a clean clone of commit 5f7e525, on eight cores with an empty HOME (the
+`signoff run` of each configuration; verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux).
+Pending rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 65.7 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 62.3 to 71.3 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.801 to 1.802 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.785 to 1.810 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.801 to 1.803 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.788 to 1.807 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 38.3 mV | ss_cold, 2.4 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 2.15 mV/mA | ss_cold, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 3.8 % | ff_hot, 2.4 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 17.2 mV | tt | met |
-| vgs_max, any 5 V device | at most 5.0 V | 2.64 V | tt, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 39, 36 and 48.5 us | ff_hot misses | pending |
-| startup_level | 1.74 to 1.86 V | 1.793 to 1.804 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 87.1 uA | tt | met |
-| efficiency at 5 mA (stretch) | at least 55 % | 71.3 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 53.6 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.907 V | ss_cold, 3.3 V | met |
-| ready_held_loadstep (own row) | at least 1.2 V | 1.504 V | ff_hot, 2.4 V | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 65.4 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 62.4 to 71.0 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.798 to 1.802 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.791 to 1.815 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.798 to 1.802 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.788 to 1.805 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 38.6 mV | ss_cold, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 2.46 mV/mA | ff_hot, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 2.7 % | ss_cold, 3.3 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 13.3 mV | ff_hot | met |
+| vgs_max, any 5 V device | at most 5.0 V | 2.83 V | tt, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA | at most 40 us | 39, 40.5 and 49 us | ss_cold and ff_hot miss | pending |
+| startup_level | 1.74 to 1.86 V | 1.792 to 1.803 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 89.4 uA | tt | met |
+| efficiency at 5 mA (stretch) | at least 55 % | 72.4 % | tt, 3.3 V | met |
+| lsk_depth (stretch) | at least 20 % | 52.9 % | tt | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.914 V | ss_cold, 2.4 V | met |
+| ready_held_loadstep (own row) | at least 1.2 V | 1.499 V | ff_hot, 2.4 V | met |
+| ea_follower_ringing (own row) | at most 25 % | 8.7 % | ff_hot | met |
+| ea_preset_ringing (own row) | at most 25 % | 12.9 % | ff_hot | met |
+| bias_loop_ringing (own row) | at most 25 % | 821 % | ff_hot | pending |
+| bias_level (own row) | 90 to 110 % | 65.1 % | ss_cold | pending |
+| bias_startup (own row) | at most 20 us | 19.3 us | ss_cold | met |
+| saw_startup (own row) | at most 20 us | 12.2 us | ss_cold | met |
+| saw_frequency (own row) | 0.75 to 1.25 MHz | 0.678 MHz | ss_cold | pending |
 | model_agreement, logic, flow rows | | not built | | pending |
+
+The bias rows miss because the bias loop does not regulate (doc/design_notes.rst, Bias
+headroom), and the low bias currents also slow the PWM clock.
 
 The bridge and the gate multiplexer are drawn (layout/, `make layout`) and have configurations of
 their own, signoff/bridge.toml and signoff/gmux.toml. Both pass DRC and LVS. Their rows are read on
@@ -89,7 +98,7 @@ keys are not in that configuration yet.
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
-| Non-overlap | one chain of twelve dlygate4sd3 cells; 2.61 to 4.29 ns entering the short, 3.47 to 4.73 ns leaving it (regulate, 2 mA, three corners, CI run of commit 2061019, schematic) |
+| Non-overlap | one chain of twelve dlygate4sd3 cells; 2.61 to 4.34 ns entering the short, 3.47 to 4.75 ns leaving it (regulate, 2 mA, three corners, CI run of commit 5f7e525, schematic) |
 
 ## Blocks
 
@@ -144,9 +153,9 @@ device bypass ([spice] in signoff/lskrect.toml); doc/design_notes.rst says why.
 what CI runs: the short tests (the production trim script and one point of the generated drive),
 then `make layout`, which draws the bridge and the gate multiplexer into build/layout, and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
-many parallel runs as the machine's CPU quota (or its cores) allows. It is not timed on two cores
-in this state, and by the cost measured here it would not finish there in 7200 s
-(doc/design_notes.rst, Cost of CI). The two block configurations take about 70 s. `make review`
+many parallel runs as the machine's CPU quota (or its cores) allows. On eight cores it took 5117 s
+(CI of commit 5f7e525). It is not timed on two cores in this state, and by the cost measured here
+it would not finish there in 7200 s (doc/design_notes.rst, Cost of CI). `make review`
 runs the design-review benches, which are outside CI. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
