@@ -67,14 +67,15 @@ review-cmp-offset:
 review-startup-wrong:
 	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup_wrong --corner $$corner || status=1; done; exit $$status
 
-# The shortest bench of each block at each crossing of the ranges
-CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low
-CROSSING_BENCHES := ea_follower bias_loop bias_saw_start ndrv
-
+# Start-up from 0 V into a heavy load, both amplitude ends
 review-large-signal:
 	status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) startup_load --corner $$corner --at amp=2.4,3.3 || status=1; \
 		$(SIGNOFF) sim $(CONFIG) startup_sink --corner $$corner --at amp=2.4,3.3 || status=1; done; exit $$status
+
+# The shortest bench of each block at each crossing of the ranges
+CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low
+CROSSING_BENCHES := ea_follower bias_loop bias_saw_start ndrv
 
 review-crossings:
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
