@@ -20,16 +20,4 @@ xbias vref ib1 ib2 ib3 ib4 ib5 ib6 vdd vss bias
 xcmp_rdy tap vref cmp_rdy ib3 vdd vss cmp_rdy
 xhold cmp_rdy tap_hi tap_lo tap ready ovp vdd vss hold
 
-* WIRE LOADS
-* Estimates until the layout is extracted: straps of the coil and output nets, and the gate lines.
-cw_rfp rfp vss 1p
-cw_rfn rfn vss 1p
-cw_vout vout vss 1p
-cw_gp1 gp1 vss 0.3p
-cw_gp2 gp2 vss 0.3p
-cw_gn1 gn1 vss 0.3p
-cw_gn2 gn2 vss 0.3p
-cw_nw1 nw1 vss 0.2p
-cw_nw2 nw2 vss 0.2p
-
 .ends lskrect
