@@ -75,7 +75,7 @@ review-large-signal:
 
 # The shortest bench of each block at each crossing of the ranges
 CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low
-CROSSING_BENCHES := ea_follower bias_loop bias_saw_start ndrv
+CROSSING_BENCHES := ea_follower bias_loop bias_saw_start ndrv deadtime
 
 review-crossings:
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -14,24 +14,14 @@ xlqb pwm q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
 xshort q ovp vss vss vdd vdd short sky130_fd_sc_hd__or2_1
 
 * NON-OVERLAP
-* One delay chain serves both edges. p_off = short OR late: the PMOS gates go to vout as the
-* short begins and return one chain delay after it ends. n_force = short AND late: the NMOS
-* close one chain delay after the short begins and open as it ends. A short or a gap briefer
-* than the chain keeps p_off high throughout, so no edge order can join vout to ground.
+* One RC delay (deadtime) serves both edges. p_off = short OR late: the PMOS gates go to vout
+* as the short begins and return one delay after it ends. n_force = short AND late: the NMOS
+* close one delay after the short begins and open as it ends. A short or a gap briefer than
+* the delay never brings late across, so p_off stays high throughout and no edge order can
+* join vout to ground.
 xpoff short late vss vss vdd vdd poff sky130_fd_sc_hd__or2_1
 xnf short late vss vss vdd vdd nforce sky130_fd_sc_hd__and2_1
-xd1 short vss vss vdd vdd d1 sky130_fd_sc_hd__dlygate4sd3_1 $ twelve cells: ten gave 3.3 ns at tt but 2.0 ns at ss_cold, see doc/design_notes.rst
-xd2 d1 vss vss vdd vdd d2 sky130_fd_sc_hd__dlygate4sd3_1
-xd3 d2 vss vss vdd vdd d3 sky130_fd_sc_hd__dlygate4sd3_1
-xd4 d3 vss vss vdd vdd d4 sky130_fd_sc_hd__dlygate4sd3_1
-xd5 d4 vss vss vdd vdd d5 sky130_fd_sc_hd__dlygate4sd3_1
-xd6 d5 vss vss vdd vdd d6 sky130_fd_sc_hd__dlygate4sd3_1
-xd7 d6 vss vss vdd vdd d7 sky130_fd_sc_hd__dlygate4sd3_1
-xd8 d7 vss vss vdd vdd d8 sky130_fd_sc_hd__dlygate4sd3_1
-xd9 d8 vss vss vdd vdd d9 sky130_fd_sc_hd__dlygate4sd3_1
-xd10 d9 vss vss vdd vdd d10 sky130_fd_sc_hd__dlygate4sd3_1
-xd11 d10 vss vss vdd vdd d11 sky130_fd_sc_hd__dlygate4sd3_1
-xd12 d11 vss vss vdd vdd late sky130_fd_sc_hd__dlygate4sd3_1
+xdelay short late vdd vss deadtime
 
 * OUTPUTS
 xbpoff poff vss vss vdd vdd p_off sky130_fd_sc_hd__buf_2
