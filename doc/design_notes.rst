@@ -342,6 +342,73 @@ chain also removed 80 transistors, which cut the cost of a run by 28 %.
 The drive search (bench/drive.sp) runs with a 5 ns maximum step and the default trtol, because it
 holds the rectifier in conduction and has no logic edges.
 
+RC non-overlap delay
+~~~~~~~~~~~~~~~~~~~~
+
+The chain of twelve dlygate4sd3 cells held 96 of the macro's 400 or so transistors, so it is
+now one analog cell, ip/deadtime.spice, between short and late in ctrl. The OR and AND gates
+around it are unchanged. An inverter drives an 80 kOhm res_high_po into a 5 by 5 um MIM
+capacitor (about 50 fF), and a six-transistor Schmitt trigger reads the capacitor. The
+inverter and the inverting trigger make the cell non-inverting, so no output inverter is
+needed and the cell has 8 transistors. ctrl went from 154 to 66 transistors and the macro
+to 312.
+
+- res_high_po is used rather than res_xhigh_po because its temperature coefficient is
+  +0.5e-3/K against about -2.5e-3/K.
+- The trigger's feedback devices are 1 um long and its input devices 0.84 um (NMOS) and
+  1.68 um (PMOS) wide, so the thresholds sit at 0.76 and 1.04 V at tt (scratch runs of the
+  block bench). Near mid-rail the delay depends least on where the threshold falls.
+- Most of the spread comes from the passives. The kit's corners move res_high_po by about
+  14 % and the MIM by 11.5 %, so the time constant changes by about +27 and -24 %. The device
+  corner and the 1.62 V supply of the crossings add the rest.
+- A short or a gap briefer than the delay does not bring late across. The capacitor must be
+  back at its rail before the next edge, or that edge comes early. In scratch runs of the
+  block bench at ss_cold and slow_cold_low, a 35 ns gap (about the clock pulse of saw)
+  shortened the next delay by 0.02 ns and a 20 ns gap by 0.26 ns.
+
+The block bench (bench/blocks/deadtime.sp) drives in with 0.2 ns edges, loads late with the
+or2_1 and and2_1 of ctrl, and reads the third of three pulses from 0.9 V to 0.9 V. Results of
+``signoff sim`` on the schematic of commit 2c7bdc3, the crossings through
+bench/review/crossings.toml (limit 2 to 10 ns):
+
+=============== ======= =======
+Corner          rise_ns fall_ns
+=============== ======= =======
+tt              4.37    4.52
+ss_cold         6.07    5.78
+ff_hot          3.17    3.54
+slow_cold_low   6.83    6.31
+fast_hot_low    3.23    3.81
+fast_rc_high    5.44    5.66
+slow_rc_low     3.48    3.52
+=============== ======= =======
+
+The regulate bench on the same commit, each corner one ``signoff sim`` (schematic, 2 mA), and
+the unchanged circuit of commit 228d800 at tt for comparison:
+
+================ ========= ========== ======= ============ =======
+Circuit, corner  in (ns)   out (ns)   vout    off duty (%) CPU-s
+================ ========= ========== ======= ============ =======
+228d800, tt      4.34      4.75       1.7980  65.37        413
+2c7bdc3, tt      4.25      4.63       1.7985  65.12        316
+2c7bdc3, ss_cold 5.93      5.97       1.8011  62.43        233
+2c7bdc3, ff_hot  3.05      3.68       1.8015  70.85        190
+================ ========= ========== ======= ============ =======
+
+The CPU time is the user time of ``signoff sim`` under ``/usr/bin/time``. The two tt runs ran
+side by side on the shared eight-core machine, with about five other simulations beside
+them, so the cell cuts the cost of a whole-circuit run by about 23 %. The ss_cold and ff_hot
+runs were made later under a different load, and their times cannot be compared with these.
+Commit 228d800 was not run at ss_cold or ff_hot for this comparison.
+
+The first cut had a 100 kOhm resistor and a trigger with minimum feedback devices
+(0.42/0.15 um) and input devices of 0.42 and 0.84 um. Its thresholds sat at 0.60 and 1.29 V
+at tt (scratch runs). ``signoff sim`` gave 6.5 and 7.6 ns at tt, but 10.1 ns (fall) at
+ss_cold and 10.8 ns at slow_cold_low, over the 10 ns limit, while ff_hot read 4.6 ns. The long
+feedback devices and the wider input devices narrowed the hysteresis and the spread (a ratio
+of 2.33 between the extremes, now 2.15), and the shorter resistor centred the range between
+the limits.
+
 Operating-point presets
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -539,10 +606,10 @@ trips at 1.8195 to 1.8199 V.
 Block benches
 ~~~~~~~~~~~~~
 
-Four short decks in bench/blocks check the blocks alone at each corner, with the rows of
+Five short decks in bench/blocks check the blocks alone at each corner, with the rows of
 ``# BLOCK ROWS`` in signoff/lskrect.toml. A ringing of 25 % of the step stands for the 45 degree
-phase margin of the block budgets. Each deck takes the bias block for its currents, so the
-rows see the currents that the macro really gets.
+phase margin of the block budgets. Each deck that needs bias currents takes them from the
+bias block, so the rows see the currents that the macro really gets.
 
 - ea_follower joins vfb to vea, which shorts Cp and the Rz Cz branch and leaves the Miller
   amplifier as a follower of vref, loaded with 0.2 pF for cmp_pwm. At high frequency the
@@ -557,6 +624,8 @@ rows see the currents that the macro really gets.
   start-up bench happens 21 to 36 us after the start, and the loop needs its bias and its clock
   from then on. The currents follow vdd/2 up the ramp, so they reach 90 % at about 18 us when
   the loop follows.
+- deadtime drives the non-overlap cell alone and needs no bias. Its results are under RC
+  non-overlap delay above.
 
 Results of ``signoff sim`` at each corner (schematic):
 
@@ -641,10 +710,10 @@ with ``signoff sim`` on the schematic of commit fb5fac0, with the 0.5 ns step of
   3.2 mV. The budget of the ready comparator is 2 mV at 3 sigma, so this failed by a factor of
   about 5. The ready comparator is now a cell of its own (see Ready comparator above).
 - ``make review-crossings`` runs the shortest bench of each block (ea_follower, bias_loop,
-  bias_saw_start, ndrv) at four crossings of the ranges (bench/review/crossings.toml): ss at
-  -20 C and ff at 85 C, both at vdd 1.62 V with their usual passives, and ff and ss at 27 C and
-  1.8 V against high and low passives. It was run once on the schematic of the block benches'
-  commit, with ``signoff sim`` at each crossing:
+  bias_saw_start, ndrv and deadtime) at four crossings of the ranges
+  (bench/review/crossings.toml): ss at -20 C and ff at 85 C, both at vdd 1.62 V with their
+  usual passives, and ff and ss at 27 C and 1.8 V against high and low passives. It was run
+  once on the schematic of the block benches' commit, with ``signoff sim`` at each crossing:
 
   .. list-table::
      :header-rows: 1
@@ -704,6 +773,7 @@ with ``signoff sim`` on the schematic of commit fb5fac0, with the 0.5 ns step of
        - 10.0
        - 13.6
 
+  deadtime joined the crossings later, and its figures are under RC non-overlap delay.
   ea and ndrv hold their limits at every crossing, ndrv with 0.12 ns to spare at slow_cold_low.
   The bias loop is saturated at every crossing as at the main corners (vset 0.43 V at
   slow_cold_low, 0.88 uA), and the saw runs at 0.56 MHz there and 0.65 MHz at fast_rc_high.

@@ -63,6 +63,11 @@ Pending rows are listed with their reasons in `signoff/pending`.
 The bias rows miss because the bias loop does not regulate (doc/design_notes.rst, Bias
 headroom), and the low bias currents also slow the PWM clock.
 
+The rows nonoverlap_in, nonoverlap_out, deadtime_rise and deadtime_fall (2 to 10 ns) came after
+that CI run. `signoff sim` on the schematic of commit 2c7bdc3 gave 3.05 to 5.93 ns entering the
+short and 3.68 to 5.97 ns leaving it (regulate), and 3.17 to 6.07 ns for the delay cell alone
+(deadtime), at the three corners (doc/design_notes.rst, RC non-overlap delay).
+
 The bridge and the gate multiplexer are drawn (layout/, `make layout`) and have configurations of
 their own, signoff/bridge.toml and signoff/gmux.toml. Both pass DRC and LVS. Their rows are read on
 the extracted netlists (`signoff run` on each configuration, doc/design_notes.rst):
@@ -98,7 +103,7 @@ keys are not in that configuration yet.
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
-| Non-overlap | one chain of twelve dlygate4sd3 cells; 2.61 to 4.34 ns entering the short, 3.47 to 4.75 ns leaving it (regulate, 2 mA, three corners, CI run of commit 5f7e525, schematic) |
+| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 3.05 to 5.93 ns entering the short, 3.68 to 5.97 ns leaving it (regulate, 2 mA, three corners, `signoff sim` of commit 2c7bdc3, schematic) |
 
 ## Blocks
 
@@ -114,7 +119,8 @@ keys are not in that configuration yet.
 | saw | ip/saw.spice | resistor-set ramp on a MIM, Schmitt-trigger reset, clock |
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current |
 | hold | ip/hold.spice | power-on detector, tap selection, ready latch and ovp |
-| ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap (sky130_fd_sc_hd cells) |
+| deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
+| ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates around deadtime (sky130_fd_sc_hd cells) |
 | lskrect | ip/lskrect.spice | top level, instances and wire loads only |
 
 ## Testbenches
@@ -132,6 +138,7 @@ keys are not in that configuration yet.
 | ea_preset | ea with ready low (tap servo), 10 mV steps of vref, 18 us | ringing_pct, preset_v |
 | bias_loop | bias alone, 10 mV steps of vref, 14 us | ringing_pct, step_mv, vset_v, ib_ua |
 | bias_saw_start | bias and saw, vdd from 0 V over 20 us, 34 us | level_pct, start_us, clock_us, freq_mhz |
+| deadtime | deadtime alone into the or2_1 and and2_1 of ctrl, three 40 ns pulses, 320 ns | rise_ns, fall_ns |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
 | startup_load, startup_sink (review) | from 0 V into 360 Ohm, or a 5 mA sink that pgood switches on, 100 us (`make review-large-signal`) | ready_us, vout_v, dip_mv |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
