@@ -155,6 +155,16 @@ whole-circuit benches were run with this change only together with the boost, so
 out with the boost, and the bias rows stay pending. The presets of the benches (bench/vea_2ma.inc
 and the others) must be read again at the new currents when it comes back.
 
+The same mirror without the boost was then run on the whole circuit, with the extracted bridge
+and gate multiplexers (a scratch copy of the regulate deck that also reads vea, 2 mA, worktree
+state after commit d7003eb). Over 15 to 30 us the output read 1.806 V at tt and 1.831 V at
+ff_hot, still on the integral tail, because vea needed 0.617 V at tt and about 0.50 V at ff_hot
+against presets of 0.638 and 0.580 V. With every bias current at its design value the ramp is
+faster and the vea that each load needs moves by 20 to 80 mV. The presets of every bench and the
+integrator clamp of the start-up (0.31 vdd) have to be read again at three corners before the
+mirror comes in, which is a full round of runs, so the mirror stays out and the bias rows stay
+pending.
+
 Start-up runs
 ~~~~~~~~~~~~~
 
@@ -278,6 +288,22 @@ all on ports of the bridge and must go, because the extraction carries its own. 
 totals are 0.56 pF on rfp and on rfn, 0.67 pF on vout, 0.11 pF on gp1 and gp2 (with 0.02 pF
 more in each gate multiplexer), 0.09 pF on gn1 and gn2, 0.33 pF on nw1 and 0.25 pF on nw2.
 Neither the straps between the blocks nor the ndrv gate lines are drawn yet.
+
+The layout keys of both blocks are now in signoff/lskrect.toml, and the nine estimated wire
+loads have left ip/lskrect.spice. Every row of that configuration simulates the extracted
+bridge and gate multiplexers. Regulate at tt (``signoff sim``, CPU time under
+``/usr/bin/time``, the shared machine with about six other simulations):
+
+================================================ ======= ======== =========
+Circuit                                          CPU-s   vout (V) duty (%)
+================================================ ======= ======== =========
+schematic, no wire estimates (d7003eb)           298     1.7986   65.63
+extracted, delay chain (d7003eb)                 368     1.7978   64.93
+extracted, deadtime (667866e, run later)         264     1.7978   65.08
+================================================ ======= ======== =========
+
+The first two ran side by side. The RC non-overlap delay (below) pays for the extraction, and
+the whole circuit with both costs about 11 % less than the schematic with the chain.
 
 Design failures
 ---------------

@@ -77,8 +77,8 @@ the extracted netlists (`signoff run` on each configuration, doc/design_notes.rs
 | bridge_drop, at 26 mA | at most 0.25 V | 0.411 V | ff_hot | pending |
 | gmux_delay, sel to the PMOS gate | at most 10 ns | 9.16 ns | ss_cold | met |
 
-The rows of signoff/lskrect.toml still simulate the schematics of both blocks, since their layout
-keys are not in that configuration yet.
+The rows of signoff/lskrect.toml simulate both blocks from their extracted layouts too, with the
+other blocks on their schematics.
 
 ## Ports
 
@@ -121,7 +121,7 @@ keys are not in that configuration yet.
 | hold | ip/hold.spice | power-on detector, tap selection, ready latch and ovp |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
 | ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates around deadtime (sky130_fd_sc_hd cells) |
-| lskrect | ip/lskrect.spice | top level, instances and wire loads only |
+| lskrect | ip/lskrect.spice | top level, instances only |
 
 ## Testbenches
 
