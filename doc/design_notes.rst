@@ -266,6 +266,22 @@ bridge from a Norton form of the coil at resonance (26 mA peak in parallel with 
 117 pF), the PMOS gates from the opposite terminal through 1 kOhm and the NMOS gates from 1.8 V
 pulses through 1 kOhm. The bridge's own peak current in that bench is 31 mA.
 
+Three scratch runs at tt on the schematic (``signoff sim signoff/bridge.toml drop --schematic`` in
+a copy of commit 667866e) looked for what the budget needs:
+
+- MP1 and MP2 at 1.5 and 2 times their width (m=3 and m=4 of the 600 um device) brought the
+  drop of the first diagonal from 0.40 to 0.334 and 0.302 V, with the PMOS share falling from
+  0.30 to 0.23 and 0.20 V. The second diagonal stayed at 0.405 V in both.
+- The bench's NMOS pulses have a fixed phase, and the second diagonal's conduction is not
+  centred in its pulse. With each NMOS gate driven instead by a smooth comparator of the two
+  terminals (original size), both diagonals read 0.447 and 0.449 V, the PMOS share 0.35 V,
+  vout 1.63 V and the peak 35 mA.
+
+The drop therefore follows the PMOS, whose gate drive is the output level itself, and meeting
+0.25 V needs about 2.5 times the PMOS width, with the gate multiplexers and the layout sized
+again. The bench's drive phase is a weakness of its own, and a drive taken from the terminals
+belongs with that resizing.
+
 The multiplexer bench holds the opposite terminal at 0 V through 10 Ohm with the tank
 capacitor, feeds sel from 0.5 ns edges through 500 Ohm, and loads out with MP1 of the bridge
 and 0.3 pF of wire. The longer edge is the return to conduction in every corner.
