@@ -668,6 +668,11 @@ bias block, so the rows see the currents that the macro really gets.
   the loop follows.
 - deadtime drives the non-overlap cell alone and needs no bias. Its results are under RC
   non-overlap delay above.
+- ndrv drives one comparator and its bridge NMOS from a 3 V sine through 100 Ohm, with its
+  2 uA from 0.9 V over a res_high_po. It ran in the crossings review first and now has the rows
+  ndrv_turn_off (5 ns) and ndrv_current (25 uA) at the three corners. ``signoff sim`` of the
+  schematic (worktree state after commit 5107b6e) gave 4.51, 4.44 and 4.49 ns and 11.4, 10.7
+  and 14.4 uA at tt, ss_cold and ff_hot.
 
 Results of ``signoff sim`` at each corner (schematic):
 

@@ -139,6 +139,7 @@ other blocks on their schematics.
 | bias_loop | bias alone, 10 mV steps of vref, 14 us | ringing_pct, step_mv, vset_v, ib_ua |
 | bias_saw_start | bias and saw, vdd from 0 V over 20 us, 34 us | level_pct, start_us, clock_us, freq_mhz |
 | deadtime | deadtime alone into the or2_1 and and2_1 of ctrl, three 40 ns pulses, 320 ns | rise_ns, fall_ns |
+| ndrv | one ndrv and its bridge NMOS on a 3 V sine through 100 Ohm, force pulse, 2 uA reference from 0.9 V over a res_high_po | toff_ns, ton_ns, iq_ua, reverse_charge_pc |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
 | startup_load, startup_sink (review) | from 0 V into 360 Ohm, or a 5 mA sink that pgood switches on, 100 us (`make review-large-signal`) | ready_us, vout_v, dip_mv |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
