@@ -187,6 +187,55 @@ need before the output has come down. The output then returns from 15 mV low on 
 (1.783 V at 60 us against about 1.80 V). With the boost out, startup_time stays pending with
 the figures of the circuit without it.
 
+Start-up into heavy loads
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make review-large-signal`` starts the macro from 0 V into 360 Ohm (5 mA at 1.8 V, connected
+from the start) and into a constant 5 mA sink that pgood switches on, 100 us each. Every run
+below is one ``signoff sim`` of commit 228d800 (schematic bridge and gmux with the wire
+estimates). vout is the mean over 90 to 100 us, and the dip is the lowest 1 us mean after ready
+against that level:
+
+======= ======= =================== ======== ======== ===================== ======== ========
+Corner  amp (V) 360 Ohm: ready (us) vout (V) dip (mV) 5 mA sink: ready (us) vout (V) dip (mV)
+======= ======= =================== ======== ======== ===================== ======== ========
+tt      2.4     64.0                1.701    102      26.4                  1.793    209
+ss_cold 2.4     73.1                1.672    59.7     29.0                  1.767    164
+ff_hot  2.4     60.7                1.719    112      26.5                  1.804    221
+tt      3.3     27.7                1.790    138      18.9                  1.797    151
+ss_cold 3.3     30.8                1.774    112      20.5                  1.786    128
+ff_hot  3.3     27.4                1.796    139      18.8                  1.799    157
+======= ======= =================== ======== ======== ===================== ======== ========
+
+No run stalls. ready sets in every case, the output never passes 1.838 V, and the sink no
+longer holds the output near 1.0 V as it did in an earlier state. Every case but one dips by
+more than 60 mV after ready, and that one (ss_cold, 2.4 V, 360 Ohm) reads 59.7 mV only because
+its final level is itself 128 mV low. Into 360 Ohm at 2.4 V the rectifier alone takes 61 to
+73 us to reach the ready level, the loop is released at its fixed preset, which asks for far
+less conduction than 5 mA needs, and the output is still 80 to 130 mV low at 100 us. With the
+sink, the 5 mA step arrives with pgood on a loop that has just been released, and at 2.4 V it
+is power-limited as in the load step below.
+
+To find the largest load that the macro starts into, the same deck was run at 2.4 V with lighter
+resistors, on the state that simulates the extracted bridge and gmux with the RC non-overlap
+delay (scratch copies of the deck, worktree state after commit 5a5090d):
+
+Each cell gives the ready time, the final level and the dip.
+
+======= ======================= =======================
+Corner  720 Ohm (2.5 mA)        1200 Ohm (1.5 mA)
+======= ======================= =======================
+tt      34.0 us, 1.792 V, 80 mV 30.1 us, 1.796 V, 32 mV
+ss_cold 37.7 us, 1.774 V, 62 mV 33.3 us, 1.796 V, 32 mV
+ff_hot  32.3 us, 1.801 V, 88 mV 28.8 us, 1.800 V, 28 mV
+======= ======================= =======================
+
+At 2.4 V the macro starts into 1.5 mA at every corner with a dip of 28 to 32 mV, and into
+2.5 mA with a dip of 62 to 88 mV, so the largest start-up load that meets the 60 mV dip is
+between 1.5 and 2.5 mA (resistive, connected from the start). The startup bench's 1 mA sink
+lies inside it. At 3.3 V only the 5 mA cases were run.
+The load steps of the loadstep bench (0.5 to 5 mA) are in the CI figures (recovery_us).
+
 Load step
 ~~~~~~~~~
 
