@@ -6,7 +6,8 @@ JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
 .PHONY: all regulate test short-tests signoff layout layout-png drive drive-check review review-loopsign review-vgs-phase \
-	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal clean
+	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-startup-mismatch \
+	clean
 
 all: regulate
 
@@ -50,7 +51,7 @@ drive-check:
 CORNERS := tt ss_cold ff_hot
 
 review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings \
-	review-large-signal
+	review-large-signal review-startup-mismatch
 
 review-loopsign:
 	$(SIGNOFF) sim $(CONFIG) loopsign --corner tt
@@ -72,6 +73,10 @@ review-large-signal:
 	status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) startup_load --corner $$corner --at amp=2.4,3.3 || status=1; \
 		$(SIGNOFF) sim $(CONFIG) startup_sink --corner $$corner --at amp=2.4,3.3 || status=1; done; exit $$status
+
+# Start-up at 3.3 V, 2 mA and code 3 on mismatch samples
+review-startup-mismatch:
+	$(SIGNOFF) sim $(CONFIG) startup_mismatch --corner tt --samples 8
 
 # The shortest bench of each block at each crossing of the ranges
 CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low
