@@ -6,8 +6,8 @@ JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
 .PHONY: all regulate test short-tests signoff layout layout-png drive drive-check review review-loopsign review-vgs-phase \
-	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-startup-mismatch \
-	clean
+	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
+	review-startup-mismatch clean
 
 all: regulate
 
@@ -51,7 +51,7 @@ drive-check:
 CORNERS := tt ss_cold ff_hot
 
 review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings \
-	review-large-signal review-startup-mismatch
+	review-large-signal review-ripple-beat review-startup-mismatch
 
 review-loopsign:
 	$(SIGNOFF) sim $(CONFIG) loopsign --corner tt
@@ -73,6 +73,10 @@ review-large-signal:
 	status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) startup_load --corner $$corner --at amp=2.4,3.3 || status=1; \
 		$(SIGNOFF) sim $(CONFIG) startup_sink --corner $$corner --at amp=2.4,3.3 || status=1; done; exit $$status
+
+# Ripple at 5 mA with the PWM clock pulled to the seventh subharmonic of the carrier
+review-ripple-beat:
+	$(SIGNOFF) sim $(CONFIG) ripple_beat --corner tt --at amp=3.3,2.4
 
 # Start-up at 3.3 V, 2 mA and code 3 on mismatch samples
 review-startup-mismatch:
