@@ -777,3 +777,173 @@ with ``signoff sim`` on the schematic of commit fb5fac0, with the 0.5 ns step of
   ea and ndrv hold their limits at every crossing, ndrv with 0.12 ns to spare at slow_cold_low.
   The bias loop is saturated at every crossing as at the main corners (vset 0.43 V at
   slow_cold_low, 0.88 uA), and the saw runs at 0.56 MHz there and 0.65 MHz at fast_rc_high.
+
+Start-up with mismatch at code 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Below code 8 the output regulates under 1.80 V, but ready still waits for the untrimmed tap_hi
+(0.495 of vdd) to pass vref. Had vref still been tracking half the output peak at that moment,
+ready could have latched before the output was up. bench/review/startup_mismatch.sp starts
+from 0 V at amplitude 3.3 V with a 2 mA load and code 3. It prints the figures of the startup
+bench, vref at the rise of ready and the lowest ready from 1 us after it to the end of the run.
+``make review-startup-mismatch`` ran it on 8 mismatch samples at tt (seeds 1 to 8, 70 us each,
+extracted bridge and gmux) with the deck of commit f6d81ca:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ready (us)
+     - vref at ready (V)
+     - Lowest ready after (V)
+     - Final level (V)
+     - Peak (V)
+     - Settled (us)
+   * - 1
+     - 23.02
+     - 0.9007
+     - 1.712
+     - 1.752
+     - 1.842
+     - 51
+   * - 2
+     - 23.25
+     - 0.9007
+     - 1.710
+     - 1.743
+     - 1.833
+     - 49.5
+   * - 3
+     - 23.06
+     - 0.9007
+     - 1.727
+     - 1.750
+     - 1.831
+     - 30.5
+   * - 4
+     - 22.82
+     - 0.9007
+     - 1.719
+     - 1.753
+     - 1.838
+     - 48
+   * - 5
+     - 23.21
+     - 0.9008
+     - 1.721
+     - 1.745
+     - 1.836
+     - 30.5
+   * - 6
+     - 23.24
+     - 0.9008
+     - 1.722
+     - 1.750
+     - 1.849
+     - 32.5
+   * - 7
+     - 23.02
+     - 0.9008
+     - 1.721
+     - 1.752
+     - 1.831
+     - 48.5
+   * - 8
+     - 22.94
+     - 0.9008
+     - 1.710
+     - 1.752
+     - 1.838
+     - 50.5
+
+On every sample vref had reached its 0.90 V clamp when ready rose, and ready stayed set to
+the end of the run. Its lowest level is the vdd rail under ripple. So ready does not latch
+early at code 3. The output must still pass the ready level (0.90 V / 0.495, about 1.82 V)
+before it can fall to the level of the code, which is why it peaks at 1.83 to 1.85 V and takes
+30.5 to 51 us to settle within 20 mV of its final level. These conditions are not those of the
+startup_time row (2.4 V, 1 mA, mid-code), which is not judged here. Only tt was run.
+
+Ripple near the seventh subharmonic of the carrier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PWM clock runs free against the 6.78 MHz carrier, so near 6.78 MHz / 7 (0.9686 MHz) the
+ripple carries a slow beat at 7 times the clock less the carrier. The bias block puts the clock
+at 0.81 MHz at tt, so bench/review/ripple_beat.sp pulls it up with a bench current (pull_ua)
+into ib4, the bias input of saw. The deck starts from the operating-point preset at 5 mA and
+code 8 and reads the window from 25 to 85 us. It prints the clock over 50 periods of the
+window and the beat period that follows from it, the ripple peak to peak over the whole window
+(ripple_mv, as in the ripple row), the smallest and largest peak to peak of a single PWM
+period, the spread of the period means (wander), the change from the first to the last 4 us
+of the window (drift), and the means of vout and vea.
+
+The vea presets, 0.82 V at 3.3 V and 0.99 V at 2.4 V, are the vea averaged over 15 to 20 us of
+a 20 us scratch run of the deck at tt with 0.29 uA of pull (0.919 MHz). pull_ua was set from
+two 14 us scratch runs at 3.3 V, where 0.36 and 0.44 uA gave 0.952 and 0.9687 MHz. Those runs
+read only 8 periods early in the run and were optimistic, because 0.455 uA gave 0.976 MHz in
+the full runs. Each run below is ``signoff sim signoff/lskrect.toml ripple_beat --corner tt``
+at one amplitude with the extracted bridge and gmux and the deck of commit cc40efe, whose
+default is 0.455 uA. The 0.443 uA runs add ``--at pull_ua=0.443``, which is now the default
+that ``make review-ripple-beat`` runs at both amplitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude, pull
+     - Clock (MHz)
+     - Beat (us)
+     - ripple_mv
+     - One period (mV)
+     - Wander (mV)
+     - Drift (mV)
+     - vout (V)
+     - vea (V)
+   * - 3.3 V, 0.455 uA
+     - 0.9758
+     - 19.9
+     - 34.0
+     - 22.2 to 25.3
+     - 9.8
+     - -2.8
+     - 1.799
+     - 0.811
+   * - 2.4 V, 0.455 uA
+     - 0.9766
+     - 17.8
+     - 35.7
+     - 13.5 to 17.0
+     - 20.8
+     - -9.2
+     - 1.805
+     - 0.964
+   * - 3.3 V, 0.443 uA
+     - 0.9720
+     - 41.8
+     - 39.1
+     - 22.3 to 24.9
+     - 15.0
+     - -5.6
+     - 1.802
+     - 0.809
+   * - 2.4 V, 0.443 uA
+     - 0.9700
+     - 104
+     - 31.3
+     - 13.8 to 17.7
+     - 15.8
+     - -11.6
+     - 1.806
+     - 0.957
+
+Every run meets the 60 mV of the ripple row. The beat shows as a slow wander of the period
+means, while the ripple of a single period hardly moves. At 3.3 V the slower beat gave more
+ripple (39.1 mV with a 42 us beat against 34.0 mV with 20 us), which is above the 38.6 mV that
+loadstep gives at 5 mA (ss_cold, 3.3 V, CI of commit 5f7e525). At 2.4 V the preset vea was
+26 to 33 mV above the level the runs settled to, so the output still fell by 9 to 12 mV across
+the window and part of the figure is that tail. The 2.4 V run at 0.443 uA came within 0.14 % of
+the subharmonic, and its beat of 104 us is longer than the 60 us window, so that run holds only
+part of one beat.
+
+Not run: ss_cold and ff_hot, mismatch samples, and a clock closer to the subharmonic with a
+window that holds its beat. At a clock locked to the subharmonic a sweep of carrier_deg would
+cover the phases instead. Restarting the ramp at a coil zero crossing, which removes the beat,
+is not built.

@@ -109,15 +109,18 @@ against the circuit as built.
    * - 2
      - The free-running PWM beats with the carrier at about 20 kHz and can add 24 to 40 mV of
        ripple between the tested sawtooth frequencies.
-     - Still open. Restarting the ramp at a coil zero crossing is not built.
+     - Still open. Restarting the ramp at a coil zero crossing is not built. With the clock
+       pulled to 0.970 to 0.977 MHz at tt, the 5 mA ripple was 31.3 to 39.1 mV
+       (``make review-ripple-beat``).
      - pending ``ripple-beat``
    * - 3
      - ready can latch while vref still tracks, and the loop then stops near 1.2 V.
-     - Open. The tap is filtered only by the string's 250 kOhm against the comparator's input
-       capacitance, about 30 ns by estimate against the 50 ns of the bench's reference filter.
-       Start-up with mismatch at 3.3 V, 2 mA and a low code is not run yet. The comparator
-       offset is 1.3 mV at 3 sigma (``make review-cmp-offset``).
-     - pending ``startup-mismatch``
+     - Not seen. The tap is filtered only by the string's 250 kOhm against the comparator's
+       input capacitance, about 30 ns by estimate against the 50 ns of the bench's reference
+       filter. In start-up at 3.3 V, 2 mA and code 3, ready rose only after vref had reached
+       its 0.90 V clamp on each of 8 mismatch samples at tt, and the output settled at 1.743 to
+       1.753 V. The comparator offset is 1.3 mV at 3 sigma (``make review-cmp-offset``).
+     - ``make review-startup-mismatch``
    * - 4
      - The quiescent row measured vdd only, while the drivers, multiplexers and divider drew
        from vout.

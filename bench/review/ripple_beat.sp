@@ -9,16 +9,16 @@ vamp lk_amp 0 {vdrv}
 .include bench/dut.inc
 .include bench/trim_pins.inc
 * vea that holds 5 mA: 0.82 V at 3.3 V and 0.99 V at 2.4 V, averaged over 15 to 20 us of a 20 us
-* scratch run of this deck at tt (preset 0.78 and 0.95 V, pull 0.29 uA), linear in amplitude.
+* scratch copy of this deck at tt (preset 0.78 and 0.95 V, pull 0.29 uA), linear in amplitude.
 .param vea_pre={0.99 + (0.82 - 0.99) * (amp - 2.4) / 0.9}
 .include bench/preset.inc
 
 * CLOCK PULL
 * A bench current added to ib4 at the bias input of saw, which runs near 0.81 MHz at tt on the
-* bias block alone. In 14 us scratch runs at 3.3 V, 0.36 and 0.44 uA gave 0.952 and 0.9687 MHz.
-* 0.455 uA aims 0.3 % above 6.78 MHz / 7 (0.9686 MHz), so that the beat (about 50 us) fits in
-* the window. Exactly on the subharmonic the beat is too slow to show in any affordable run.
-.param pull_ua=0.455
+* bias block alone. At tt 0.455 uA gave 0.976 MHz (beats of 18 and 20 us) and 0.443 uA 0.970
+* to 0.972 MHz, just above 6.78 MHz / 7 (beats of 104 us at 2.4 V and 42 us at 3.3 V). Closer
+* to the subharmonic the beat outgrows the window.
+.param pull_ua=0.443
 ipull 0 xdut.ib4 {pull_ua * 1u}
 
 * LOAD

@@ -141,6 +141,8 @@ keys are not in that configuration yet.
 | deadtime | deadtime alone into the or2_1 and and2_1 of ctrl, three 40 ns pulses, 320 ns | rise_ns, fall_ns |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
 | startup_load, startup_sink (review) | from 0 V into 360 Ohm, or a 5 mA sink that pgood switches on, 100 us (`make review-large-signal`) | ready_us, vout_v, dip_mv |
+| startup_mismatch (review) | from 0 V, amplitude 3.3 V, 2 mA, code 3, 70 us, mismatch samples (`make review-startup-mismatch`) | settle_us, vout_v, ready_us, vout_peak_v, vref_ready_v, ready_low_v |
+| ripple_beat (review) | preset, 5 mA, PWM clock pulled near 6.78 MHz / 7 by a bench current into ib4, 85 us, window 25 to 85 us (`make review-ripple-beat`) | ripple_mv, clock_mhz, beat_us, period_ripple_low_mv, period_ripple_high_mv, wander_mv, vout_v, drift_mv, vea_v |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
 
 The link (bench/link.inc) is the published one: a series-tuned primary driven through 1 Ohm and
