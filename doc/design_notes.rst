@@ -879,8 +879,8 @@ of the window (drift), and the means of vout and vea.
 The vea presets, 0.82 V at 3.3 V and 0.99 V at 2.4 V, are the vea averaged over 15 to 20 us of
 a 20 us scratch run of the deck at tt with 0.29 uA of pull (0.919 MHz). pull_ua was set from
 two 14 us scratch runs at 3.3 V, where 0.36 and 0.44 uA gave 0.952 and 0.9687 MHz. Those runs
-read only 8 periods early in the run and were optimistic, because 0.455 uA gave 0.976 MHz in
-the full runs. Each run below is ``signoff sim signoff/lskrect.toml ripple_beat --corner tt``
+read only 8 periods early in the run, and the slope taken from them was too low, because
+0.455 uA gave 0.976 MHz in the full runs. Each run below is ``signoff sim signoff/lskrect.toml ripple_beat --corner tt``
 at one amplitude with the extracted bridge and gmux and the deck of commit cc40efe, whose
 default is 0.455 uA. The 0.443 uA runs add ``--at pull_ua=0.443``, which is now the default
 that ``make review-ripple-beat`` runs at both amplitudes.
