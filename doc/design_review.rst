@@ -30,7 +30,7 @@ First review
      - serious
      - Coil terminal unclamped in the non-overlap gaps. The coil current slews the tank at
        0.2 V/ns to about 6 V in a 30 ns gap.
-     - The PMOS off level is vout, so a PMOS conducts into vout above vout + |Vtp| during a
+     - The PMOS off level is vout, so a PMOS conducts into vout above vout + ``|Vtp|`` during a
        gap. Gaps are a few ns.
      - vgs_max at every corner, tank_peak_v in regulate; ``make review-vgs-phase`` sweeps the
        carrier phase against the PWM clock

@@ -102,6 +102,7 @@ other blocks on their schematics.
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners; 2.5 mA dips 62 to 88 mV and 5 mA 102 to 221 mV, against 60 mV (review runs, schematic, doc/design_notes.rst) |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
 | Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 3.05 to 5.93 ns entering the short, 3.68 to 5.97 ns leaving it (regulate, 2 mA, three corners, `signoff sim` of commit 2c7bdc3, schematic) |
 
