@@ -562,6 +562,35 @@ A preset output that is off its level by a few millivolts still costs time: 15 m
 tt, the amplifier pulled vea down to 0.40 V within 3 us, the output undershot by 30 mV and was
 back within 3 mV only after 30 us. The mismatch samples start up to about 8 mV from their level.
 
+Trim of the mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RC non-overlap delay and the extracted bridge and gmux changed the list of devices, so the
+eight mismatch samples of the trim bench now draw other values than before. ``signoff sim
+signoff/lskrect.toml trim --corner tt`` on the state after commit 5a5090d read mid-code outputs
+of 1.7916 to 1.8139 V, and trimmed outputs of 1.7716 to 1.8039 V. Sample 5 read 1.8139 V at
+mid-code, trim/trim.tcl chose code 6, and the trimmed run read 1.7717 V, under the 1.78 V of
+vout_trimmed_mismatch. A DC run of the divider alone at tt gives steps of 7.0 and 9.4 mV below
+mid-code, so code 6 should have read about 1.797 V.
+
+Both decks of sample 5 were run again to 90 us from the same run folder (ngspice directly, the
+same header and seed):
+
+================ ========= ========= ========= ========= =========
+Window (us)      read      30 to 45  45 to 60  60 to 75  75 to 90
+================ ========= ========= ========= ========= =========
+mid-code (V)     1.8139    1.8022    1.7925    1.8001    1.8001
+code 6 (V)       1.7716    1.7842    1.7856    1.7790    1.7872
+================ ========= ========= ========= ========= =========
+
+The "read" column is the window of the trim bench (15 to 35 us at mid-code, 10 to 25 us with
+the code). The mid-code output of this sample starts 14 mV high from the preset, rings once with
+the loop's crossover (about 30 us from peak to trough) and settles at 1.800 V after 60 us, so
+the bench read it on the tail and trimmed a sample that needed no trim. Read after 60 us, the
+sample would have kept code 8. The miss comes from the slow loop and the preset, not from the
+divider, and the row stays pending with its figure. Windows of 60 us and more on every trim run
+would triple the cost of the trim bench, which CI cannot hold.
+
 Production trim at a half step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
