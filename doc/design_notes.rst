@@ -91,6 +91,19 @@ the order of signoff/lskrect.toml, so the third linestep run could start only af
 and ended last. The benches are now listed longest first (commit 45c72ff), which changes no
 figure. That order is not timed yet.
 
+CI of commit 476a049 (clean clone, all eight cores, empty HOME) took 4094 s of wall time and
+25200 CPU-s of user time: 3757 s for the rows of signoff/lskrect.toml, 190 s for the planted
+fault, and the layouts with their two configurations in about two minutes. This state simulates
+the extracted bridge and gmux in every row and has the RC non-overlap delay in place of the
+chain. The benches ran longest first. The CI service reported 5462 s for commit 228d800, whose
+circuit is that of 5f7e525. Its core count is not part of that report.
+
+CI of this state was not timed on two cores. With eight runs at once a whole-circuit run takes
+about 16 s per us of simulated time on this machine, and with two at once about 9.6 s/us, so the
+same CPU work would take about 7600 s on two cores. That is an estimate and over the 5400 s of
+the budget. The cut has to come from the circuit and from the loop, whose slow tail sets the
+windows of loadstep, linestep and trim.
+
 Large-signal path of the loop
 -----------------------------
 
@@ -234,7 +247,10 @@ At 2.4 V the macro starts into 1.5 mA at every corner with a dip of 28 to 32 mV,
 2.5 mA with a dip of 62 to 88 mV, so the largest start-up load that meets the 60 mV dip is
 between 1.5 and 2.5 mA (resistive, connected from the start). The startup bench's 1 mA sink
 lies inside it. At 3.3 V only the 5 mA cases were run.
-The load steps of the loadstep bench (0.5 to 5 mA) are in the CI figures (recovery_us).
+The 0.5 to 5 mA step of the loadstep bench returns within 10 mV of its heavy level in 74 and
+68 us at tt, 86.5 and 87 us at ss_cold, and 60.5 and 45 us at ff_hot (2.4 and 3.3 V,
+recovery_us of the CI run of commit 476a049), against the 25 us that a fast loop would give. The
+output dips by 187 to 289 mV first.
 
 Load step
 ~~~~~~~~~

@@ -25,32 +25,34 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below is from transistor schematics with junction areas and estimated wire loads,
-except the two block rows of the drawn blocks, which are from their extracted layouts. They come
-from `.ci/run` on a clean clone of commit 5f7e525, on eight cores with an empty HOME (the
-`signoff run` of each configuration; verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux).
+Every figure below comes from `.ci/run` on a clean clone of commit 476a049, on eight cores with
+an empty HOME (the `signoff run` of each configuration; verdicts SIGNOFF OPEN for lskrect and
+bridge, PASS for gmux). The bridge and the gate multiplexers are simulated from their extracted
+layouts in every row, and every other block from its transistor schematic with junction areas.
 Pending rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 65.4 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 62.4 to 71.0 % | all corners | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 65.1 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 62.7 to 71.0 % | all corners | met |
 | vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.798 to 1.802 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.791 to 1.815 V | tt | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.792 to 1.814 V | tt | met |
 | vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.798 to 1.802 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.788 to 1.805 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 38.6 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 2.46 mV/mA | ff_hot, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 2.7 % | ss_cold, 3.3 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 13.3 mV | ff_hot | met |
-| vgs_max, any 5 V device | at most 5.0 V | 2.83 V | tt, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 39, 40.5 and 49 us | ss_cold and ff_hot miss | pending |
-| startup_level | 1.74 to 1.86 V | 1.792 to 1.803 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 89.4 uA | tt | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.772 to 1.804 V | tt, sample 5 misses | pending |
+| ripple at 5 mA | at most 60 mV | 36.5 mV | ss_cold, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 2.00 mV/mA | ff_hot, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 2.8 % | tt, 2.4 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 12.6 mV | tt | met |
+| vgs_max, any 5 V device | at most 5.0 V | 2.89 V | ss_cold, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA | at most 40 us | 43.5, 37.5 and 49 us | tt and ff_hot miss | pending |
+| startup_level | 1.74 to 1.86 V | 1.789 to 1.804 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 89.8 uA | tt | met |
 | efficiency at 5 mA (stretch) | at least 55 % | 72.4 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 52.9 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.914 V | ss_cold, 2.4 V | met |
-| ready_held_loadstep (own row) | at least 1.2 V | 1.499 V | ff_hot, 2.4 V | met |
+| lsk_depth (stretch) | at least 20 % | 53.4 % | tt | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.915 V | ss_cold, 2.4 V | met |
+| ready_held_loadstep (own row) | at least 1.2 V | 1.505 V | ff_hot, 2.4 V | met |
+| nonoverlap_in (own row) | 2 to 10 ns | 3.02 to 5.87 ns | all corners | met |
+| nonoverlap_out (own row) | 2 to 10 ns | 3.70 to 5.90 ns | all corners | met |
 | ea_follower_ringing (own row) | at most 25 % | 8.7 % | ff_hot | met |
 | ea_preset_ringing (own row) | at most 25 % | 12.9 % | ff_hot | met |
 | bias_loop_ringing (own row) | at most 25 % | 821 % | ff_hot | pending |
@@ -58,27 +60,25 @@ Pending rows are listed with their reasons in `signoff/pending`.
 | bias_startup (own row) | at most 20 us | 19.3 us | ss_cold | met |
 | saw_startup (own row) | at most 20 us | 12.2 us | ss_cold | met |
 | saw_frequency (own row) | 0.75 to 1.25 MHz | 0.678 MHz | ss_cold | pending |
+| ndrv_turn_off (own row) | at most 5 ns | 4.51 ns | tt | met |
+| ndrv_current (own row) | at most 25 uA | 14.4 uA | ff_hot | met |
+| deadtime_rise (own row) | 2 to 10 ns | 3.17 to 6.07 ns | all corners | met |
+| deadtime_fall (own row) | 2 to 10 ns | 3.54 to 5.78 ns | all corners | met |
 | model_agreement, logic, flow rows | | not built | | pending |
 
 The bias rows miss because the bias loop does not regulate (doc/design_notes.rst, Bias
-headroom), and the low bias currents also slow the PWM clock.
-
-The rows nonoverlap_in, nonoverlap_out, deadtime_rise and deadtime_fall (2 to 10 ns) came after
-that CI run. `signoff sim` on the schematic of commit 2c7bdc3 gave 3.05 to 5.93 ns entering the
-short and 3.68 to 5.97 ns leaving it (regulate), and 3.17 to 6.07 ns for the delay cell alone
-(deadtime), at the three corners (doc/design_notes.rst, RC non-overlap delay).
+headroom), and the low bias currents also slow the PWM clock. One mismatch sample of the trim
+bench is read on the tail of its preset start and trimmed by two codes it did not need
+(doc/design_notes.rst, Trim of the mismatch samples).
 
 The bridge and the gate multiplexer are drawn (layout/, `make layout`) and have configurations of
 their own, signoff/bridge.toml and signoff/gmux.toml. Both pass DRC and LVS. Their rows are read on
-the extracted netlists (`signoff run` on each configuration, doc/design_notes.rst):
+the extracted netlists in the same CI run:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| bridge_drop, at 26 mA | at most 0.25 V | 0.411 V | ff_hot | pending |
-| gmux_delay, sel to the PMOS gate | at most 10 ns | 9.16 ns | ss_cold | met |
-
-The rows of signoff/lskrect.toml simulate both blocks from their extracted layouts too, with the
-other blocks on their schematics.
+| bridge_drop, at 26 mA | at most 0.25 V | 0.398 to 0.411 V | all corners | pending |
+| gmux_delay, sel to the PMOS gate | at most 10 ns | 7.86 to 9.16 ns | all corners | met |
 
 ## Ports
 
@@ -102,9 +102,9 @@ other blocks on their schematics.
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
 | Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
-| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners; 2.5 mA dips 62 to 88 mV and 5 mA 102 to 221 mV, against 60 mV (review runs, schematic, doc/design_notes.rst) |
+| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners, and 2.5 mA dips 62 to 88 mV (extracted bridge and gmux); 5 mA dips 102 to 221 mV (schematic), against 60 mV (review runs, doc/design_notes.rst) |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
-| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 3.05 to 5.93 ns entering the short, 3.68 to 5.97 ns leaving it (regulate, 2 mA, three corners, `signoff sim` of commit 2c7bdc3, schematic) |
+| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 3.02 to 5.87 ns entering the short, 3.70 to 5.90 ns leaving it (regulate, 2 mA, three corners, CI run of commit 476a049) |
 
 ## Blocks
 
