@@ -178,6 +178,27 @@ integrator clamp of the start-up (0.31 vdd) have to be read again at three corne
 mirror comes in, which is a full round of runs, so the mirror stays out and the bias rows stay
 pending.
 
+That round was begun on the state of commit 748a477 (scratch copies of the regulate deck at each
+corner with the low-threshold mirror in the netlist, trapezoidal integration with trtol 3,
+60 us runs, vea averaged over 40 to 60 us). The vea that each load needs spreads wider over the
+corners than with the present mirror:
+
+======== ================ ================ =================
+Corner   0.5 mA at 2.4 V  0.5 mA at 3.3 V  1 mA at 2.4 V
+======== ================ ================ =================
+tt       0.51 (1)         0.430            not run
+ss_cold  0.472            0.477            0.571
+ff_hot   0.408            0.408            0.443
+======== ================ ================ =================
+
+(1) Still rising, with the output 7 mV low at 60 us.
+
+At 1 mA and 2.4 V, the start-up case, the need runs from 0.44 to 0.57 V. With the present
+mirror it runs from 0.48 to 0.55 V. A single start-up preset would then be up to 65 mV from the
+need instead of 35 mV, which lengthens the integral tail that startup_time already misses on.
+The 2 mA runs were stopped before they ended, and the round was not finished. The mirror stays
+out, and the bias rows stay pending.
+
 Start-up runs
 ~~~~~~~~~~~~~
 
@@ -431,8 +452,9 @@ named):
 - trtol 2 at a 1 ns step, trtol 1.5 or trtol 1 at a 5 ns step: every edge resolved at both
   corners.
 
-Every bench now runs with trtol 1.5 and a 5 ns maximum step, with the KLU solver and device
+Every bench then ran with trtol 1.5 and a 5 ns maximum step, with the KLU solver and device
 bypass, which cut the cost by 20 % and 31 % in the same scratch runs without moving the gaps.
+The rows now run with trapezoidal integration and trtol 3 (Integration method, below).
 The regulate bench prints the smallest gap of ten periods in each direction, nonoverlap_in_ns
 and nonoverlap_out_ns, so that an edge integrated in one step shows as a figure near or below
 zero at its corner.
@@ -448,6 +470,73 @@ chain also removed 80 transistors, which cut the cost of a run by 28 %.
 
 The drive search (bench/drive.sp) runs with a 5 ns maximum step and the default trtol, because it
 holds the rectifier in conduction and has no logic edges.
+
+Integration method
+~~~~~~~~~~~~~~~~~~
+
+The rows of signoff/lskrect.toml now run with trapezoidal integration and trtol 3, where they
+used second-order gear with trtol 1.5. The change is both faster and closer to a tight reference.
+
+A profile of the regulate deck at tt (6 us, ngspice ``rusage``) showed where the time went. It
+accepted 6253 time points and rejected 2686, about one point per nanosecond against the 5 ns
+maximum step, with 3.7 Newton iterations per point. Loading the devices took 62 % of the time
+and factoring the matrix 21 %. Eight scratch copies of the 30 us regulate deck at tt, run side by
+side, each changed one option:
+
+=============================== ========== ======== =========
+Options                         CPU-s      Accepted vout (V)
+=============================== ========== ======== =========
+gear, trtol 1.5 (before)        235        34291    1.8017
+trapezoidal                     197        23063    1.7995
+gear, trtol 3                   219        26141    1.8021
+gear, reltol 2e-3               223        26452    1.7989
+trapezoidal, trtol 3            168        16007    1.8004
+trapezoidal, reltol 2e-3        166        16159    1.7980
+gear, reltol 2e-3, trtol 3      176        18250    1.8001
+trapezoidal, both               138        11794    1.7981
+=============================== ========== ======== =========
+
+These scratch runs lacked the kit's hsa compatibility mode that signoff sets, so their levels
+are not those of the rows. The reltol settings were not taken, because they loosen every node's
+tolerance and the last one lost a nanosecond of the non-overlap (2.9 ns against 4.2). With two
+runs at once on two cores, the same deck took 180 to 188 s with gear and trtol 1.5 and 90 to 112 s
+with trapezoidal integration and trtol 3.
+
+The regulate bench at ff_hot (2 mA, 15 to 30 us, the rows' own mode and netlist) was then run
+against a tight reference, reltol 1e-4, trtol 1 and a 2 ns step, with either method:
+
+=================================== ======== ======== =========
+Run                                 vout (V) duty (%) ripple (mV)
+=================================== ======== ======== =========
+tight, gear                         1.78878  66.03    27.25
+tight, trapezoidal                  1.78857  65.90    27.45
+trapezoidal, trtol 3 (the rows)     1.79018  66.33    26.95
+gear, trtol 1.5 (CI of 748a477)     1.80009  70.98    22.41
+=================================== ======== ======== =========
+
+The two tight runs agree within 0.2 mV. The new setting is 1.4 mV and 0.3 % of duty from them,
+and the old one was 11 mV and 5 % away. The likely cause is the numerical damping of the gear
+method at the steps that trtol 1.5 allows. It takes energy out of the tuned link, so the loop
+asks for more conduction. This was not isolated further. The same runs read 1.8003 V (trapezoidal) and 1.7990 V (gear) over 45 to 60 us,
+so at ff_hot the 15 to 30 us window still lies on the integral tail.
+
+Every edge of the non-overlap stayed resolved with trtol 3 (nonoverlap_in 2.95 to 5.44 ns and
+nonoverlap_out 3.78 to 5.84 ns in the signoff run below). The trtol 3 that had lost edges at
+ss_cold drove the chain of twelve delay cells, whose stages switched inside one step. The RC
+delay has slower edges. The nonoverlap rows are the guard, since an edge integrated in one step
+reads near zero there.
+
+A whole ``signoff run -j 8`` of signoff/lskrect.toml with the new setting (the working tree of
+the commit after 748a477, eight cores) took 1959 s of wall time and 11630 CPU-s, against 3181 s
+for the rows of the CI run of 748a477. The figures that moved most are the tails: ff_hot reads
+1.7902 V at mid-code (1.8002 V before), and startup_time reads 43.5, 41.5 and 39.5 us at tt,
+ss_cold and ff_hot (43.5, 37.5 and 49 us before). That start-up figure moves by several
+microseconds with the integration method because it is read where the output crosses the edge of
+its 20 mV window on the tail. The mismatch sample that was trimmed wrongly before now reads
+1.8005 V at mid-code and keeps code 8. Every trimmed sample lies between 1.7878 and 1.8034 V.
+
+The bridge and gmux configurations keep gear and trtol 1.5. Their benches are short and were
+not run again with the new method.
 
 RC non-overlap delay
 ~~~~~~~~~~~~~~~~~~~~

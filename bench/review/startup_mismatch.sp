@@ -1,65 +1,8 @@
 startup_mismatch: from 0 V, amplitude 3.3 V, 2 mA, code 3, 70 us
 .param code=3
+.param load_ma=2
 
-* SOURCES
 * The drive is held at 3.3 V whatever amp the corner sets.
-.include bench/drive.inc
-.include bench/link.inc
 vamp lk_amp 0 {drive_3p30}
-.include bench/vref.inc
-.include bench/dut.inc
-.include bench/trim_pins.inc
-
-* LOAD
-* A 2 mA sink that gives way below 0.1 V, so the empty output is not pulled negative.
-bload vout 0 i = 2m * min(max(v(vout), 0) / 0.1, 1)
-
-.control
-set num_threads=1
-save v(vout) v(vref) v(xdut.ready)
-tran 5n 70u 0 5n uic
-
-* FINAL LEVEL
-meas tran final avg v(vout) from=60u to=70u
-meas tran vpeak max v(vout) from=0 to=70u
-let t_ready = -1
-meas tran t_ready when v(xdut.ready)=0.9 rise=1
-
-* READY
-* vref when ready rises, and the lowest ready from 1 us later to the end.
-let vref_at_ready = 0
-let ready_low = 0
-if t_ready > 0
-  meas tran vref_at_ready find v(vref) at=$&t_ready
-  let t_after = t_ready + 1u
-  meas tran ready_low min v(xdut.ready) from=$&t_after to=70u
-end
-
-* SETTLING
-* Last 1 us average, in 0.5 us steps, outside 20 mV of the final level.
-let steps = 138
-let settle = 0
-let k = 0
-while k < steps
-  let t0 = k * 0.5u
-  let t1 = t0 + 1u
-  meas tran window avg v(vout) from=$&t0 to=$&t1
-  if abs(window - final) gt 0.02
-    let settle = t1
-  end
-  let k = k + 1
-end
-
-let fig_settle_us = settle * 1e6
-let fig_ready_us = -1
-if t_ready > 0
-  let fig_ready_us = t_ready * 1e6
-end
-echo "settle_us = $&fig_settle_us"
-echo "vout_v = $&final"
-echo "ready_us = $&fig_ready_us"
-echo "vout_peak_v = $&vpeak"
-echo "vref_ready_v = $&vref_at_ready"
-echo "ready_low_v = $&ready_low"
-.endc
+.include bench/startup.inc
 .end

@@ -1,5 +1,7 @@
 startup_wrong: the startup bench with the level shifters and the PWM latch preset to the short
 .param code=8
+.param load_ma=1
+vamp lk_amp 0 {vdrv}
 
 * WRONG STATE
 * Both level shifters in the short position and the PWM latch set at power-up.

@@ -155,8 +155,9 @@ reference is min(vout_peak/2, 0.90 V) through 10 kOhm and 5 pF.
 
 A preset bench starts from an operating point with vout at 1.80 V, ready set, the ramp low and vea
 at a level for its load and amplitude (bench/preset.inc), not from 0 V, so that its windows can
-sit 15 to 25 us after the start. Every simulation runs with a 5 ns maximum step, trtol 1.5, KLU and
-device bypass ([spice] in signoff/lskrect.toml); doc/design_notes.rst says why.
+sit 15 to 25 us after the start. The rows of signoff/lskrect.toml run with trapezoidal integration, trtol 3, a 5 ns
+maximum step, KLU and device bypass ([spice] in that file), and the bridge and gmux
+configurations with gear and trtol 1.5. doc/design_notes.rst says why.
 
 ## Use
 
