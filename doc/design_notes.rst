@@ -107,8 +107,8 @@ windows of loadstep, linestep and trim.
 Large-signal path of the loop
 -----------------------------
 
-The small-signal loop (two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near
-20 kHz) lacks speed on large errors: the integral moves at the divider's error
+The small-signal loop as first built (two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF,
+crossover near 20 kHz) lacks speed on large errors: the integral moves at the divider's error
 current (output error / 200 kOhm) into 80 pF, 2 to 4 mV/us for 30 to 60 mV of error, and every
 start-up, load step and preset bench waited on that 20 us tail. We looked at the startup deck
 with vea, the integrator node and vout written out (scratch deck, 70 us, 2.4 V, 1 mA, schematic,
@@ -220,6 +220,67 @@ its target, the loop drives the integrator down, and at tt the boost takes it so
 need before the output has come down. The output then returns from 15 mV low on the linear tail
 (1.783 V at 60 us against about 1.80 V). With the boost out, startup_time stays pending with
 the figures of the circuit without it.
+
+Stronger proportional path
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup deck at tt with vea, the integrator and p_off written out (scratch copy, trapezoidal
+integration, state of commit 660d0a5) showed why tt missed. ready rose at 30.4 us and the output
+peaked at 1.842 V at 31 us. From 35 to 38 us it then stayed at 1.826 V, with vea at 0.520 V, the
+integrator at 0.555 V and the latch skipping about every other period. It came within 20 mV of
+its final level (1.791 V) only at 43.5 us. vea sat 35 mV under the integrator for 27 mV of
+output error, the mid-band gain of Rz over the divider. The vea that holds the load moved from
+0.520 V at 1.827 V of output to about 0.55 V at 1.79 V, about -0.7 V per volt, so the net
+restoring gain was near 0.5 instead of 1.3, and a preset 10 to 30 mV from the need held the
+output 20 to 60 mV off until the integrator had crept there. The cause of that dependence on
+the output was not isolated. The bias currents, which follow vdd while the bias loop
+saturates, are one candidate (the clock reads 0.801, 0.815 and 0.832 MHz at vdd 1.78, 1.80 and
+1.83 V in bias_saw_start at tt).
+
+A larger Rz raises the proportional gain. Cz was scaled to keep the zero near 8 kHz and Cp to
+keep its pole above 140 kHz. Each variant was run with ``signoff sim ... startup`` at the three
+corners in a scratch copy of the project (trapezoidal integration, extracted bridge and gmux),
+and its amplifier was put into bench/blocks/ea.sp (the average plant of 11.25 mA/V into 100 nF,
+run with ngspice and the rows' header at each corner):
+
+=================================================== ================ ================ ============
+Circuit                                             startup (us)     crossover (kHz)  margin (deg)
+=================================================== ================ ================ ============
+Rz 250k, Cz 80 pF, Cp 4 pF, preset 0.56 V (before)  43.5, 41.5, 39.5 22.5, 24.6, 20.9 64, 66, 60
+Rz 375k, Cz 40 pF, Cp 3 pF                          43.5, 39, 34.5   31.9, 34.4, 29.7 59, 59, 57
+Rz 375k, Cz 53 pF, Cp 3 pF                          43.5, 37.5, 35   31.8, 34.5, 29.3 63, 62, 62
+Rz 250k, Cz 80 pF, Cp 4 pF, preset 0.54 V           48, 35, 36.5     as before        as before
+Rz 375k, Cz 53 pF, Cp 3 pF, preset 0.54 V           38.5, 36, 34.5   31.8, 34.5, 29.3 63, 62, 62
+=================================================== ================ ================ ============
+
+Each cell gives tt, ss_cold and ff_hot in that order.
+
+Neither the gain nor the preset alone brought tt under 40 us, and together they did. The last
+row is now in ip/ea.spice. The preset divider taps 2/7 of the way from vea to vdd instead of
+3/11, so vea rests at 0.54 V at 1.8 V (ea_preset reads 0.541 V at three corners), and the clamp
+string holds the integrator at 0.30 vdd instead of 0.31 vdd. The 2 mA and 0.5 mA presets of the
+benches are levels of the need, which the network does not move, so they stay.
+
+The crossover on the average plant is now 29 to 35 kHz, against 21 to 25 kHz before. That lies
+inside the 10 to 40 kHz of the plan, and it is about 1.5 times the 20 kHz that the
+specification names for the loop. The phase margin on that plant is unchanged. The review of the
+change (doc/design_review.rst) lists that as open.
+
+A whole ``signoff run -j 8`` of signoff/lskrect.toml with this loop (the commit after 660d0a5,
+eight cores, trapezoidal integration) met every binding row. Against the run of the loop before
+it (Integration method, below):
+
+- startup_time 38.5, 36 and 34.5 us at tt, ss_cold and ff_hot (43.5, 41.5 and 39.5 before);
+- loop_stability 1.3 to 5.4 % (1.5 to 3.1 %);
+- line_regulation 0.9 to 2.0 mV (5.0 to 9.0 mV), because the 2.4 V level is read closer to its
+  end;
+- load_regulation -1.23 to 0.38 mV/mA (-0.89 to 1.21 mV/mA);
+- ripple at 5 mA 16.8 to 35.1 mV (16.1 to 36.2 mV);
+- the 0.5 to 5 mA step dips by 155 to 233 mV (184 to 284 mV) and is back within 10 mV in 46.5
+  to 76.5 us (48 to 95 us).
+
+That run took 2256 s of wall time and 14262 CPU-s, the spec check 2129 s of it, and the planted
+fault was caught in 126 s.
 
 Start-up into heavy loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~

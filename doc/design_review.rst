@@ -189,3 +189,56 @@ run, the 2 us filter and ovp). It ran no transistor simulation.
        ss_cold raises the 5 mA ripple a little.
      - Accepted for the bias change when it returns.
      - ripple at ss_cold
+
+Review of the stronger proportional path
+----------------------------------------
+
+The change of Rz, Cz, Cp and the start-up preset (``doc/design_notes.rst``, Stronger
+proportional path) was reviewed against the specification and a short description of the changed
+loop only. The review worked its cases with a small-signal model and a cycle-averaged model of
+the loop on the plan's plant figures (full conduction of 6, 9 and 11 mA at 2.4, 2.85 and 3.3 V,
+a 0.2 to 1.0 V ramp), calibrated to the AC run of bench/blocks/ea.sp. It ran no transistor
+simulation. Its margins with a modulator delay and the link's envelope lag are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Resolution
+     - Covered by
+   * - 1
+     - serious
+     - Start-up at 2.4 V and 1 mA. On the plan's linear plant the load needs vea = 0.333 V, so
+       the 0.546 V preset delivers 2.59 mA at release, the output rises to 1.886 V, and the
+       40 us row fails.
+     - Not borne out on the transistors. The whole circuit needs 0.52 to 0.55 V of vea at 1 mA
+       and 2.4 V, and startup_time reads 38.5, 36 and 34.5 us (tt, ss_cold, ff_hot). The
+       review's own advice, a preset from the need measured at each corner, is how 0.54 V was
+       chosen.
+     - startup_time, startup_level
+   * - 2
+     - moderate
+     - The crossover is 22 to 41 kHz over 2.4 to 3.3 V in the model, centred on 32 kHz,
+       against a crossover near 20 kHz in the specification. The old network gave 16 to
+       29 kHz.
+     - Open, and listed in signoff/pending (loop-crossover). With the old network startup_time
+       missed at tt (43.5 us), and with the old network and the 0.54 V preset it read 48 us.
+     - loop-crossover in signoff/pending
+   * - 3
+     - moderate
+     - The 0.5 to 5 mA step at 2.4 V with 10 % less full-conduction current saturates the
+       duty and winds Cz up, giving 47 % of second extremum (39 % with the old network). On the
+       falling edge vea runs below the ramp floor.
+     - Not seen on the transistors: loop_stability reads 1.3 to 5.4 % over three corners and
+       both amplitude ends. A clamp of vea to the ramp range was proposed and is not built.
+     - loop_stability at 2.4 and 3.3 V
+   * - 4
+     - minor
+     - With a 0.5 us modulator delay and a 1.34 us envelope lag the phase margin at 3.3 V and
+       ss_cold falls to an estimated 36 degrees (45 with the old network).
+     - The step response at ss_cold and 3.3 V reads 3.4 % of second extremum. A loop gain by
+       injection on the whole circuit was not run.
+     - loop_stability at ss_cold, 3.3 V

@@ -23,25 +23,23 @@ xrc first zero vss sky130_fd_pr__res_high_po w=1 l=60 $ 20k
 xcc zero vea sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 
 * LOOP NETWORK
-xrz1 vea rz1 vss sky130_fd_pr__res_high_po w=1 l=191 $ Rz 250k in four segments
-xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=1 l=191
-xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=1 l=191
-xrz4 rz3 integrator vss sky130_fd_pr__res_high_po w=1 l=191
-xcz1 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ Cz 80 pF in four plates
-xcz2 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcz3 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcz4 integrator plate sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ Cp 4 pF
+xrz1 vea rz1 vss sky130_fd_pr__res_high_po w=1 l=287 $ Rz 375k in four segments
+xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=1 l=287
+xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=1 l=287
+xrz4 rz3 integrator vss sky130_fd_pr__res_high_po w=1 l=287
+xcz1 integrator plate sky130_fd_pr__cap_mim_m3_1 w=115.3 l=115.3 $ Cz 53 pF in two plates, zero near 8 kHz
+xcz2 integrator plate sky130_fd_pr__cap_mim_m3_1 w=115.3 l=115.3
+xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ Cp 3 pF, pole near 140 kHz
 
 * INTEGRATOR CLAMP
 * While ready is low Cz is held between a stiff vdd/2 and the preset level, which is the state
-* it must have at release. Left on vfb, the 80 pF would lag the ramping output by 8 us and
+* it must have at release. Left on vfb, the 53 pF would lag the ramping output by 5 us and
 * release the loop with a large false error. The string draws 45 uA during start-up only.
 xmhalf halftop ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once ready
-xrhalf1 halftop half vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, 0.8 us against Cz
-xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.6 kOhm
-xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12.4 kOhm, low = 0.31 vdd = the preset
-xmczn plate ready vfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with Rz 250k
+xrhalf1 halftop half vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, 0.5 us against Cz
+xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=7.01 $ 8.0 kOhm
+xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=11.09 $ 12.0 kOhm, low = 0.30 vdd = the preset
+xmczn plate ready vfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with Rz 375k
 xmczp plate hold vfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmchn plate hold half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmchp plate ready half vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,12 +57,12 @@ xmtapn tap hold minus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmtapp tap ready minus vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESET DIVIDER
-* While ready is low the amplifier servos a tap 3/11 of the way from vea to vdd onto vref,
-* so vea settles at (vref - 3/11 vdd) / (8/11), 0.56 V at 1.8 V. The pair never has to
-* work at a 0.56 V common mode this way.
+* While ready is low the amplifier servos a tap 2/7 of the way from vea to vdd onto vref,
+* so vea settles at (vref - 2/7 vdd) / (5/7), 0.54 V at 1.8 V. The pair never has to
+* work at a 0.54 V common mode this way.
 xmdivider top ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider off once ready
-xrtop top tap vss sky130_fd_pr__res_high_po w=1 l=894 $ 291k, 8 of 11 parts
-xrbottom tap vea vss sky130_fd_pr__res_high_po w=1 l=335 $ 109k, 3 of 11 parts
+xrtop top tap vss sky130_fd_pr__res_high_po w=1 l=877.7 $ 286k, 5 of 7 parts
+xrbottom tap vea vss sky130_fd_pr__res_high_po w=1 l=351.1 $ 114k, 2 of 7 parts
 xcspeedup vea tap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, cancels the tap pole against the input gate
 
 .ends ea

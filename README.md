@@ -25,55 +25,56 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 476a049, on eight cores with
-an empty HOME (the `signoff run` of each configuration; verdicts SIGNOFF OPEN for lskrect and
-bridge, PASS for gmux). The bridge and the gate multiplexers are simulated from their extracted
+Every figure below comes from a whole `signoff run` of signoff/lskrect.toml on eight cores, on
+the state of the commit that raised Rz to 375 kOhm (verdict SIGNOFF OPEN once the start-up row
+left signoff/pending). The bridge and the gate multiplexers are simulated from their extracted
 layouts in every row, and every other block from its transistor schematic with junction areas.
 Pending rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 65.1 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 62.7 to 71.0 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.798 to 1.802 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.792 to 1.814 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.798 to 1.802 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.772 to 1.804 V | tt, sample 5 misses | pending |
-| ripple at 5 mA | at most 60 mV | 36.5 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 2.00 mV/mA | ff_hot, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 2.8 % | tt, 2.4 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 12.6 mV | tt | met |
-| vgs_max, any 5 V device | at most 5.0 V | 2.89 V | ss_cold, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 43.5, 37.5 and 49 us | tt and ff_hot miss | pending |
-| startup_level | 1.74 to 1.86 V | 1.789 to 1.804 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 89.8 uA | tt | met |
-| efficiency at 5 mA (stretch) | at least 55 % | 72.4 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 53.4 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.915 V | ss_cold, 2.4 V | met |
-| ready_held_loadstep (own row) | at least 1.2 V | 1.505 V | ff_hot, 2.4 V | met |
-| nonoverlap_in (own row) | 2 to 10 ns | 3.02 to 5.87 ns | all corners | met |
-| nonoverlap_out (own row) | 2 to 10 ns | 3.70 to 5.90 ns | all corners | met |
-| ea_follower_ringing (own row) | at most 25 % | 8.7 % | ff_hot | met |
-| ea_preset_ringing (own row) | at most 25 % | 12.9 % | ff_hot | met |
-| bias_loop_ringing (own row) | at most 25 % | 821 % | ff_hot | pending |
-| bias_level (own row) | 90 to 110 % | 65.1 % | ss_cold | pending |
-| bias_startup (own row) | at most 20 us | 19.3 us | ss_cold | met |
-| saw_startup (own row) | at most 20 us | 12.2 us | ss_cold | met |
-| saw_frequency (own row) | 0.75 to 1.25 MHz | 0.678 MHz | ss_cold | pending |
-| ndrv_turn_off (own row) | at most 5 ns | 4.51 ns | tt | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 64.7 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 62.9 to 67.0 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.795 to 1.802 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.796 to 1.805 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.796 to 1.802 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7865 to 1.803 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 35.1 mV | ss_cold, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.38 mV/mA | ss_cold, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 5.4 % | ff_hot, 2.4 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.0 mV | ss_cold | met |
+| vgs_max, any 5 V device | at most 5.0 V | 2.85 V | ss_cold, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA | at most 40 us | 38.5, 36 and 34.5 us | tt, ss_cold, ff_hot | met |
+| startup_level | 1.74 to 1.86 V | 1.790 to 1.798 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 88.8 uA | tt | met |
+| efficiency at 5 mA (stretch) | at least 55 % | 72.8 % | tt, 3.3 V | met |
+| lsk_depth (stretch) | at least 20 % | 51.5 % | tt | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.916 V | ff_hot, 2.4 V | met |
+| ready_held_loadstep (own row) | at least 1.2 V | 1.558 V | ff_hot, 2.4 V | met |
+| nonoverlap_in (own row) | 2 to 10 ns | 2.99 to 5.77 ns | all corners | met |
+| nonoverlap_out (own row) | 2 to 10 ns | 3.60 to 6.07 ns | all corners | met |
+| ea_follower_ringing (own row) | at most 25 % | 8.4 % | ff_hot | met |
+| ea_preset_ringing (own row) | at most 25 % | 11.2 % | tt | met |
+| bias_loop_ringing (own row) | at most 25 % | 838 % | ff_hot | pending |
+| bias_level (own row) | 90 to 110 % | 59.4 % | ss_cold | pending |
+| bias_startup (own row) | at most 20 us | 19.0 us | ss_cold | met |
+| saw_startup (own row) | at most 20 us | 11.8 us | ss_cold | met |
+| saw_frequency (own row) | 0.75 to 1.25 MHz | 0.679 MHz | ss_cold | pending |
+| ndrv_turn_off (own row) | at most 5 ns | 4.44 ns | tt | met |
 | ndrv_current (own row) | at most 25 uA | 14.4 uA | ff_hot | met |
-| deadtime_rise (own row) | 2 to 10 ns | 3.17 to 6.07 ns | all corners | met |
-| deadtime_fall (own row) | 2 to 10 ns | 3.54 to 5.78 ns | all corners | met |
+| deadtime_rise (own row) | 2 to 10 ns | 3.18 to 6.07 ns | all corners | met |
+| deadtime_fall (own row) | 2 to 10 ns | 3.54 to 5.79 ns | all corners | met |
 | model_agreement, logic, flow rows | | not built | | pending |
 
 The bias rows miss because the bias loop does not regulate (doc/design_notes.rst, Bias
-headroom), and the low bias currents also slow the PWM clock. One mismatch sample of the trim
-bench is read on the tail of its preset start and trimmed by two codes it did not need
-(doc/design_notes.rst, Trim of the mismatch samples).
+headroom), and the low bias currents also slow the PWM clock. The loop crosses over at 29 to
+35 kHz on an average plant, above the 20 kHz that the specification names, and that stands in
+signoff/pending (loop-crossover).
 
 The bridge and the gate multiplexer are drawn (layout/, `make layout`) and have configurations of
 their own, signoff/bridge.toml and signoff/gmux.toml. Both pass DRC and LVS. Their rows are read on
-the extracted netlists in the same CI run:
+the extracted netlists, in the CI run of commit 476a049 (gear integration, which these two
+configurations keep):
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -100,11 +101,11 @@ the extracted netlists in the same CI run:
 | Carrier | 6.78 MHz |
 | PWM clock | 1 MHz by design; 0.81, 0.68 and 0.98 MHz at tt, ss_cold and ff_hot (bias_saw_start, schematic), because the bias currents are low (pending bias rows) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
-| Loop | two-stage Miller OTA, Rz 250 kOhm, Cz 80 pF, Cp 4 pF, crossover near 20 kHz |
-| Start-up | por near vdd 1.4 V, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
-| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners, and 2.5 mA dips 62 to 88 mV (extracted bridge and gmux); 5 mA dips 102 to 221 mV (schematic), against 60 mV (review runs, doc/design_notes.rst) |
+| Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
+| Start-up | por near vdd 1.4 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners, and 2.5 mA dips 62 to 88 mV (extracted bridge and gmux); 5 mA dips 102 to 221 mV (schematic), against 60 mV (review runs, doc/design_notes.rst), with the loop before Rz 375k |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
-| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 3.02 to 5.87 ns entering the short, 3.70 to 5.90 ns leaving it (regulate, 2 mA, three corners, CI run of commit 476a049) |
+| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 2.99 to 5.77 ns entering the short, 3.60 to 6.07 ns leaving it (regulate, 2 mA, three corners, the run of the results above) |
 
 ## Blocks
 
@@ -165,9 +166,10 @@ configurations with gear and trtol 1.5. doc/design_notes.rst says why.
 what CI runs: the short tests (the production trim script and one point of the generated drive),
 then `make layout`, which draws the bridge and the gate multiplexer into build/layout, and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
-many parallel runs as the machine's CPU quota (or its cores) allows. On eight cores it took 5117 s
-(CI of commit 5f7e525). It is not timed on two cores in this state, and by the cost measured here
-it would not finish there in 7200 s (doc/design_notes.rst, Cost of CI). `make review`
+many parallel runs as the machine's CPU quota (or its cores) allows. On eight cores it took 4094 s
+(CI of commit 476a049, gear integration). With trapezoidal integration the rows of
+signoff/lskrect.toml took 2129 s on eight cores. The two-core time is in doc/design_notes.rst
+(Cost of CI). `make review`
 runs the design-review benches, which are outside CI. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
