@@ -98,11 +98,20 @@ the extracted bridge and gmux in every row and has the RC non-overlap delay in p
 chain. The benches ran longest first. The CI service reported 5462 s for commit 228d800, whose
 circuit is that of 5f7e525. Its core count is not part of that report.
 
-CI of this state was not timed on two cores. With eight runs at once a whole-circuit run takes
-about 16 s per us of simulated time on this machine, and with two at once about 9.6 s/us, so the
-same CPU work would take about 7600 s on two cores. That is an estimate and over the 5400 s of
-the budget. The cut has to come from the circuit and from the loop, whose slow tail sets the
-windows of loadstep, linestep and trim.
+That state was not timed on two cores. With eight runs at once a whole-circuit run took about
+16 s per us of simulated time on this machine, and with two at once about 9.6 s/us, so the same
+CPU work would have taken about 7600 s on two cores, by estimate.
+
+CI of commit b491c2f (``.ci/run`` on a clean clone, held to two cores with ``taskset -c 0,1``,
+empty HOME, ``signoff run -j 2``, an otherwise quiet machine) took 4884 s of wall time: 4593 s for
+the rows of signoff/lskrect.toml, 124 s for the planted fault, and about a minute each for the
+layouts and their two configurations. That is within the 5400 s of the budget with 516 s to
+spare. Its verdicts were SIGNOFF OPEN for lskrect and bridge and SIGNOFF PASS for gmux, and every
+row figure equals the eight-core signoff run of the same state. This state has trapezoidal
+integration and the stronger proportional path. With two runs at once a loadstep run took about
+12 minutes (4.5 s per us of simulated time), a linestep run about 8 minutes and a 35 us trim run
+1.5 to 2 minutes. The benches were not shortened, so the windows of loadstep (163 us), linestep
+(170 us) and trim still hold the room that the model, the logic and the flow will need.
 
 Large-signal path of the loop
 -----------------------------

@@ -25,9 +25,9 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from a whole `signoff run` of signoff/lskrect.toml on eight cores, on
-the state of the commit that raised Rz to 375 kOhm (verdict SIGNOFF OPEN once the start-up row
-left signoff/pending). The bridge and the gate multiplexers are simulated from their extracted
+Every figure below comes from `.ci/run` on a clean clone of commit b491c2f, held to two cores
+with an empty HOME (verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux). A whole
+`signoff run` of the same state on eight cores gave the same figures. The bridge and the gate multiplexers are simulated from their extracted
 layouts in every row, and every other block from its transistor schematic with junction areas.
 Pending rows are listed with their reasons in `signoff/pending`.
 
@@ -105,7 +105,7 @@ configurations keep):
 | Start-up | por near vdd 1.4 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners, and 2.5 mA dips 62 to 88 mV (extracted bridge and gmux); 5 mA dips 102 to 221 mV (schematic), against 60 mV (review runs, doc/design_notes.rst), with the loop before Rz 375k |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
-| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 2.99 to 5.77 ns entering the short, 3.60 to 6.07 ns leaving it (regulate, 2 mA, three corners, the run of the results above) |
+| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 2.99 to 5.77 ns entering the short, 3.60 to 6.07 ns leaving it (regulate, 2 mA, three corners, CI of commit b491c2f) |
 
 ## Blocks
 
@@ -167,9 +167,8 @@ what CI runs: the short tests (the production trim script and one point of the g
 then `make layout`, which draws the bridge and the gate multiplexer into build/layout, and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
 many parallel runs as the machine's CPU quota (or its cores) allows. On eight cores it took 4094 s
-(CI of commit 476a049, gear integration). With trapezoidal integration the rows of
-signoff/lskrect.toml took 2129 s on eight cores. The two-core time is in doc/design_notes.rst
-(Cost of CI). `make review`
+(CI of commit 476a049, gear integration). On two cores (`taskset -c 0,1`) it took 4884 s
+(CI of commit b491c2f, trapezoidal integration), see doc/design_notes.rst (Cost of CI). `make review`
 runs the design-review benches, which are outside CI. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
