@@ -12,7 +12,7 @@ JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 all: regulate
 
 # MAIN JOB
-regulate:
+regulate: layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # CI
@@ -53,40 +53,41 @@ CORNERS := tt ss_cold ff_hot
 review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings \
 	review-large-signal review-ripple-beat review-startup-mismatch
 
-review-loopsign:
+# Every review run simulates the extracted bridge and gmux, so each needs the layouts.
+review-loopsign: layout
 	$(SIGNOFF) sim $(CONFIG) loopsign --corner tt
 
-review-vgs-phase:
+review-vgs-phase: layout
 	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) vgs --corner $$corner --at carrier_deg=0,90,180,270 || status=1; done; exit $$status
 
-review-startup-codes:
+review-startup-codes: layout
 	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at code=0,15 || status=1; done; exit $$status
 
-review-cmp-offset:
+review-cmp-offset: layout
 	$(SIGNOFF) sim $(CONFIG) cmp_offset --corner tt --samples 8
 
-review-startup-wrong:
+review-startup-wrong: layout
 	status=0; for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup_wrong --corner $$corner || status=1; done; exit $$status
 
 # Start-up from 0 V into a heavy load, both amplitude ends
-review-large-signal:
+review-large-signal: layout
 	status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) startup_load --corner $$corner --at amp=2.4,3.3 || status=1; \
 		$(SIGNOFF) sim $(CONFIG) startup_sink --corner $$corner --at amp=2.4,3.3 || status=1; done; exit $$status
 
 # Ripple at 5 mA with the PWM clock pulled to the seventh subharmonic of the carrier
-review-ripple-beat:
+review-ripple-beat: layout
 	$(SIGNOFF) sim $(CONFIG) ripple_beat --corner tt --at amp=3.3,2.4
 
 # Start-up at 3.3 V, 2 mA and code 3 on mismatch samples
-review-startup-mismatch:
+review-startup-mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) startup_mismatch --corner tt --samples 8
 
 # The shortest bench of each block at each crossing of the ranges
 CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low
 CROSSING_BENCHES := ea_follower bias_loop bias_saw_start ndrv deadtime
 
-review-crossings:
+review-crossings: layout
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim bench/review/crossings.toml $$bench --corner $$corner || status=1; done; done; exit $$status
 
