@@ -113,6 +113,15 @@ integration and the stronger proportional path. With two runs at once a loadstep
 1.5 to 2 minutes. The benches were not shortened, so the windows of loadstep (163 us), linestep
 (170 us) and trim still hold the room that the model, the logic and the flow will need.
 
+Whether the windows can be shortened was read from the waveforms of commit 6a3d636 (scratch copies
+of the decks with vout and vea written out, extracted bridge and gmux). In linestep each step of
+0.45 V lifts the output by 10 to 20 mV, and it is back within 2 to 4 mV of its level 25 to 45 us
+later at all three corners, so the windows that start 49 us after each step leave about 5 us.
+The preset part settles within 10 us, and cutting it from 40 to 30 us would save 30 us of the
+510. In loadstep the heavy window starts 95 us after the step, and the recovery to 10 mV takes
+up to 76.5 us (ss_cold, 2.4 V), so there is room for about 15 us per run at most. Both tails
+are the Rz Cz tail of the loop (see Start-up into heavy loads), and no bench was shortened.
+
 Large-signal path of the loop
 -----------------------------
 
@@ -338,6 +347,60 @@ At 2.4 V the macro starts into 1.5 mA at every corner with a dip of 28 to 32 mV,
 2.5 mA with a dip of 62 to 88 mV, so the largest start-up load that meets the 60 mV dip is
 between 1.5 and 2.5 mA (resistive, connected from the start). The startup bench's 1 mA sink
 lies inside it. At 3.3 V only the 5 mA cases were run.
+
+The same two decks were run again on commit 6a3d636, whose loop has Rz 375 kOhm, Cz 53 pF and
+the 0.54 V preset, with trapezoidal integration and the extracted bridge and gmux (``signoff
+sim`` of each deck at each corner, both amplitudes):
+
+======= ======= =================== ======== ======== ===================== ======== ========
+Corner  amp (V) 360 Ohm: ready (us) vout (V) dip (mV) 5 mA sink: ready (us) vout (V) dip (mV)
+======= ======= =================== ======== ======== ===================== ======== ========
+tt      2.4     60.8                1.743    113      26.1                  1.798    183
+ss_cold 2.4     68.8                1.719    84       28.9                  1.777    154
+ff_hot  2.4     57.0                1.767    164      25.1                  1.810    235
+tt      3.3     27.3                1.795    127      18.8                  1.797    135
+ss_cold 3.3     30.6                1.784    111      20.4                  1.790    122
+ff_hot  3.3     26.4                1.798    127      18.0                  1.799    136
+======= ======= =================== ======== ======== ===================== ======== ========
+
+Again no run stalls, ready sets in every case and the output stays below 1.839 V, but every
+case still dips by more than 60 mV. The faster loop has raised the final level into 360 Ohm at
+2.4 V by 42 to 48 mV and cut the dips of the resistive start at 3.3 V by up to 12 mV. The sink
+dips moved by 26 mV at most.
+
+A loadstep run with vea and the clock written out (ss_cold, 2.4 V, scratch copy of the deck on
+commit 6a3d636, extracted) shows how the heavy step at 2.4 V recovers. vea reaches 0.98 V 10 us
+after the step and then sits between 0.93 and 0.96 V, while the output climbs back at about
+6 mV/us at first and below 2 mV/us from 25 us after the step on. It is within 10 mV of its heavy
+level only 75 us after the step. A second copy with both PMOS twice as wide and both NMOS 1.5
+times as wide (schematic bridge, same gmux) gave the same recovery (75 us) and dip (189 mV),
+with the efficiency at 86.5 % against 82.0 %. So the bridge is not what sets the recovery. vea
+holds still while the output error shrinks, so the integral on Cz rises as fast as the
+proportional part across Rz falls. That points to a slow closed-loop pole near the Rz Cz zero
+(20 us). The heavy level (1.796 V against 1.797 V at 0.5 mA) is
+close to the regulated level, so the output is not held down by dropout. At 3.3 V the link has current to
+spare, and there the dips are the loop's response time.
+
+The same reading gives the size of the tail. Once the plant can deliver the load, vea stays
+put, and the error then decays as exp(-t / (Rz Cz)) from about the vea step that the load
+needs over the proportional gain (1.25 Rz / 200 kOhm, 2.3). For 0.3 to 0.45 V of vea that is
+130 to 190 mV, and with Rz Cz at 20 us it takes 50 to 60 us to come within 10 mV. A scratch
+copy with Cz at 35 pF (Rz Cz 13 us, zero near 12 kHz, commit 6a3d636, extracted) cut the
+recovery to 47.5 us at ss_cold and 2.4 V (from 76.5), 53.5 us at ss_cold and 3.3 V and 28 us at
+ff_hot and 3.3 V, with ringing of 1.6 to 3.0 %, but startup then missed at ff_hot (47.5 us
+against 40, with 37.5 us at tt and ss_cold), because the output fell 24 mV below its final
+level after the release. Cz stays at 53 pF. A recovery of 25 us needs Rz Cz near 8 us at the
+present gain, or a higher proportional gain, and both move the crossover and margin that the
+specification fixes.
+
+An undervoltage window, the mirror of ovp, would bound the loop's part of these dips. It was
+worked out on paper and not built. Its threshold must follow the trimmed output, near 0.978 of
+it (about 1.76 V), to stay clear of the 5 mA ripple troughs and the comparator offset. A tap on
+the feedback string cannot give that, because the amplifier holds vfb at vref through Rz, Cz and
+Cp, and a tap beside vfb would follow vfb and not the output. The ready and ovp string does not
+follow the trim. The window therefore needs a third string with its own copy of the trim
+segments and a second comparator sized like cmp_rdy, and its own review before it comes in.
+
 The 0.5 to 5 mA step of the loadstep bench returns within 10 mV of its heavy level in 74 and
 68 us at tt, 86.5 and 87 us at ss_cold, and 60.5 and 45 us at ff_hot (2.4 and 3.3 V,
 recovery_us of the CI run of commit 476a049), against the 25 us that a fast loop would give. The
@@ -437,6 +500,46 @@ The drop therefore follows the PMOS, whose gate drive is the output level itself
 0.25 V needs about 2.5 times the PMOS width, with the gate multiplexers and the layout sized
 again. The bench's drive phase is a weakness of its own, and a drive taken from the terminals
 belongs with that resizing.
+
+Wider bridge switches
+~~~~~~~~~~~~~~~~~~~~~
+
+That resizing was drawn and extracted in a scratch copy of commit 6db5168 (``signoff run`` of
+signoff/bridge.toml and signoff/gmux.toml, three corners, extracted). Each PMOS became 3200 um in
+eight 400 um fingers and each NMOS 6400 um in sixteen, with every gate contacted at both ends,
+since a 400 um poly finger fed from one end settles in about 15 ns at its far end by estimate.
+The multiplexer's pass devices went to 60 um (PMOS) and 30 um (NMOS), which brings its
+on-resistance from about 1.05 kOhm to 350 Ohm at 1 V. With xmtn at 30 um an unpowered well
+ramp of 10 to 30 ns left its level shifter in the short state, and a 20 um NMOS gate capacitor
+on short_hv brought every ramp of 10 to 100 ns back to conduction. The attempts, as
+bridge_drop at tt, ss_cold and ff_hot:
+
+========================================================== ====== ======= ======
+Bridge                                                     tt     ss_cold ff_hot
+========================================================== ====== ======= ======
+PMOS 3200, NMOS 6400 um, gate straps over the metal bands  0.248  0.255   0.235
+same, straps left of the block 1 um apart                  0.247  0.254   0.235
+NMOS 8000 um in 500 um fingers, straps 5 um apart          0.248  0.253   0.223
+PMOS 3200, NMOS 6400 um, straps 5 um apart                 0.246  0.252   0.235
+========================================================== ====== ======= ======
+
+The multiplexer met its delay at 5.99, 6.51 and 5.69 ns with the new PMOS as load, and the
+planted fault still failed LVS. The drop still missed at ss_cold, because the bench reads it
+where the current rises through 26 mA, within a few ns of the turn-on, while the PMOS gate
+still settles through the bench's 1 kOhm. Beyond about twice the width each cut in resistance
+came back as gate lag, and every PMOS from 2700 to 4000 um read 0.252 to 0.271 V at ss_cold.
+Later in the same half period the last bridge read 0.166 to 0.174 V at the peak of the link
+current. With the bench's 1 kOhm set to the new multiplexer's 350 Ohm the same bridge read
+0.169 to 0.174 V (scratch run).
+
+The whole IP was run with these two cells once, at tt on the schematic: iq rose from 88.8 to
+126 uA, mostly the NMOS gate charge that ndrv now supplies at every carrier period, and
+regulate read 1.786 V and a short duty of 58.5 %, since the preset vea of the benches is no
+longer the level that the stronger bridge needs. The bridge grew from 8188 to 30156 um2 and
+its extraction from 15 s to about 3 minutes, which with the fault run adds about 7 minutes to
+CI. These cells were not taken. A smaller bridge on the stronger multiplexer is the next
+step, with the bench's gate drive taken from the multiplexer that drives it, and the presets of
+the benches read again.
 
 The multiplexer bench holds the opposite terminal at 0 V through 10 Ohm with the tank
 capacitor, feeds sel from 0.5 ns edges through 500 Ohm, and loads out with MP1 of the bridge
@@ -1078,6 +1181,15 @@ with ``signoff sim`` on the schematic of commit fb5fac0, with the 0.5 ns step of
   The bias loop is saturated at every crossing as at the main corners (vset 0.43 V at
   slow_cold_low, 0.88 uA), and the saw runs at 0.56 MHz there and 0.65 MHz at fast_rc_high.
 
+  The whole set was run again on commit 6a3d636, with the stronger proportional path in ea
+  (``make review-crossings``, schematic). ea_follower rings by 17.7, 9.8, 4.8 and 9.0 % at
+  slow_cold_low, fast_hot_low, fast_rc_high and slow_rc_low. ndrv turns off in 4.85, 4.56,
+  4.47 and 4.17 ns and draws 10.0 to 13.6 uA. deadtime gives 6.82, 3.24, 5.44 and 3.48 ns on
+  the rising edge and 6.32, 3.81, 5.67 and 3.53 ns on the falling one. The bias loop is
+  saturated as before (ringing 193 to 529 %, level 42.6 to 72.6 %, start 18.97 to 19.58 us),
+  the saw starts its clock within 10.1 to 12.9 us and runs at 0.562, 0.858, 0.650 and
+  1.031 MHz. make exits non-zero on the rows that the bias loop misses.
+
 Start-up with mismatch at code 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1242,6 +1354,16 @@ loadstep gives at 5 mA (ss_cold, 3.3 V, CI of commit 5f7e525). At 2.4 V the pres
 the window and part of the figure is that tail. The 2.4 V run at 0.443 uA came within 0.14 % of
 the subharmonic, and its beat of 104 us is longer than the 60 us window, so that run holds only
 part of one beat.
+
+``make review-ripple-beat`` was run again on commit 6a3d636, with the stronger proportional
+path and trapezoidal integration (0.443 uA, tt). At 3.3 V the clock ran at 0.9739 MHz (beat
+26.8 us) and the ripple was 28.8 mV, with 21.6 to 24.7 mV in one period, a wander of 6.0 mV and
+vout 1.799 V. At 2.4 V the clock ran at 0.9787 MHz (beat 14.1 us) and the ripple read 40.5 mV,
+with 11.2 to 16.8 mV in one period. That run still fell by 24.8 mV across the window (vout
+1.809 V, vea 0.974 V), because the 0.99 V preset is above what the present loop settles to, so
+most of its figure is the tail and not the beat. Both meet the 60 mV of the ripple row. With
+the same pull the clock has moved away from the subharmonic, so the slowest beat of the earlier
+runs was not repeated.
 
 Not run: ss_cold and ff_hot, mismatch samples, and a clock closer to the subharmonic with a
 window that holds its beat. At a clock locked to the subharmonic a sweep of carrier_deg would

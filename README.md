@@ -103,7 +103,7 @@ configurations keep):
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
 | Start-up | por near vdd 1.4 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
-| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners, and 2.5 mA dips 62 to 88 mV (extracted bridge and gmux); 5 mA dips 102 to 221 mV (schematic), against 60 mV (review runs, doc/design_notes.rst), with the loop before Rz 375k |
+| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners, and 2.5 mA dips 62 to 88 mV (extracted bridge and gmux, the loop before Rz 375k); 5 mA, resistive or a sink that pgood enables, dips 84 to 235 mV against 60 mV (review runs on commit 6a3d636, extracted, doc/design_notes.rst) |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
 | Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 2.99 to 5.77 ns entering the short, 3.60 to 6.07 ns leaving it (regulate, 2 mA, three corners, CI of commit b491c2f) |
 
