@@ -377,9 +377,9 @@ times as wide (schematic bridge, same gmux) gave the same recovery (75 us) and d
 with the efficiency at 86.5 % against 82.0 %. So the bridge is not what sets the recovery. vea
 holds still while the output error shrinks, so the integral on Cz rises as fast as the
 proportional part across Rz falls. That points to a slow closed-loop pole near the Rz Cz zero
-(20 us). The heavy level (1.796 V against 1.797 V at 0.5 mA) is
-close to the regulated level, so the output is not held down by dropout. At 3.3 V the link has current to
-spare, and there the dips are the loop's response time.
+(20 us). The heavy level (1.796 V against 1.797 V at 0.5 mA) is close to the regulated level,
+so the output is not held down by dropout. At 3.3 V the link has current to spare, and there
+the dips are the loop's response time.
 
 The same reading gives the size of the tail. Once the plant can deliver the load, vea stays
 put, and the error then decays as exp(-t / (Rz Cz)) from about the vea step that the load
@@ -419,6 +419,10 @@ mV of ripple and 10.7 mV/mA at ss_cold, which is the recovery and not the regula
 window stays at 95 to 115 us after the step. At 3.3 V (ff_hot) the output is back within
 10 mV about 30 us after the step and overshoots by 28 mV (ringing 7.6 %). The boost pair runs out
 of input range near vea 1.0 V, so it adds nothing to the heavy-load recovery at 2.4 V.
+
+That reading belongs to the state with the boost and the older loop. With the present loop
+(Rz 375 kOhm, Cz 53 pF) vea stays near 0.94 V at ss_cold and 2.4 V, a wider bridge leaves the
+recovery unchanged, and the tail is the loop's own (see Start-up into heavy loads above).
 
 Layout of the power stage
 -------------------------
