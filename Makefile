@@ -5,9 +5,9 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check review review-loopsign review-vgs-phase \
+.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
-	review-startup-mismatch clean
+	review-startup-mismatch review-startup-constant clean
 
 all: regulate
 
@@ -18,7 +18,8 @@ regulate: layout
 # CI
 test: short-tests signoff
 
-short-tests:
+# The preset point of the short tests simulates the extracted bridge and gmux.
+short-tests: layout
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/, the locked limits being included, not run.
@@ -46,12 +47,20 @@ drive:
 drive-check:
 	tclsh bench/drive.tcl --check 2.85
 
+# GENERATED PRESETS
+# Settled vout and vea of every preset start, at three corners (bench/settle.tcl through signoff sim).
+presets: layout
+	tclsh bench/presets.tcl
+
+presets-check: layout
+	tclsh bench/presets.tcl --check
+
 # DESIGN REVIEW RUNS
 # Outside CI; their results are kept in doc/design_notes.rst.
 CORNERS := tt ss_cold ff_hot
 
 review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings \
-	review-large-signal review-ripple-beat review-startup-mismatch
+	review-large-signal review-ripple-beat review-startup-mismatch review-startup-constant
 
 # Every review run simulates the extracted bridge and gmux, so each needs the layouts.
 review-loopsign: layout
@@ -74,6 +83,14 @@ review-large-signal: layout
 	status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) startup_load --corner $$corner --at amp=2.4,3.3 || status=1; \
 		$(SIGNOFF) sim $(CONFIG) startup_sink --corner $$corner --at amp=2.4,3.3 || status=1; done; exit $$status
+
+# Start-up from 0 V into a constant sink that is on from the start, both amplitude ends
+CONSTANT_LOADS := 1.5,2.5,3.5,5
+
+review-startup-constant: layout
+	status=0; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) startup_constant --corner $$corner --at amp=2.4,3.3 --at sink_ma=$(CONSTANT_LOADS) \
+		--out build/review/startup_constant_$$corner || status=1; done; exit $$status
 
 # Ripple at 5 mA with the PWM clock pulled to the seventh subharmonic of the carrier
 review-ripple-beat: layout

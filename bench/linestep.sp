@@ -8,8 +8,9 @@ vamp lk_amp 0 pwl(0 {drive_2p40} 40u {drive_2p40} 41u {drive_2p85} 105u {drive_2
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
-* vea that holds 2 mA at 2.4 V, from bench/vea_2ma.inc.
-.param vea_pre=0.680
+.param preset_amp=2.4
+.param preset_ma=2
+.include bench/presets.inc
 .include bench/preset.inc
 
 * LOAD
@@ -24,6 +25,22 @@ meas tran v285 avg v(vout) from=90u to=105u
 meas tran v33 avg v(vout) from=155u to=170u
 meas tran v285_early avg v(vout) from=65u to=80u
 meas tran v33_early avg v(vout) from=130u to=145u
+
+* DRIFT
+* Mean of the last third of each level window less that of its first third, the largest kept.
+meas tran v24_first avg v(vout) from=25u to=30u
+meas tran v24_last avg v(vout) from=35u to=40u
+meas tran v285_first avg v(vout) from=90u to=95u
+meas tran v285_last avg v(vout) from=100u to=105u
+meas tran v33_first avg v(vout) from=155u to=160u
+meas tran v33_last avg v(vout) from=165u to=170u
+let drift = v24_last - v24_first
+if abs(v285_last - v285_first) gt abs(drift)
+  let drift = v285_last - v285_first
+end
+if abs(v33_last - v33_first) gt abs(drift)
+  let drift = v33_last - v33_first
+end
 let high = v24
 let low = v24
 if v285 gt high
@@ -40,6 +57,8 @@ if v33 lt low
 end
 let fig_line_reg_mv = 1000 * (high - low)
 echo "line_reg_mv = $&fig_line_reg_mv"
+let fig_drift_mv = 1000 * drift
+echo "drift_mv = $&fig_drift_mv"
 echo "vout_2p40_v = $&v24"
 echo "vout_2p85_v = $&v285"
 echo "vout_3p30_v = $&v33"

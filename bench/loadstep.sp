@@ -8,9 +8,9 @@ vamp lk_amp 0 {vdrv}
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
-* vea that holds 0.5 mA: 0.46 V at 3.3 V (scratch run of this deck at tt), and by estimate
-* 0.50 V at 2.4 V, where the same current needs a longer conduction.
-.param vea_pre={0.50 - 0.04 * (amp - 2.4) / 0.9}
+.param preset_amp={amp}
+.param preset_ma=0.5
+.include bench/presets.inc
 .include bench/preset.inc
 
 * LOAD
@@ -27,6 +27,19 @@ meas tran vheavy avg v(vout) from=135u to=155u
 meas tran vheavy_max max v(vout) from=135u to=155u
 meas tran vheavy_min min v(vout) from=135u to=155u
 meas tran vpeak max v(vout) from=155u to=163u
+
+* DRIFT
+* Mean of the last third of each level window less that of its first third, the larger kept.
+meas tran light_first avg v(vout) from=30u to=33.333u
+meas tran light_last avg v(vout) from=36.667u to=40u
+meas tran heavy_first avg v(vout) from=135u to=141.667u
+meas tran heavy_last avg v(vout) from=148.333u to=155u
+let drift_light = light_last - light_first
+let drift_heavy = heavy_last - heavy_first
+let drift = drift_light
+if abs(drift_heavy) gt abs(drift_light)
+  let drift = drift_heavy
+end
 meas tran ready_min min v(xdut.ready) from=0 to=163u
 
 * STEP RESPONSE
@@ -87,6 +100,12 @@ echo "ringing_pct = $&ringing"
 echo "pce_pct = $&pce"
 echo "vout_peak_v = $&vpeak"
 echo "ready_min_v = $&ready_min"
+let fig_drift_mv = 1000 * drift
+echo "drift_mv = $&fig_drift_mv"
+let fig_drift_light_mv = 1000 * drift_light
+echo "drift_light_mv = $&fig_drift_light_mv"
+let fig_drift_heavy_mv = 1000 * drift_heavy
+echo "drift_heavy_mv = $&fig_drift_heavy_mv"
 let fig_recovery_us = 1e6 * recovery
 echo "recovery_us = $&fig_recovery_us"
 let fig_dip_mv = 1000 * (vheavy - first)

@@ -8,7 +8,9 @@ vamp lk_amp 0 {vdrv}
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
-.include bench/vea_2ma.inc
+.param preset_amp={amp}
+.param preset_ma=2
+.include bench/presets.inc
 .include bench/preset.inc
 
 * LOAD
@@ -23,6 +25,8 @@ tran 5n 30u 0 5n
 meas tran vout_avg avg v(vout) from=15u to=30u
 meas tran vout_max max v(vout) from=15u to=30u
 meas tran vout_min min v(vout) from=15u to=30u
+meas tran vout_first avg v(vout) from=15u to=20u
+meas tran vout_last avg v(vout) from=25u to=30u
 * The PWM latch's own duty, so that a short forced by ovp does not count as regulation.
 meas tran pwm_avg avg v(xdut.xctrl.q) from=15u to=30u
 meas tran ovp_avg avg v(xdut.ovp) from=15u to=30u
@@ -67,6 +71,8 @@ let fig_gap_in_ns = 1e9 * gap_in
 let fig_gap_out_ns = 1e9 * gap_out
 
 echo "vout_v = $&vout_avg"
+let fig_drift_mv = 1000 * (vout_last - vout_first)
+echo "drift_mv = $&fig_drift_mv"
 let fig_off_duty_pct = 100 * pwm_avg / 1.8
 echo "off_duty_pct = $&fig_off_duty_pct"
 echo "lsk_depth_pct = $&depth"

@@ -43,12 +43,23 @@ proc typical_header {text} {
 }
 
 # DECK
-# Every run starts from the regulating preset at 2 mA and code, and averages vout over the end of
-# the run: 15 to 35 us at mid-code, 10 to 25 us with the chosen code, whose level is near the
-# 1.80 V preset already.
-proc write_deck {name header code t_from t_stop} {
+# A mid-code run starts from the settled preset of its corner (bench/presets.inc). A trimmed run
+# starts from its own mid-code run, with the output moved by 8 mV a code and vea where that run
+# ended. Each averages vout over the end of the run, 15 to 35 us at mid-code and 10 to 25 us
+# with the chosen code, and prints the drift across that window.
+proc write_deck {name header code t_from t_stop {start {}}} {
     global root rundir env
-    set body [string map [list @ROOT@ $root @CODE@ $code @FROM@ $t_from @STOP@ $t_stop] {trim run
+    if {$start eq {}} {
+        set preset ".param preset_amp=\{amp\}\n.param preset_ma=2\n.include $root/bench/presets.inc"
+    } else {
+        lassign $start vout vea
+        set preset "vstart_vout pre_vout 0 $vout\nvstart_vea pre_vea 0 $vea"
+    }
+    set third [expr {([string trimright $t_stop u] - [string trimright $t_from u]) / 3.0}]
+    set t_first [expr {[string trimright $t_from u] + $third}]u
+    set t_last [expr {[string trimright $t_stop u] - $third}]u
+    set body [string map [list @ROOT@ $root @CODE@ $code @FROM@ $t_from @STOP@ $t_stop \
+        @FIRST@ $t_first @LAST@ $t_last @PRESET@ $preset] {trim run
 .include @HEADER@
 .include @NETLIST@
 .param code=@CODE@
@@ -60,7 +71,7 @@ vamp lk_amp 0 {vdrv}
 .include @ROOT@/bench/vref.inc
 .include @ROOT@/bench/dut.inc
 .include @ROOT@/bench/trim_pins.inc
-.include @ROOT@/bench/vea_2ma.inc
+@PRESET@
 .include @ROOT@/bench/preset.inc
 
 * LOAD
@@ -68,10 +79,16 @@ iload vout 0 dc 2m
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(xdut.vea)
 tran 5n @STOP@ 0 5n
 meas tran vout_avg avg v(vout) from=@FROM@ to=@STOP@
+meas tran vout_first avg v(vout) from=@FROM@ to=@FIRST@
+meas tran vout_last avg v(vout) from=@LAST@ to=@STOP@
+meas tran vea_end avg v(xdut.vea) from=@LAST@ to=@STOP@
+let drift_mv = 1000 * (vout_last - vout_first)
 echo "vout_v = $&vout_avg"
+echo "drift_mv = $&drift_mv"
+echo "vea_v = $&vea_end"
 .endc
 .end
 }]
@@ -106,23 +123,30 @@ if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
     if {$env(SIGNOFF_CORNER) eq "tt"} {
         write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
-        set untrimmed [figure [simulate mid] vout_v]
+        set mid_log [simulate mid]
+        set untrimmed [figure $mid_log vout_v]
         set untrimmed_typical $untrimmed
     } else {
         spit [file join $rundir header_tt.spice] [typical_header $header]
         write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u
         set untrimmed_typical [figure [simulate mid_tt] vout_v]
         write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
-        set untrimmed [figure [simulate mid] vout_v]
+        set mid_log [simulate mid]
+        set untrimmed [figure $mid_log vout_v]
     }
+    set drift [figure $mid_log drift_mv]
     set code [exec tclsh [file join $root trim trim.tcl] $untrimmed_typical]
     if {$code == 8} {
         # Mid-code is the chosen code: the trimmed circuit is the one just simulated at this
         # corner or sample, so its output is that run's.
         set trimmed $untrimmed
+        set trimmed_drift $drift
     } else {
-        write_deck trimmed $env(SIGNOFF_HEADER) $code 10u 25u
-        set trimmed [figure [simulate trimmed] vout_v]
+        set start [list [expr {$untrimmed + 0.008 * ($code - 8)}] [figure $mid_log vea_v]]
+        write_deck trimmed $env(SIGNOFF_HEADER) $code 10u 25u $start
+        set trimmed_log [simulate trimmed]
+        set trimmed [figure $trimmed_log vout_v]
+        set trimmed_drift [figure $trimmed_log drift_mv]
     }
 } message]} {
     puts stderr "trim bench: $message"
@@ -134,3 +158,5 @@ puts "untrimmed_v = $untrimmed"
 puts "untrimmed_tt_v = $untrimmed_typical"
 puts "vout_v = $trimmed"
 puts "code = $code"
+puts "untrimmed_drift_mv = $drift"
+puts "drift_mv = $trimmed_drift"

@@ -34,6 +34,18 @@ if {$status == 0} {
     lappend failures "drive point 2.85 V"
 }
 
+# PRESET POINT
+# The tt point of regulate, run again from its generated preset, must hold its output within 2 mV
+# and vea within 10 mV of the table.
+set status [catch {exec tclsh [file join $root bench presets.tcl] --check 2>@1} output]
+puts $output
+if {$status == 0} {
+    incr passed
+} else {
+    incr failed
+    lappend failures "preset point tt 2.85 V 2 mA"
+}
+
 foreach failure $failures {
     puts "FAILED: $failure"
 }

@@ -8,7 +8,9 @@ vamp lk_amp 0 {vdrv}
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
-.include bench/vea_2ma.inc
+.param preset_amp={amp}
+.param preset_ma=2
+.include bench/presets.inc
 .include bench/preset.inc
 
 * LOAD AND STEP

@@ -7,10 +7,11 @@ vamp lk_amp 0 {vdrv}
 .include bench/trim_pins.inc
 
 * LOAD
-* A resistor from the start, or a constant sink that the system switches on with pgood. The sink
-* gives way below 0.1 V so that the empty output is not pulled negative.
+* A resistor from the start, or a constant sink that the system switches on with pgood, or one that
+* is on from the start (sink_gated 0). The sink gives way below 0.1 V so that the empty output is
+* not pulled negative.
 rload vout 0 {load_ohm > 0 ? load_ohm : 1e9}
-bsink vout 0 i = {sink_ma * 1e-3} * min(max(v(vout), 0) / 0.1, 1) * min(max((v(pgood) - 0.6) / 0.6, 0), 1)
+bsink vout 0 i = {sink_ma * 1e-3} * min(max(v(vout), 0) / 0.1, 1) * ({sink_gated} > 0.5 ? min(max((v(pgood) - 0.6) / 0.6, 0), 1) : 1)
 
 .control
 set num_threads=1
@@ -24,6 +25,10 @@ meas tran final avg v(vout) from=90u to=100u
 meas tran vpeak max v(vout) from=0 to=100u
 let fig_ready_us = 1e6 * t_ready
 echo "ready_us = $&fig_ready_us"
+meas tran vout_first avg v(vout) from=90u to=93.333u
+meas tran vout_last avg v(vout) from=96.667u to=100u
+let fig_drift_mv = 1000 * (vout_last - vout_first)
+echo "drift_mv = $&fig_drift_mv"
 echo "vout_v = $&final"
 echo "vout_peak_v = $&vpeak"
 

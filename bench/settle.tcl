@@ -1,0 +1,219 @@
+#!/usr/bin/env tclsh
+# Settles the regulating circuit at each point that a preset bench starts from, at one corner.
+# Usage: settle.tcl ?--check?  (--check runs the tt point of regulate once from its preset)
+
+set root [pwd]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        puts stderr "settle: $name is not set"
+        exit 2
+    }
+}
+set rundir $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set check [expr {[lindex $argv 0] eq "--check"}]
+
+# POINTS
+# Amplitude (V) and load (mA) of every preset start: regulate and trim at the corner's own
+# amplitude and 2 mA, iq at 2.85 V and no load (tt), loadstep at both amplitude ends and 0.5 mA,
+# linestep at 2.4 V and 2 mA.
+array set points {
+    tt      {{2.85 2} {2.85 0} {2.40 0.5} {3.30 0.5} {2.40 2}}
+    ss_cold {{2.40 2} {2.40 0.5} {3.30 0.5}}
+    ff_hot  {{3.30 2} {2.40 0.5} {3.30 0.5} {2.40 2}}
+}
+set check_point {2.85 2}
+
+# Each round runs 100 us and compares the means of 80 to 90 and 90 to 100 us. A point is settled
+# when they differ by at most 0.3 mV of vout and 1 mV of vea. A round starts from the last one.
+set rounds 3
+set stop_us 100
+set vout_tolerance 0.0003
+set vea_tolerance 0.001
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc tag {amp load} {
+    return [string map {. p} [format "a%.2f_l%.1f" $amp $load]]
+}
+
+# STARTING LEVELS
+# From the committed presets where the point is there, else a level near the middle of the need.
+proc start_of {corner amp load} {
+    global root
+    set path [file join $root bench presets.inc]
+    if {[file exists $path]} {
+        foreach line [split [slurp $path] \n] {
+            if {[regexp {^\* point (\S+) \S+ ([0-9.]+) ([0-9.]+) vout ([0-9.]+) vea ([0-9.]+)} $line \
+                    -> name point_amp point_load vout vea]
+                && $name eq $corner && abs($point_amp - $amp) < 0.005 && abs($point_load - $load) < 0.005} {
+                return [list $vout $vea]
+            }
+        }
+    }
+    return {1.80 0.55}
+}
+
+# DECK
+proc write_deck {name header amp load vout vea stop_us} {
+    global root rundir env
+    set header_text [regsub -all -line {^\.param amp=.*$} [slurp $header] ".param amp=$amp"]
+    if {[string first ".param amp=$amp" $header_text] < 0} {
+        error "the header of this corner sets no amplitude"
+    }
+    spit [file join $rundir $name.header.spice] $header_text
+    set from_a [expr {$stop_us - 20}]
+    set from_b [expr {$stop_us - 10}]
+    set body [string map [list @HEADER@ [file join $rundir $name.header.spice] \
+        @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root @AMP@ $amp @LOAD@ $load \
+        @VOUT@ $vout @VEA@ $vea @STOP@ ${stop_us}u @A@ ${from_a}u @B@ ${from_b}u] {settle run at amp @AMP@ V and @LOAD@ mA
+.include @HEADER@
+.include @NETLIST@
+.param code=8
+
+* SOURCES
+.include @ROOT@/bench/drive.inc
+.include @ROOT@/bench/link.inc
+vamp lk_amp 0 {vdrv}
+.include @ROOT@/bench/vref.inc
+.include @ROOT@/bench/dut.inc
+.include @ROOT@/bench/trim_pins.inc
+
+* START
+vstart_vout pre_vout 0 @VOUT@
+vstart_vea pre_vea 0 @VEA@
+.include @ROOT@/bench/preset.inc
+
+* LOAD
+iload vout 0 dc @LOAD@m
+
+.control
+set num_threads=1
+save v(vout) v(xdut.vea)
+tran 5n @STOP@ 0 5n
+meas tran vout_a avg v(vout) from=@A@ to=@B@
+meas tran vout_b avg v(vout) from=@B@ to=@STOP@
+meas tran vea_a avg v(xdut.vea) from=@A@ to=@B@
+meas tran vea_b avg v(xdut.vea) from=@B@ to=@STOP@
+echo "vout_a = $&vout_a"
+echo "vout_b = $&vout_b"
+echo "vea_a = $&vea_a"
+echo "vea_b = $&vea_b"
+.endc
+.end
+}]
+    spit [file join $rundir $name.sp] $body
+}
+
+proc figure {log name} {
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $log -> value]} {
+        error "no $name in the log"
+    }
+    return $value
+}
+
+# RUNS
+# The points of a round run side by side, one ngspice thread each, at most PRESET_JOBS at once.
+proc simulate_all {names} {
+    global rundir env
+    set jobs [llength $names]
+    if {[info exists env(PRESET_JOBS)] && [string is integer -strict $env(PRESET_JOBS)]} {
+        set jobs [expr {min($jobs, max(1, $env(PRESET_JOBS)))}]
+    }
+    set list [join $names \n]
+    set status [catch {exec sh -c {cd "$1" && xargs -P "$2" -I NAME sh -c 'ngspice -b NAME.sp > NAME.log 2>&1' } \
+        sh $rundir $jobs << $list} message]
+    set results {}
+    foreach name $names {
+        set log [slurp [file join $rundir $name.log]]
+        if {[regexp -line {^\s*Error:?.*$} $log line] || [string first "fatal error" $log] >= 0} {
+            error "ngspice failed on $name: $line"
+        }
+        set values {}
+        foreach figure {vout_a vout_b vea_a vea_b} {
+            lappend values [figure $log $figure]
+        }
+        lappend results $name $values
+    }
+    if {$status} {
+        error "ngspice failed in this round: $message"
+    }
+    return $results
+}
+
+set cwd [pwd]
+cd $rundir
+spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
+if {[catch {
+    if {$check} {
+        if {$corner ne "tt"} {
+            error "the check point is at tt, not $corner"
+        }
+        lassign $check_point amp load
+        lassign [start_of tt $amp $load] vout vea
+        write_deck check $env(SIGNOFF_HEADER) $amp $load $vout $vea 30
+        lassign [dict get [simulate_all check] check] vout_a vout_b vea_a vea_b
+        set line [format "check %s vout %.5f vea %.5f preset_vout %.5f preset_vea %.5f" $corner \
+            [expr {($vout_a + $vout_b) / 2}] [expr {($vea_a + $vea_b) / 2}] $vout $vea]
+        file mkdir [file join $root build presets]
+        spit [file join $root build presets check.txt] "$line\n"
+        puts "vout_v = [expr {($vout_a + $vout_b) / 2}]"
+    } else {
+        if {![info exists points($corner)]} {
+            error "no preset points at corner $corner"
+        }
+        set open {}
+        foreach point $points($corner) {
+            lassign $point amp load
+            dict set state [tag $amp $load] [list $amp $load {*}[start_of $corner $amp $load]]
+            lappend open [tag $amp $load]
+        }
+        for {set round 1} {$round <= $rounds && [llength $open] > 0} {incr round} {
+            set names {}
+            foreach name $open {
+                lassign [dict get $state $name] amp load vout vea
+                write_deck ${name}_r$round $env(SIGNOFF_HEADER) $amp $load $vout $vea $stop_us
+                lappend names ${name}_r$round
+            }
+            set results [simulate_all $names]
+            set still {}
+            foreach name $open {
+                lassign [dict get $results ${name}_r$round] vout_a vout_b vea_a vea_b
+                lassign [dict get $state $name] amp load
+                dict set state $name [list $amp $load $vout_b $vea_b [expr {$vout_b - $vout_a}] $round]
+                if {abs($vout_b - $vout_a) > $vout_tolerance || abs($vea_b - $vea_a) > $vea_tolerance} {
+                    lappend still $name
+                }
+            }
+            set open $still
+        }
+        if {[llength $open] > 0} {
+            error "not settled after $rounds rounds of $stop_us us: $open"
+        }
+        set lines {}
+        dict for {name values} $state {
+            lassign $values amp load vout vea drift round
+            lappend lines [format "point %s %s %.2f %.1f vout %.5f vea %.5f drift_mv %.3f rounds %d" \
+                $corner $env(SIGNOFF_TEMP) $amp $load $vout $vea [expr {1000 * $drift}] $round]
+        }
+        file mkdir [file join $root build presets]
+        spit [file join $root build presets $corner.txt] "[join $lines \n]\n"
+        puts "points = [llength $lines]"
+    }
+} message]} {
+    cd $cwd
+    puts stderr "settle: $message"
+    exit 1
+}
+cd $cwd
