@@ -36,6 +36,12 @@ xload6 d6 d6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vtarget target 0 {min(vdd/2, 0.9)}
 xrtarget target 0 0 sky130_fd_pr__res_high_po w=0.35 l=448
 
+* INTEGRATION
+* Gear, because the trapezoidal rule leaves every load current alternating by about 0.3 uA
+* from one step to the next. The lowest of six such currents read 8 % low and crossed the
+* start-up threshold 4 us early.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vdd) v(clk) i(vload1) i(vload2) i(vload3) i(vload4) i(vload5) i(vload6) i(vtarget)

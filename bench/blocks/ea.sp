@@ -1,8 +1,7 @@
 ea unit testbench with a behavioural rectifier plant
 
-* SUPPLY AND BIAS
+* SUPPLY
 vsup vdd 0 {vdd}
-iref vdd ibias 2u
 
 * STIMULI
 vrefsource vrefin 0 0.9
@@ -10,8 +9,20 @@ rref vrefin vref 1k
 vreadysource readyin 0 dc {vdd} pwl(0 0 50u 0 50.001u {vdd})
 rready readyin ready 1k
 
+* BIAS BLOCK
+* ib1 feeds the amplifier and the other outputs their reference diodes. The amplifier's own
+* supply and ib1 are each read through a 0 V source, so iq_ua leaves out the bias block.
+xbias vref ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias
+vbias ib1 ibias 0
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmp_pwm
+xload3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmp_rdy
+xload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ saw
+xload5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ndrv 1
+xload6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ndrv 2
+vamplifier vdd vdd_amplifier 0
+
 * DEVICE UNDER TEST
-xdut vref vfb vea ready ibias vdd 0 ea
+xdut vref vfb vea ready ibias vdd_amplifier 0 ea
 ccomparator vea 0 20f
 
 * LOOP BREAK
@@ -37,7 +48,9 @@ set num_threads=1
 
 * QUIESCENT POINT
 op
-let iq = -i(vsup)*1e6
+let iq = (i(vamplifier) + i(vbias))*1e6
+let bias_ua = i(vbias)*1e6
+echo "bias_ua = $&bias_ua"
 echo "iq_ua = $&iq"
 
 * LOOP GAIN

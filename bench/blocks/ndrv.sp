@@ -2,11 +2,20 @@ ndrv unit testbench
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
-* Reference current copied from 0.9 V across a poly resistor, as in the bias block
 vref reference 0 0.9
-xrbias reference 0 0 sky130_fd_pr__res_high_po w=0.35 l=450
-fbias ibias vdd vref 1
 ehalf half 0 vdd 0 0.5
+
+* BIAS BLOCK
+* ib5 feeds the driver and the other outputs their reference diodes. The driver's own
+* supply and ib5 are each read through a 0 V source, so iq_ua leaves out the bias block.
+xbias reference ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 bias
+vbias ib5 ibias 0
+xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ea
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmp_pwm
+xload3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmp_rdy
+xload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ saw
+xload6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ndrv 2
+vdriver vdd vdd_driver 0
 
 * COIL SOURCE
 * The dc value only sets the operating point, so the quiescent current is taken with term at 1 V.
@@ -18,7 +27,7 @@ vforce force_source 0 pulse(0 {vdd} 760n 1n 1n 1 2)
 rforce force_source force 1k
 
 * DEVICE UNDER TEST AND BRIDGE SWITCH
-xdut term gate force ibias vdd 0 ndrv
+xdut term gate force ibias vdd_driver 0 ndrv
 vsense term drain 0
 xswitch drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=148 as=148 pd=1035 ps=1035
 
@@ -27,7 +36,9 @@ set num_threads=1
 
 * QUIESCENT CURRENT
 op
-let iq = -i(vsup)*1e6
+let iq = (i(vdriver) + i(vbias))*1e6
+let bias_ua = i(vbias)*1e6
+echo "bias_ua = $&bias_ua"
 echo "iq_ua = $&iq"
 
 * SWITCHING
