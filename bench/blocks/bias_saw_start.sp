@@ -38,8 +38,8 @@ xrtarget target 0 0 sky130_fd_pr__res_high_po w=0.35 l=448
 
 * INTEGRATION
 * Gear, because the trapezoidal rule leaves every load current alternating by about 0.3 uA
-* from one step to the next. The lowest of six such currents read 8 % low and crossed the
-* start-up threshold 4 us early.
+* from one step to the next. The lowest of six such currents read up to 14 % low and crossed
+* the start-up threshold up to 4 us early.
 .option method=gear
 
 .control
