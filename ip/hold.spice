@@ -1,11 +1,26 @@
 .subckt hold cmpo tap_hi tap_lo tap ready ovp vdd vss
 
 * POWER-ON DETECTOR
-* por_ok rises near vdd 1.4 V, when the divided supply turns xmdet on against its weak load.
-xrp1 vdd pa vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 0.7 Mohm
-xrp2 pa vss vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 0.5 Mohm, pa = 0.42 vdd
-xmdet pn pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips at vdd 1.4 V (1.2 ff_hot, 1.6 ss_cold)
-xmld pn vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load, holds pn high below the threshold
+* xmdet trips at a gate voltage near 0.87 V, close to its zero-temperature-coefficient point
+* for the current of xrload, so the threshold follows mostly the process corner. The divider
+* is of equal units, and xmhys shorts its top 3.5 units once pn falls, which raises pa from
+* 0.58 to 0.82 vdd and gives the falling threshold.
+xrd1 vdd div1 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ units of 280 kOhm
+xrd2 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd4a div3 hys vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrd4b hys div4 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrd5 div4 pa vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd6 pa div6 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd7 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd8 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd9 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd10 div9 div10 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd11 div10 div11 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd12 div11 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+xmhys hys pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 kOhm on, not minimum length to keep its leakage off the divider
+xmdet pn pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, 0.3 V overdrive at the trip
+xrload vdd pn vss sky130_fd_pr__res_high_po w=0.35 l=2400 $ 2.2 Mohm, 0.3 uA at the trip
 xcld pn vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ pn starts at vdd on a fast ramp
 xmp1p por_ok pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1n por_ok pn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
