@@ -18,8 +18,8 @@ xrd9 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrd10 div9 div10 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrd11 div10 div11 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrd12 div11 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
-xmhys hys pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 kOhm on, not minimum length to keep its leakage off the divider
-xmdet pn pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, 0.3 V overdrive at the trip
+xmhys hys pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not minimum length, its leakage at ff_hot pulled the rising threshold down 170 mV
+xmdet pn pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, about 0.3 V overdrive at the trip
 xrload vdd pn vss sky130_fd_pr__res_high_po w=0.35 l=2400 $ 2.2 Mohm, 0.3 uA at the trip
 xcld pn vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ pn starts at vdd on a fast ramp
 xmp1p por_ok pn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
