@@ -24,12 +24,14 @@ array set points {
 }
 set check_point {2.85 2}
 
-# Each round runs 100 us and compares the means of 80 to 90 and 90 to 100 us. A point is settled
-# when they differ by at most 0.3 mV of vout and 1 mV of vea. A round starts from the last one.
+# Each round runs 100 us and compares the means of 60 to 80 and 80 to 100 us. At light load the
+# skipping latch makes the output wander by a few mV from one 10 us window to the next, so the
+# windows are 20 us long. A point is settled when they differ by at most 2 mV of vout and 3 mV of
+# vea, and its preset is the mean of both. A round starts where the last one ended.
 set rounds 3
 set stop_us 100
-set vout_tolerance 0.0003
-set vea_tolerance 0.001
+set vout_tolerance 0.002
+set vea_tolerance 0.003
 
 proc slurp {path} {
     set handle [open $path]
@@ -49,7 +51,7 @@ proc tag {amp load} {
 }
 
 # STARTING LEVELS
-# From the committed presets where the point is there, else a level near the middle of the need.
+# From the committed presets where the point is there, else a level near the need at that load.
 proc start_of {corner amp load} {
     global root
     set path [file join $root bench presets.inc]
@@ -62,7 +64,7 @@ proc start_of {corner amp load} {
             }
         }
     }
-    return {1.80 0.55}
+    return [list 1.80 [expr {$load < 0.25 ? 0.46 : $load < 1 ? 0.48 : 0.65}]]
 }
 
 # DECK
@@ -73,8 +75,8 @@ proc write_deck {name header amp load vout vea stop_us} {
         error "the header of this corner sets no amplitude"
     }
     spit [file join $rundir $name.header.spice] $header_text
-    set from_a [expr {$stop_us - 20}]
-    set from_b [expr {$stop_us - 10}]
+    set from_a [expr {$stop_us - 40}]
+    set from_b [expr {$stop_us - 20}]
     set body [string map [list @HEADER@ [file join $rundir $name.header.spice] \
         @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root @AMP@ $amp @LOAD@ $load \
         @VOUT@ $vout @VEA@ $vea @STOP@ ${stop_us}u @A@ ${from_a}u @B@ ${from_b}u] {settle run at amp @AMP@ V and @LOAD@ mA
@@ -162,7 +164,7 @@ if {[catch {
         }
         lassign $check_point amp load
         lassign [start_of tt $amp $load] vout vea
-        write_deck check $env(SIGNOFF_HEADER) $amp $load $vout $vea 30
+        write_deck check $env(SIGNOFF_HEADER) $amp $load $vout $vea 50
         lassign [dict get [simulate_all check] check] vout_a vout_b vea_a vea_b
         set line [format "check %s vout %.5f vea %.5f preset_vout %.5f preset_vea %.5f" $corner \
             [expr {($vout_a + $vout_b) / 2}] [expr {($vea_a + $vea_b) / 2}] $vout $vea]
@@ -191,7 +193,9 @@ if {[catch {
             foreach name $open {
                 lassign [dict get $results ${name}_r$round] vout_a vout_b vea_a vea_b
                 lassign [dict get $state $name] amp load
-                dict set state $name [list $amp $load $vout_b $vea_b [expr {$vout_b - $vout_a}] $round]
+                set vout [expr {($vout_a + $vout_b) / 2}]
+                set vea [expr {($vea_a + $vea_b) / 2}]
+                dict set state $name [list $amp $load $vout $vea [expr {$vout_b - $vout_a}] $round]
                 if {abs($vout_b - $vout_a) > $vout_tolerance || abs($vea_b - $vea_a) > $vea_tolerance} {
                     lappend still $name
                 }
