@@ -26,12 +26,14 @@ set check_point {2.85 2}
 
 # Each round runs 100 us and compares the means of 60 to 80 and 80 to 100 us. At light load the
 # skipping latch makes the output wander by a few mV from one 10 us window to the next, so the
-# windows are 20 us long. A point is settled when they differ by at most 2 mV of vout and 3 mV of
-# vea, and its preset is the mean of both. A round starts where the last one ended.
+# windows are 20 us long. At 0.5 mA and below the halves of a settled run still differ by up to
+# 2 mV of vout and 6 mV of vea, while a preset tail moves vout by 10 mV and more. A point is
+# settled when they differ by at most 3 mV of vout and 8 mV of vea, and its preset is the mean of
+# both. A round starts where the last one ended.
 set rounds 3
 set stop_us 100
-set vout_tolerance 0.002
-set vea_tolerance 0.003
+set vout_tolerance 0.003
+set vea_tolerance 0.008
 
 proc slurp {path} {
     set handle [open $path]

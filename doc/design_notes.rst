@@ -217,6 +217,58 @@ need instead of 35 mV, which lengthens the integral tail that startup_time alrea
 The 2 mA runs were stopped before they ended, and the round was not finished. The mirror stays
 out, and the bias rows stay pending.
 
+Bias generator
+~~~~~~~~~~~~~~
+
+The bias block now regulates from 1.0 V, and the low-threshold mirror above is no longer needed.
+A native NMOS pair (nfet_05v0_nvt 1/8 um) with a low-threshold PMOS mirror load drives the gate
+of the output mirror, and the mirror's own reference copy feeds the 450 kOhm res_high_po. The
+resistor voltage is compared with vref, so no follower VGS is stacked under the mirror diode and
+vset can sit within 0.2 V of vdd. The six outputs are low-threshold PMOS of 20/2 um, which need
+0.70 V at 2 uA at ss_cold. The tail runs from a 2 MOhm resistor, so there is no zero-current
+state, and a 2 pF Miller capacitor from the mirror gate to vset sets the loop. At vdd 1.0 V and
+vref 0.5 V the tail keeps 0.19 V or more, with every device of the amplifier saturated at
+ss_cold and ff_hot (scratch operating points). The block draws 2.7 to 3.7 uA of its own at
+1.8 V.
+
+bias_saw_start read the level 14 % low and the start-up 4 us early at ss_cold. Under the
+trapezoidal rule every load current alternated by about 0.3 uA from one step to the next, and
+the bench takes the lowest of six such currents. The bench now integrates with Gear.
+
+Figures from ``signoff sim`` of the block benches at the state of commit 39b7ef5 (schematic):
+
+======================== ============ ============ ============
+Figure                   tt           ss_cold      ff_hot
+======================== ============ ============ ============
+bias_loop ringing (%)    0.5          0.3          3.0
+bias level (%)           102.0        101.8        101.9
+bias start-up (us)       18.4         18.5         18.3
+saw clock (MHz)          0.98         0.86         1.11
+share at 1.0 V (%)       97.6         96.4         98.4
+share 1.4 to 1.95 V (%)  100.2-102.5  99.7-102.5   100.5-102.4
+ndrv turn-off (ns)       4.22         4.20         4.24
+ndrv current (uA)        11.7         11.0         14.7
+======================== ============ ============ ============
+
+The bias current of ib1 reads 1.10, 1.34, 1.58 and 2.07 uA at vdd 1.0, 1.2, 1.4 and 1.8 V at tt
+(1.01 to 1.92 uA at ss_cold, 1.22 to 2.26 uA at ff_hot). Below 1.8 V it follows vref = vdd/2, as
+intended. A scratch AC run of the bias loop, broken at the gate of the reference input, gives a
+crossover of 110 to 290 kHz with 79 to 83 degrees of margin from 1.0 to 1.95 V.
+
+The ndrv bench is now fed from ib5 of a bias instance instead of an ideal 2 uA, and its iq_ua
+is the driver's own supply plus ib5. The turn-off moved from 4.44 to 4.22 ns at tt. bench/blocks/ea.sp
+is fed from ib1 too. Run with ngspice and the rows' header at each corner, the regulation loop
+on the average plant crosses over at 31.9, 34.6 and 29.3 kHz with 63, 62 and 62 degrees (tt,
+ss_cold, ff_hot), the same as on the ideal source, because the network and not the amplifier's
+bias sets it.
+
+At the crossings (bench/review/crossings.toml) every bias row is met except saw_frequency at
+slow_rc_low, 1.278 MHz against 1.25 MHz. With an exact vref/R current the ramp period follows the
+poly resistor times the MIM capacitor, which spreads 1.66:1 over the crossings (0.770 MHz at
+fast_rc_high) against a window of 1.67:1. A current 2 % lower only moves the miss to
+fast_rc_high. The fix belongs in the saw (a period that does not follow R times C, or a trim),
+and the crossing stays listed in signoff/pending.
+
 Start-up runs
 ~~~~~~~~~~~~~
 
@@ -891,6 +943,47 @@ it. The threshold is now 1.41 V at tt, 1.57 V at ss_cold and 1.20 V at ff_hot (v
 1.8 V in 20 us, scratch runs of the hold block alone). The spread is wide, but the lowest
 threshold is above the 1.0 V at which the NMOS drivers release, and the highest is 0.25 V below
 ready.
+
+Power-on detector with hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector above had no hysteresis, and at ss_cold its threshold (near 1.57 V) sat at the
+lowest vdd of the load step (1.600 V), so a little mismatch could clear ready. It is now a
+divider of twelve equal res_high_po units into a long NMOS (w=0.42, l=15.5) against a 2.2 MOhm
+poly load. Once pn falls, a PMOS shorts the top 3.5 units, which raises the gate from 0.58 to
+0.82 of vdd.
+
+- The first load was a long PMOS. It gave way at low supply, where the NMOS in weak inversion
+  beat it, and the detector never turned off on the way down. A resistor load keeps its current
+  near proportional to vdd, so the falling threshold exists at every corner.
+- With the old sizes, temperature caused most of the spread: tt gave 1.51, 1.40 and 1.25 V at
+  -20, 27 and 85 C. A long NMOS that trips near 0.87 V, close to its zero-temperature point,
+  brings this down to about 40 mV either way, and the process corner now dominates.
+- A minimum-length hysteresis switch leaked at the hot fast corner and pulled the rising
+  threshold down by 170 mV. It is w=1, l=0.5 now.
+- pn settles through the load in about 0.5 us, so the hold_por bench ramps at 30 mV/us up and
+  10 mV/us down, and holds 40 mV of 1 MHz ripple at 1.5 V.
+
+Figures from ``signoff sim`` of hold_por at commit 9c00d11 (schematic). The crossings were run
+from a copy of bench/review/crossings.toml with hold added to its cells, as it now is:
+
+==================  ================  ================  =====
+Corner              rising (V)        falling (V)       uA
+==================  ================  ================  =====
+tt                  1.505             1.206             1.40
+ss_cold             1.590             1.273             1.30
+ff_hot              1.405             1.133             1.76
+fast_rc_high        1.375             1.113             1.22
+slow_rc_low         1.667             1.327             1.66
+tt, 8 samples       1.486 to 1.516    1.203 to 1.210    1.40
+==================  ================  ================  =====
+
+slow_cold_low and fast_hot_low read the same as ss_cold and ff_hot, because the bench ramps vdd
+itself. rst changed state exactly twice in every run and did not move during the ripple. The
+crossings of process against the opposite passives hold the least margin (25 mV above 1.35 V
+and 33 mV under 1.70 V), and no mismatch run was made there. In the whole circuit the start-up
+bench at ss_cold (extracted bridge and gmux, same commit) settled in 36 us at 1.797 V, and ready
+rose once at 33.6 us and held.
 
 Minimum conduction and no-load regulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
