@@ -38,9 +38,13 @@ set devices {
     shift_p pfet_g5v0d10v5 2 1 2 {short_b_hv well short_hv} {short_hv short_b_hv} well
     pass_p pfet_g5v0d10v5 10 0.5 4 {in out vout out in} {short_hv short_b_hv short_b_hv short_hv} well
 }
-# Space before each device: 4 um between the 1.8 V and 5 V devices, 2 um between NMOS and PMOS wells,
-# none between the two PMOS, whose wells merge.
-array set gap {inv_p 0 inv_n 1.0 shift_n 4.0 leak 0.5 pass_n 0.5 shift_p 2.0 pass_p 0}
+# Space before each device: 4 um between the 1.8 V and 5 V devices, none between the two PMOS, whose
+# wells merge. The pass NMOS stands inside a collector ring with room on both sides.
+set collector_gap 1.0
+set collector_width 2.0
+set collector_reach [expr {$collector_gap + $collector_width}]
+array set gap [list inv_p 0 inv_n 1.0 shift_n 4.0 leak 0.5 pass_n [expr {$collector_reach + 1.0}] \
+    shift_p [expr {$collector_reach + 2.5}] pass_p 0]
 
 foreach {name type w l nf strips gates ring} $devices {
     set geo($name) [device gmux_$name $type $w $l $nf]
@@ -113,6 +117,46 @@ foreach {name type w l nf strips gates ring} $devices {
     shape metal1 [expr {$rx - 0.115}] [expr {$ry - 0.145}] [expr {$rx + 0.115}] [expr {$ry + 0.145}]
     drop $rx $ry $top($ring)
 }
+
+# PASS NMOS RINGS
+# The pass NMOS takes the opposite coil terminal, which goes below ground. Its own p+ ring is strapped
+# on both sides, and an n-well ring tied to vout stands between it and the level shifter's well.
+# The drops cross the collector's top and bottom on metal1, so those sides are joined on li only.
+proc ring {cx inner outer layer} {
+    lassign $inner ix iy
+    lassign $outer ox oy
+    foreach {x1 y1 x2 y2} [list -$ox -$oy -$ix $oy $ix -$oy $ox $oy -$ix $iy $ix $oy -$ix -$oy $ix -$iy] {
+        shape $layer [expr {$cx + $x1}] $y1 [expr {$cx + $x2}] $y2
+    }
+}
+
+set d $geo(pass_n)
+set cx $at(pass_n)
+set rx [expr {abs([dict get $d ring_x])}]
+set ry [expr {[dict get $d ring_y] - 0.3}]
+foreach side {-1 1} {
+    set x [expr {$cx + $side * $rx}]
+    shape viali [expr {$x - 0.085}] -$ry [expr {$x + 0.085}] $ry
+    shape metal1 [expr {$x - 0.13}] [expr {-$ry - 0.06}] [expr {$x + 0.13}] [expr {$ry + 0.06}]
+}
+
+lassign [dict get $d bounds] bx1 by1 bx2 by2
+set inner [list [expr {$bx2 + $collector_gap}] [expr {$by2 + $collector_gap}]]
+set outer [lmap v $inner {expr {$v + $collector_width}}]
+set tap_inner [lmap v $inner {expr {$v + 0.5}}]
+set tap_outer [lmap v $outer {expr {$v - 0.5}}]
+ring $cx $inner $outer nwell
+ring $cx $tap_inner $tap_outer mvnsubdiff
+ring $cx [lmap v $tap_inner {expr {$v + 0.25}}] [lmap v $tap_outer {expr {$v - 0.25}}] mvnsubdiffcont
+ring $cx $tap_inner $tap_outer locali
+set side_y [expr {[lindex $tap_outer 1] - 0.3}]
+foreach side {-1 1} {
+    set x1 [expr {$cx + $side * [lindex $tap_inner 0]}]
+    set x2 [expr {$cx + $side * [lindex $tap_outer 0]}]
+    shape viali [expr {min($x1, $x2) + 0.25}] -$side_y [expr {max($x1, $x2) - 0.25}] $side_y
+    shape metal1 [expr {min($x1, $x2)}] [expr {-$side_y - 0.06}] [expr {max($x1, $x2)}] [expr {$side_y + 0.06}]
+}
+drop [expr {$cx + ([lindex $tap_inner 0] + [lindex $tap_outer 0]) / 2.0}] [expr {$side_y - 0.5}] $top(vout)
 
 # Nets with both a strip and a gate are joined past the right end of the row.
 set x [expr {$cursor + 1.0}]
