@@ -54,8 +54,8 @@ set geo(tie) [geometry bridge_tie 2 0.5]
 
 # BANDS
 # Metal3 bands repeat s rfp s rfn down the block, s being vout over the PMOS and vss over the NMOS.
-# The short pitch keeps every strip within 11 um of a band of its own net, so that no strip carries
-# more than a tenth of its finger current on metal1 and metal2.
+# At this pitch no point of a strip is more than 21 um from a band of its own net, and no strip
+# carries more than 15 % of its current on its own metal1 and metal2.
 set band_count 21
 set band_height 6.53
 set band_gap 0.6
