@@ -59,18 +59,25 @@ proc start_of {corner amp load} {
     set path [file join $root bench presets.inc]
     if {[file exists $path]} {
         foreach line [split [slurp $path] \n] {
-            if {[regexp {^\* point (\S+) \S+ ([0-9.]+) ([0-9.]+) vout ([0-9.]+) vea ([0-9.]+)} $line \
-                    -> name point_amp point_load vout vea]
+            set first 0.60
+            set integrator {}
+            if {[regexp {^\* point (\S+) \S+ ([0-9.]+) ([0-9.]+) vout ([0-9.]+) vea ([0-9.]+)(?: first ([0-9.]+) integrator ([0-9.]+))?} \
+                    $line -> name point_amp point_load vout vea first integrator]
                 && $name eq $corner && abs($point_amp - $amp) < 0.005 && abs($point_load - $load) < 0.005} {
-                return [list $vout $vea]
+                if {$first eq {}} {
+                    set first 0.60
+                    set integrator $vea
+                }
+                return [list $vout $vea $first $integrator]
             }
         }
     }
-    return [list 1.80 [expr {$load < 0.25 ? 0.46 : $load < 1 ? 0.48 : 0.65}]]
+    set vea [expr {$load < 0.25 ? 0.46 : $load < 1 ? 0.48 : 0.65}]
+    return [list 1.80 $vea 0.60 $vea]
 }
 
 # DECK
-proc write_deck {name header amp load vout vea stop_us} {
+proc write_deck {name header amp load vout vea first integrator stop_us} {
     global root rundir env
     set header_text [regsub -all -line {^\.param amp=.*$} [slurp $header] ".param amp=$amp"]
     if {[string first ".param amp=$amp" $header_text] < 0} {
@@ -81,7 +88,7 @@ proc write_deck {name header amp load vout vea stop_us} {
     set from_b [expr {$stop_us - 20}]
     set body [string map [list @HEADER@ [file join $rundir $name.header.spice] \
         @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root @AMP@ $amp @LOAD@ $load \
-        @VOUT@ $vout @VEA@ $vea @STOP@ ${stop_us}u @A@ ${from_a}u @B@ ${from_b}u] {settle run at amp @AMP@ V and @LOAD@ mA
+        @VOUT@ $vout @VEA@ $vea @FIRST@ $first @INTEGRATOR@ $integrator @STOP@ ${stop_us}u @A@ ${from_a}u @B@ ${from_b}u] {settle run at amp @AMP@ V and @LOAD@ mA
 .include @HEADER@
 .include @NETLIST@
 .param code=8
@@ -97,6 +104,8 @@ vamp lk_amp 0 {vdrv}
 * START
 vstart_vout pre_vout 0 @VOUT@
 vstart_vea pre_vea 0 @VEA@
+vstart_first pre_first 0 @FIRST@
+vstart_integrator pre_integrator 0 @INTEGRATOR@
 .include @ROOT@/bench/preset.inc
 
 * LOAD
@@ -104,16 +113,20 @@ iload vout 0 dc @LOAD@m
 
 .control
 set num_threads=1
-save v(vout) v(xdut.vea)
+save v(vout) v(xdut.vea) v(xdut.xea.first) v(xdut.xea.integrator)
 tran 5n @STOP@ 0 5n
 meas tran vout_a avg v(vout) from=@A@ to=@B@
 meas tran vout_b avg v(vout) from=@B@ to=@STOP@
 meas tran vea_a avg v(xdut.vea) from=@A@ to=@B@
 meas tran vea_b avg v(xdut.vea) from=@B@ to=@STOP@
+meas tran first_b avg v(xdut.xea.first) from=@A@ to=@STOP@
+meas tran integrator_b avg v(xdut.xea.integrator) from=@A@ to=@STOP@
 echo "vout_a = $&vout_a"
 echo "vout_b = $&vout_b"
 echo "vea_a = $&vea_a"
 echo "vea_b = $&vea_b"
+echo "first_b = $&first_b"
+echo "integrator_b = $&integrator_b"
 .endc
 .end
 }]
@@ -145,7 +158,7 @@ proc simulate_all {names} {
             error "ngspice failed on $name: $line"
         }
         set values {}
-        foreach figure {vout_a vout_b vea_a vea_b} {
+        foreach figure {vout_a vout_b vea_a vea_b first_b integrator_b} {
             lappend values [figure $log $figure]
         }
         lappend results $name $values
@@ -165,8 +178,8 @@ if {[catch {
             error "the check point is at tt, not $corner"
         }
         lassign $check_point amp load
-        lassign [start_of tt $amp $load] vout vea
-        write_deck check $env(SIGNOFF_HEADER) $amp $load $vout $vea 50
+        lassign [start_of tt $amp $load] vout vea first integrator
+        write_deck check $env(SIGNOFF_HEADER) $amp $load $vout $vea $first $integrator 55
         lassign [dict get [simulate_all check] check] vout_a vout_b vea_a vea_b
         set line [format "check %s vout %.5f vea %.5f preset_vout %.5f preset_vea %.5f" $corner \
             [expr {($vout_a + $vout_b) / 2}] [expr {($vea_a + $vea_b) / 2}] $vout $vea]
@@ -186,18 +199,18 @@ if {[catch {
         for {set round 1} {$round <= $rounds && [llength $open] > 0} {incr round} {
             set names {}
             foreach name $open {
-                lassign [dict get $state $name] amp load vout vea
-                write_deck ${name}_r$round $env(SIGNOFF_HEADER) $amp $load $vout $vea $stop_us
+                lassign [dict get $state $name] amp load vout vea first integrator
+                write_deck ${name}_r$round $env(SIGNOFF_HEADER) $amp $load $vout $vea $first $integrator $stop_us
                 lappend names ${name}_r$round
             }
             set results [simulate_all $names]
             set still {}
             foreach name $open {
-                lassign [dict get $results ${name}_r$round] vout_a vout_b vea_a vea_b
+                lassign [dict get $results ${name}_r$round] vout_a vout_b vea_a vea_b first integrator
                 lassign [dict get $state $name] amp load
                 set vout [expr {($vout_a + $vout_b) / 2}]
                 set vea [expr {($vea_a + $vea_b) / 2}]
-                dict set state $name [list $amp $load $vout $vea [expr {$vout_b - $vout_a}] $round]
+                dict set state $name [list $amp $load $vout $vea $first $integrator [expr {$vout_b - $vout_a}] $round]
                 if {abs($vout_b - $vout_a) > $vout_tolerance || abs($vea_b - $vea_a) > $vea_tolerance} {
                     lappend still $name
                 }
@@ -209,9 +222,9 @@ if {[catch {
         }
         set lines {}
         dict for {name values} $state {
-            lassign $values amp load vout vea drift round
-            lappend lines [format "point %s %s %.2f %.1f vout %.5f vea %.5f drift_mv %.3f rounds %d" \
-                $corner $env(SIGNOFF_TEMP) $amp $load $vout $vea [expr {1000 * $drift}] $round]
+            lassign $values amp load vout vea first integrator drift round
+            lappend lines [format "point %s %s %.2f %.1f vout %.5f vea %.5f first %.5f integrator %.5f drift_mv %.3f rounds %d" \
+                $corner $env(SIGNOFF_TEMP) $amp $load $vout $vea $first $integrator [expr {1000 * $drift}] $round]
         }
         file mkdir [file join $root build presets]
         spit [file join $root build presets $corner.txt] "[join $lines \n]\n"

@@ -44,16 +44,16 @@ proc typical_header {text} {
 
 # DECK
 # A mid-code run starts from the settled preset of its corner (bench/presets.inc). A trimmed run
-# starts from its own mid-code run, with the output moved by 8 mV a code and vea where that run
-# ended. Each averages vout over the end of the run, 15 to 35 us at mid-code and 10 to 25 us
-# with the chosen code, and prints the drift across that window.
+# starts from its own mid-code run, with the output moved by 8 mV a code and vea, the first stage
+# and the integrator where that run ended. Each averages vout over the end of the run, 15 to 35 us
+# at mid-code and 15 to 30 us with the chosen code, and prints the drift across that window.
 proc write_deck {name header code t_from t_stop {start {}}} {
     global root rundir env
     if {$start eq {}} {
         set preset ".param preset_amp=\{amp\}\n.param preset_ma=2\n.include $root/bench/presets.inc"
     } else {
-        lassign $start vout vea
-        set preset "vstart_vout pre_vout 0 $vout\nvstart_vea pre_vea 0 $vea"
+        lassign $start vout vea first integrator
+        set preset "vstart_vout pre_vout 0 $vout\nvstart_vea pre_vea 0 $vea\nvstart_first pre_first 0 $first\nvstart_integrator pre_integrator 0 $integrator"
     }
     set third [expr {([string trimright $t_stop u] - [string trimright $t_from u]) / 3.0}]
     set t_first [expr {[string trimright $t_from u] + $third}]u
@@ -79,16 +79,20 @@ iload vout 0 dc 2m
 
 .control
 set num_threads=1
-save v(vout) v(xdut.vea)
+save v(vout) v(xdut.vea) v(xdut.xea.first) v(xdut.xea.integrator)
 tran 5n @STOP@ 0 5n
 meas tran vout_avg avg v(vout) from=@FROM@ to=@STOP@
 meas tran vout_first avg v(vout) from=@FROM@ to=@FIRST@
 meas tran vout_last avg v(vout) from=@LAST@ to=@STOP@
 meas tran vea_end avg v(xdut.vea) from=@LAST@ to=@STOP@
+meas tran first_end avg v(xdut.xea.first) from=@LAST@ to=@STOP@
+meas tran integrator_end avg v(xdut.xea.integrator) from=@LAST@ to=@STOP@
 let drift_mv = 1000 * (vout_last - vout_first)
 echo "vout_v = $&vout_avg"
 echo "drift_mv = $&drift_mv"
 echo "vea_v = $&vea_end"
+echo "first_v = $&first_end"
+echo "integrator_v = $&integrator_end"
 .endc
 .end
 }]
@@ -142,8 +146,9 @@ if {[catch {
         set trimmed $untrimmed
         set trimmed_drift $drift
     } else {
-        set start [list [expr {$untrimmed + 0.008 * ($code - 8)}] [figure $mid_log vea_v]]
-        write_deck trimmed $env(SIGNOFF_HEADER) $code 10u 25u $start
+        set start [list [expr {$untrimmed + 0.008 * ($code - 8)}] [figure $mid_log vea_v] \
+            [figure $mid_log first_v] [figure $mid_log integrator_v]]
+        write_deck trimmed $env(SIGNOFF_HEADER) $code 15u 30u $start
         set trimmed_log [simulate trimmed]
         set trimmed [figure $trimmed_log vout_v]
         set trimmed_drift [figure $trimmed_log drift_mv]

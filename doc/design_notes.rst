@@ -352,6 +352,15 @@ it (Integration method, below):
 That run took 2256 s of wall time and 14262 CPU-s, the spec check 2129 s of it, and the planted
 fault was caught in 126 s.
 
+With the regulating bias the crossover on the average plant is 31.9, 34.6 and 29.3 kHz at tt,
+ss_cold and ff_hot (bench/blocks/ea.sp fed from the bias block, commit 39b7ef5), the same as
+before, because the network and not the amplifier's current sets it. The older network (Rz 250
+kOhm, Cz 80 pF, Cp 4 pF, 21 to 25 kHz) was tried once more on that state, with the 0.54 V preset,
+in a scratch worktree of commit 2e24e59 (``signoff sim ... startup`` at three corners, extracted
+bridge and gmux). startup_time read 38, 38 and 41.5 us at tt, ss_cold and ff_hot, so it misses at
+ff_hot, and the network stays at Rz 375 kOhm and Cz 53 pF. This is the third recorded attempt at
+a crossover near 20 kHz (loop-crossover in signoff/pending).
+
 Start-up into heavy loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -458,6 +467,42 @@ The 0.5 to 5 mA step of the loadstep bench returns within 10 mV of its heavy lev
 recovery_us of the CI run of commit 476a049), against the 25 us that a fast loop would give. The
 output dips by 187 to 289 mV first.
 
+Start-up into a constant load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the regulating bias the macro starts into a constant sink that is on from the start and
+ignores pgood. ``make review-startup-constant`` runs bench/review/startup_constant.sp (from 0 V,
+100 us, the sink giving way below 0.1 V) at three corners, both amplitude ends and 1.5, 2.5, 3.5
+and 5 mA. The run on commit 2e24e59 (extracted bridge and gmux) gave:
+
+========  =====  ========  ========  ========  ==========
+Corner    amp    1.5 mA    2.5 mA    3.5 mA    5 mA
+========  =====  ========  ========  ========  ==========
+tt        2.4    33.2      40.5      52.3      no ready
+ss_cold   2.4    34.9      42.9      56.1      no ready
+ff_hot    2.4    31.8      38.6      49.4      93.0
+tt        3.3    21.8      24.7      28.5      37.0
+ss_cold   3.3    22.4      25.5      29.5      38.8
+ff_hot    3.3    21.2      23.9      27.4      35.4
+========  =====  ========  ========  ========  ==========
+
+The cells give the time of ready in us. The level over 90 to 100 us and the dip after ready:
+
+- At 3.3 V and 5 mA the output reads 1.794, 1.779 and 1.798 V at tt, ss_cold and ff_hot, after
+  dips of 140, 117 and 133 mV. At ss_cold it is still rising 6 mV over the last 10 us.
+- At 2.4 V and 2.5 mA it reads 1.793, 1.784 and 1.799 V after dips of 71 to 76 mV, again still
+  rising at ss_cold (4 mV over 10 us).
+- At 2.4 V and 3.5 mA ready sets at every corner, but at ss_cold the output is 1.757 V at 100 us
+  and rising 10 mV over 10 us, so it has not regulated within the run.
+- At 2.4 V and 5 mA the output stops at 1.789 V at tt and 1.660 V at ss_cold, under the 1.82 V at
+  which ready sets. At ff_hot ready sets at 93 us and the output then falls to 1.735 V.
+- The output never passes 1.841 V.
+
+The largest loads that reach ready and regulate within 100 us at every corner are therefore
+5 mA at 3.3 V and 2.5 mA at 2.4 V. With the saturated bias of commit 7ed6e71 the same 5 mA at
+2.4 V stalled at 1.02 V at ss_cold and 1.56 V at tt. The dips after ready stand in
+signoff/pending (large-signal).
+
 Load step
 ~~~~~~~~~
 
@@ -506,8 +551,108 @@ Bridge
   MP5 and MP6 likewise on nw2 at the right. Every guard ring is tied to its band on both sides.
 - MP1 and MN1 take their gates at the top of the fingers, MP2 and MN2 at the bottom.
 
-Wire resistance is not extracted (parasitics "c"). A drain strip runs up to 63 um of metal1
-before it meets its band, which adds resistance that no bench sees yet.
+The first layout left each drain strip on up to 63 um of the generator's metal1 before it met
+its band. The rings and the metal below replace that.
+
+Guard rings and metal of the bridge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Below the NMOS drivers' release the link current enters the NMOS drains through their body
+diodes at about -0.7 V, and the substrate carries the injected electrons towards the nearest
+n-wells. The NMOS pair is surrounded by a p+ guard ring tied to vss and an n-well collector ring
+tied to vout, and the n+ ring of every PMOS well is strapped along its whole length.
+
+- The guard ring widens the generator's own p+ ring outwards by 1.5 um (1.79 um of p+ in all),
+  with contacts on the added width and a 1.53 um metal1 strap all round. Both vertical sides are
+  stacked up to every vss band.
+- The collector ring is an n-well 3.0 um wide, 1.0 um outside the guard, with a 2.0 um n+ tap and
+  a 2.0 um metal1 strap all round. Its left side is stacked up to every vout band. It stands
+  2.5 um from the nearest PMOS well (the nw2 tie).
+- Each PMOS well's n+ ring is strapped on metal1 on both sides over its 152 um. nw1 joins on a
+  metal3 line below the fingers and nw2 on one above. The body ties MP3 to MP6 keep their 10 um
+  width, which ip/bridge.spice sets.
+
+=============================================== ============ ===========
+Distance from the NMOS pair                     Now (um)     Before (um)
+=============================================== ============ ===========
+Diffusion edge to collector n-well (sides)      3.17         none
+Drain diffusion end to collector n-well (ends)  3.61         none
+Diffusion edge to nw2 (tie well)                8.67         4.85
+Diffusion edge to nw1 (MP1 half)                15.04        11.2
+Diffusion edge to nw2 (MP2)                     22.99        18.7
+=============================================== ============ ===========
+
+The nearest drain contact is 0.94 um further from each well than the diffusion edge. The
+figures before are read from the placement of the script at commit 7ed6e71.
+
+In the gate multiplexer the pass NMOS takes the opposite coil terminal. Its p+ ring is strapped
+on metal1 on both sides. A collector n-well 2.0 um wide (1.0 um n+ tap), 1.0 um outside it, is
+tied to vout through a drop to the vout track. The drops cross its top and bottom, so those
+sides are joined on li only. The pass NMOS diffusion is now 1.85 um from the collector and
+6.35 um from the level shifter's well (2.85 um before).
+
+Every finger strip carries metal1 (0.26 um) and a 0.55 um metal2 strip, joined by via1 over the
+whole length. Horizontal metal3 bands, 6.53 um tall on a 7.13 um pitch, repeat s rfp s rfn down
+the block, s being vout over the PMOS and vss over the NMOS. Each strip meets every band of its
+own net through via2, so no point of a strip is more than 21 um from such a band. A metal4 plate
+36.7 um wide joins the vout bands, and three 8.0 um metal4 straps over the NMOS join the rfp,
+vss and rfn bands. layout/render.py draws no metal4 or vias, so the plate and the straps do not
+show in the picture.
+
+Sheet and via resistances are the typical values of the extraction section of the kit's Magic
+technology file (sky130A.tech): metal1 and metal2 125 mOhm/sq, metal3 and metal4 47 mOhm/sq,
+via1 4.5 Ohm, via2 and via3 3.41 Ohm per cut. The kit gives no current-density figures for metal
+or vias. We work with 0.65 mA/um for metal1 and metal2 and 1.5 mA/um for metal3 and metal4,
+estimates scaled from the metal thicknesses and not kit data.
+
+At 3.3 V and 5 mA each diagonal delivers 2.5 mA on average. With half-sine pulses of the 26 mA
+link peak this needs a conduction angle of 54 degrees, and each PMOS carries 7.1 mA rms (13 mA for
+a full half wave). Each NMOS carries the same pulses, and in the short state both NMOS carry the
+whole coil current, at most 18.4 mA rms. Every drain strip carries a quarter of its device, so
+1.8 mA rms in a PMOS (3.3 mA bound) and at most 4.6 mA in an NMOS. The channel current is taken
+as collected evenly along each strip, and the resistances are power-equivalent.
+
+=============================================== ============ ============
+Per strip and per device                        Now          Before
+=============================================== ============ ============
+Strip metal, per um                             0.154 Ohm    0.543 Ohm
+PMOS drain strip                                0.048 Ohm    3.91 Ohm
+PMOS source strip                               0.003 Ohm    1.11 Ohm
+NMOS drain strip                                0.037 Ohm    3.10 Ohm
+NMOS source strip                               0.003 Ohm    1.60 Ohm
+Strips of one diagonal (MP1 and MN2)            0.022 Ohm    2.16 Ohm
+via2 of one diagonal                            0.03 Ohm     not drawn
+metal3 bands and metal4 to the port centres     0.25 Ohm     not drawn
+=============================================== ============ ============
+
+The largest current left on a strip's own metal is 15 % of the strip current in a PMOS (0.26 mA
+rms, 0.47 mA bound) and 9 % in an NMOS (0.40 mA bound), below the 0.53 mA that metal1 and metal2
+carry together at 0.65 mA/um. Before, half of the strip current ran on 0.23 um of metal1
+(0.15 mA capacity), 6 to 15 times over. The rfp bands carry 0.22 mA/um at 7.1 mA rms. The rfp
+and rfn straps carry 0.53 mA/um in conduction and up to 1.38 mA/um in the short state near the
+port, against 1.5 mA/um.
+
+Extraction stays capacitance-only and leaves out about 0.3 Ohm per conducting diagonal (about
+8 mV at 26 mA), mostly in the metal4 straps to the port centres. That stands in signoff/pending.
+
+Failures met on the way:
+
+- Magic DRC found li.3 and licon.2 errors where the added guard met the generator's ring. The
+  inset had been applied to the inner edge as well. The li and contacts are now drawn from the
+  generator's ring edge.
+- via2.4a failed at the tie gate pads, whose via2 was taller than the metal2 pad. The pad via2 is
+  now 0.28 um square.
+- The full-length metal2 and the metal3 bands raise Magic's extraction of the bridge from 10.7 s
+  to 44.7 s (``signoff extract signoff/bridge.toml bridge``). Without metal4 it took 40 s, and
+  without the metal2 strips and vias 26 s. The simulation itself costs the same: ``signoff sim
+  signoff/lskrect.toml regulate --corner tt`` took 99 to 105 s of CPU against 55 to 62 s, all of
+  the difference in the extraction, and read 1.7982 V and 64.71 % against 1.7974 V and
+  64.749 %.
+
+``signoff run signoff/bridge.toml`` and ``signoff/gmux.toml`` at commit 879b02e (extracted):
+bridge_drop 0.402, 0.398 and 0.411 V and gmux_delay 8.43, 9.26 and 7.93 ns at tt, ss_cold and
+ff_hot. DRC and LVS pass, the planted well fault fails LVS ("port nw2 lacks 1 pfet body"), and
+the extracted bridge and gate multiplexer hold 36 and 12 transistors, as before.
 
 Gate multiplexer
 ~~~~~~~~~~~~~~~~
@@ -848,8 +993,9 @@ start at tt.
 The level of vea still sets how long a run takes to settle. With vea preset to 0.65 V, ff_hot
 (which needs 0.58 V at 2 mA) swung to 1.84 V and was 6 mV from its level after 56 us; preset to
 0.585 V it settled within 15 us. The benches therefore take vea_pre as a parameter through a
-switch that opens in the first nanosecond (``.ic`` takes no parameters), and bench/vea_2ma.inc
-interpolates it in the amplitude from the three corners' levels.
+switch that opens in the first nanosecond (``.ic`` takes no parameters). At first a table
+(bench/vea_2ma.inc) interpolated it in the amplitude from the three corners' levels, and the
+settled presets below replaced it.
 
 Three more faults of the operating point showed on mismatch samples of the trim bench, whose
 first runs read 1.88 to 1.90 V or collapsed:
@@ -895,6 +1041,54 @@ ff_hot and can be negative at ss_cold.
 A preset output that is off its level by a few millivolts still costs time: 15 mV too high at
 tt, the amplifier pulled vea down to 0.40 V within 3 us, the output undershot by 30 mV and was
 back within 3 mV only after 30 us. The mismatch samples start up to about 8 mV from their level.
+
+Settled presets
+~~~~~~~~~~~~~~~
+
+A table read off scratch runs ties every bench to the circuit of that day, and each change of a
+block moved the readings onto the loop's integral tail (Rz Cz is 20 us). At ff_hot the 15 to
+30 us window of regulate read 1.7902 V where 45 to 60 us read 1.8003 V. The presets are now
+generated:
+
+- bench/settle.tcl is a command bench of signoff/lskrect.toml (settle). At one corner it runs
+  every point that a preset bench starts from (amplitude and load) for 100 us, the points side
+  by side, and takes the means of vout and vea over 60 to 100 us. A point whose two 20 us halves
+  differ by more than 3 mV of vout or 8 mV of vea runs again from where it ended, at most three
+  times, and a point still moving fails the generator.
+- ``make presets`` (bench/presets.tcl) runs settle at the three corners through ``signoff sim``
+  and writes bench/presets.inc, which holds each point as a comment and two behavioural sources
+  that pick the point by temperature, preset_amp and preset_ma. A bench that asks for a point not
+  in the file gets an error at every evaluation, and its run is void.
+- A trimmed run of the trim bench starts from its own mid-code run: vout moved by 8 mV a code and
+  vea where the mid-code run ended.
+- The short tests run the tt point of regulate from its preset for 50 us (``make
+  presets-check``) and fail if its output moves more than 3 mV or vea more than 10 mV from the
+  table.
+
+At light load the skipping latch makes the output wander. A 300 us run at 2.85 V with no load and
+a 200 us run at 3.3 V and 0.5 mA (scratch copies of the settle deck at tt, commit febc20a) read
+10 us means of 1.7965 to 1.8054 V and 1.7955 to 1.8019 V once settled, where 2 mA stays within
+about 1 mV. The first of those two runs started from vea 0.29 V, well under the 0.46 V that no
+load needs: the output then fell at the 1 mV/us that the controller current draws from 100 nF,
+for 50 us, before the integrator brought vea up to the ramp. The tolerances of the generator
+are therefore set on 20 us means, and a starting level for each load is built in.
+
+The run of ``make presets`` on commit 2e24e59 (the regulating bias, the detector with hysteresis
+and the bridge with its rings) settled every point within two rounds and took 9 minutes on eight
+cores:
+
+========  ==========  ==========  ==========  ==========  ==========
+Corner    2 mA, own   0.5 mA,     0.5 mA,     2 mA,       no load,
+          amplitude   2.4 V       3.3 V       2.4 V       2.85 V
+========  ==========  ==========  ==========  ==========  ==========
+tt        0.642       0.507       0.432       0.676       0.410
+ss_cold   0.684       0.469       0.442       (own)
+ff_hot    0.568       0.435       0.420       0.648
+========  ==========  ==========  ==========  ==========  ==========
+
+The cells give vea in volts. The settled outputs lie between 1.7987 and 1.8012 V. ripple_beat (a
+review bench, 5 mA with a bench current pulling the clock) keeps a preset of its own, because
+the pull changes the vea that its load needs.
 
 Trim of the mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -242,3 +242,74 @@ simulation. Its margins with a modulator delay and the link's envelope lag are e
      - The step response at ss_cold and 3.3 V reads 3.4 % of second extremum. A loop gain by
        injection on the whole circuit was not run.
      - loop_stability at ss_cold, 3.3 V
+
+Review of the drawn core
+------------------------
+
+One reviewer read the specification, the plan, every netlist, the main benches and the two
+layout scripts at commit 7ed6e71, and worked from the netlists by hand. Two runs add figures: a
+DC sweep of the bias block against supply, and start-up runs from 0 V into a constant load. The
+numbering continues that of the reviews of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Resolution
+     - Covered by
+   * - 11
+     - serious
+     - The bias generator never regulates. Its currents follow vdd (1.46 uA of 2 uA at tt and
+       1.8 V, 0.085 uA at 1.0 V), the clock runs at 0.68 MHz at ss_cold, and from 0 V into a
+       constant 5 mA at 2.4 V the output stalls at 1.02 V at ss_cold.
+     - A native-pair amplifier drives the gate of a low-threshold PMOS mirror whose reference
+       copy feeds the bias resistor. The currents hold 96 to 98 % of vref over the resistor at
+       1.0 V and 100 to 103 % from 1.4 V.
+     - bias_loop_ringing, bias_level, bias_startup, saw_frequency, bias_supply_low,
+       bias_supply_min, bias_supply_max; ``make review-crossings``; ``make
+       review-startup-constant``
+   * - 12
+     - serious
+     - The accuracy rows are read on the loop's tail. A preset vea from a hand-read table left
+       the 15 to 30 us window of regulate at ff_hot 10 mV under the settled level, and the
+       production trim picked its code from such a reading.
+     - Presets come from settled runs at every corner, amplitude and load (``make presets``,
+       bench/settle.tcl), and a trimmed run starts from its own mid-code run. Every preset
+       bench prints the drift across its window.
+     - regulate_drift, trim_drift, trim_untrimmed_drift and their mismatch rows, iq_drift,
+       loadstep_drift, linestep_drift; the preset point of the short tests
+   * - 13
+     - serious
+     - The power-on detector has no hysteresis. Its threshold (1.57 to 1.6 V at ss_cold) sits
+       at the lowest vdd of the load step (1.600 V), so a few mV of mismatch clear ready.
+     - The detector switches part of its divider once on. It rises at 1.41 to 1.59 V and falls
+       at 1.13 to 1.27 V over the three corners, and at 1.49 to 1.52 V and 1.20 to 1.21 V on
+       eight samples at tt.
+     - por_rise, por_fall, por_rise_mismatch, por_fall_mismatch; ready_held_loadstep
+   * - 14
+     - serious
+     - Latch-up path in the bridge. Below the drivers' release the NMOS drains inject at about
+       -0.7 V, 4 um from nw2's tie and 11 um from MP1's well, with only the generators' rings.
+     - A p+ guard ring tied to vss around the NMOS pair and an n-well collector ring tied to
+       vout outside it, both strapped all round; the PMOS well rings strapped along their
+       length. The same around the pass NMOS of the gate multiplexer.
+     - DRC and LVS of signoff/bridge.toml and signoff/gmux.toml; the planted well fault
+   * - 15
+     - serious
+     - Wire resistance and current density of the bridge are in no figure. Each finger carried
+       its current on 0.23 um of metal1, about 2 Ohm more on the conduction path.
+     - Metal1 and metal2 over the whole length of every strip, bands on metal3 and straps on
+       metal4. A hand calculation gives 0.3 Ohm per diagonal that extraction leaves out, and
+       every strip within 0.65 mA/um.
+     - the hand calculation in ``doc/design_notes.rst``; the left-out resistance in
+       signoff/pending (bridge-resistance)
+   * - 16
+     - moderate
+     - ndrv_turn_off (4.44 of 5 ns at tt) was met on an ideal 2 uA bias, where the IP gave 59
+       to 77 % of it.
+     - The ndrv bench is fed from the bias block. It turns off in 4.20 to 4.24 ns at the three
+       corners and 4.08 to 4.67 ns at the crossings.
+     - ndrv_turn_off, ndrv_current

@@ -35,7 +35,7 @@ if {$status == 0} {
 }
 
 # PRESET POINT
-# The tt point of regulate, run again from its generated preset for 50 us, must hold its output within 3 mV
+# The tt point of regulate, run again from its generated preset for 55 us, must hold its output within 3 mV
 # and vea within 10 mV of the table.
 set status [catch {exec tclsh [file join $root bench presets.tcl] --check 2>@1} output]
 puts $output

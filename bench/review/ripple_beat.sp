@@ -11,8 +11,11 @@ vamp lk_amp 0 {vdrv}
 * vea that holds 5 mA: 0.82 V at 3.3 V and 0.99 V at 2.4 V, averaged over 15 to 20 us of a 20 us
 * scratch copy of this deck at tt (preset 0.78 and 0.95 V, pull 0.29 uA), linear in amplitude.
 .param vea_pre={0.99 + (0.82 - 0.99) * (amp - 2.4) / 0.9}
+* The first stage and the integrator are estimates (0.60 V and vea), not settled levels.
 vstart_vout pre_vout 0 1.8
 vstart_vea pre_vea 0 {vea_pre}
+vstart_first pre_first 0 0.60
+vstart_integrator pre_integrator 0 {vea_pre}
 .include bench/preset.inc
 
 * CLOCK PULL

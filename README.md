@@ -99,11 +99,13 @@ configurations keep):
 | Parameter | Value |
 |---|---|
 | Carrier | 6.78 MHz |
-| PWM clock | 1 MHz by design; 0.81, 0.68 and 0.98 MHz at tt, ss_cold and ff_hot (bias_saw_start, schematic), because the bias currents are low (pending bias rows) |
+| PWM clock | 1 MHz by design; 0.98, 0.86 and 1.11 MHz at tt, ss_cold and ff_hot (bias_saw_start, schematic, commit 39b7ef5) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
 | Start-up | por near vdd 1.4 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
-| Start-up load | 1.5 mA resistive at 2.4 V starts with a dip of 28 to 32 mV after ready at three corners, and 2.5 mA dips 62 to 88 mV (extracted bridge and gmux, the loop before Rz 375k); 5 mA, resistive or a sink that pgood enables, dips 84 to 235 mV against 60 mV (review runs on commit 6a3d636, extracted, doc/design_notes.rst) |
+| Start-up load | a constant sink on from the start: up to 5 mA at 3.3 V and 2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner, with dips of 117 to 140 mV and 71 to 76 mV after ready (`make review-startup-constant`, commit 2e24e59, extracted bridge and gmux, doc/design_notes.rst) |
+| Bias | six 2 uA outputs, 96 to 98 % of vref over the bias resistor at vdd 1.0 V and 100 to 103 % from 1.4 to 1.95 V (bias_supply, schematic, commit 39b7ef5) |
+| Power-on reset | rises at 1.41 to 1.59 V and falls at 1.13 to 1.27 V over the three corners (hold_por, schematic, commit 9c00d11) |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
 | Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 2.99 to 5.77 ns entering the short, 3.60 to 6.07 ns leaving it (regulate, 2 mA, three corners, CI of commit b491c2f) |
 
@@ -119,8 +121,8 @@ configurations keep):
 | cmp | ip/cmp.spice | continuous-time two-stage comparator with a low-threshold PMOS pair (PWM) |
 | cmp_rdy | ip/cmp_rdy.spice | two-stage comparator with a large NMOS pair, sized for offset (ready and ovp) |
 | saw | ip/saw.spice | resistor-set ramp on a MIM, Schmitt-trigger reset, clock |
-| bias | ip/bias.spice | vref across a res_high_po sets every bias current |
-| hold | ip/hold.spice | power-on detector, tap selection, ready latch and ovp |
+| bias | ip/bias.spice | vref across a res_high_po sets every bias current, a native-pair amplifier on a low-threshold mirror, regulating from vdd 1.0 V |
+| hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch and ovp |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
 | ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates around deadtime (sky130_fd_sc_hd cells) |
 | lskrect | ip/lskrect.spice | top level, instances only |
@@ -129,22 +131,25 @@ configurations keep):
 
 | Bench | Run | Figures |
 |---|---|---|
-| regulate | preset, the corner's amplitude, 2 mA, 30 us, window 15 to 30 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns |
-| trim | command (bench/trim.tcl): mid-code at tt (35 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (35 us) and with that code (25 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code |
-| loadstep | preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us |
-| linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv |
+| regulate | preset, the corner's amplitude, 2 mA, 30 us, window 15 to 30 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns, drift_mv |
+| trim | command (bench/trim.tcl): mid-code at tt (35 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (35 us) and with that code from its own mid-code run (30 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
+| loadstep | preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, drift_mv |
+| linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
-| iq | preset, amplitude 2.85 V, no load, 30 us | iq_ua |
+| iq | preset, amplitude 2.85 V, no load, 30 us | iq_ua, drift_mv |
 | ea_follower | ea as a follower of vref, 10 mV steps, 10 us | ringing_pct |
 | ea_preset | ea with ready low (tap servo), 10 mV steps of vref, 18 us | ringing_pct, preset_v |
 | bias_loop | bias alone, 10 mV steps of vref, 14 us | ringing_pct, step_mv, vset_v, ib_ua |
 | bias_saw_start | bias and saw, vdd from 0 V over 20 us, 34 us | level_pct, start_us, clock_us, freq_mhz |
+| bias_supply | bias alone, DC sweep of vdd from 0.9 to 1.95 V, vref = min(vdd/2, 0.9 V) | low_supply_pct, level_min_pct, level_max_pct |
+| hold_por | hold alone, vdd up to 1.8 V, down to 1.5 V with 40 mV of 1 MHz ripple, then to 0.8 V | rise_v, fall_v, hysteresis_mv |
 | deadtime | deadtime alone into the or2_1 and and2_1 of ctrl, three 40 ns pulses, 320 ns | rise_ns, fall_ns |
 | ndrv | one ndrv and its bridge NMOS on a 3 V sine through 100 Ohm, force pulse, 2 uA reference from 0.9 V over a res_high_po | toff_ns, ton_ns, iq_ua, reverse_charge_pc |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
 | startup_load, startup_sink (review) | from 0 V into 360 Ohm, or a 5 mA sink that pgood switches on, 100 us (`make review-large-signal`) | ready_us, vout_v, dip_mv |
 | startup_mismatch (review) | from 0 V, amplitude 3.3 V, 2 mA, code 3, 70 us, mismatch samples (`make review-startup-mismatch`) | settle_us, vout_v, ready_us, vout_peak_v, vref_ready_v, ready_low_v |
+| startup_constant (review) | from 0 V into a constant sink that ignores pgood, 1.5 to 5 mA, both amplitude ends, 100 us (`make review-startup-constant`) | ready_us, vout_v, dip_mv, drift_mv |
 | ripple_beat (review) | preset, 5 mA, PWM clock pulled near 6.78 MHz / 7 by a bench current into ib4, 85 us, window 25 to 85 us (`make review-ripple-beat`) | ripple_mv, clock_mhz, beat_us, period_ripple_low_mv, period_ripple_high_mv, wander_mv, vout_v, drift_mv, vea_v |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
 
@@ -154,17 +159,22 @@ when the rectifier alone, held in conduction, feeds 5 mA into 100 nF at tt. benc
 holds those drives and is generated by `make drive` from bench/drive.sp (bench/drive.tcl). The
 reference is min(vout_peak/2, 0.90 V) through 10 kOhm and 5 pF.
 
-A preset bench starts from an operating point with vout at 1.80 V, ready set, the ramp low and vea
-at a level for its load and amplitude (bench/preset.inc), not from 0 V, so that its windows can
-sit 15 to 25 us after the start. The rows of signoff/lskrect.toml run with trapezoidal integration, trtol 3, a 5 ns
+A preset bench starts from an operating point with ready set, the ramp low, and vout, vea, the
+amplifier's first stage and its integrator held for the first 12 us at their settled levels for
+the corner, amplitude and load (bench/preset.inc), not from 0 V, so that its windows can sit 15
+to 30 us after the start. The settled levels are generated by `make presets` (bench/presets.tcl,
+which runs the settle bench of bench/settle.tcl at three corners) into bench/presets.inc. Every
+preset bench prints drift_mv, the mean of the last third of its window less that of the first,
+and rows bound it at 3 mV. The rows of signoff/lskrect.toml run with trapezoidal integration, trtol 3, a 5 ns
 maximum step, KLU and device bypass ([spice] in that file), and the bridge and gmux
 configurations with gear and trtol 1.5. doc/design_notes.rst says why.
 
 ## Use
 
 `make` runs the main job, the regulate bench at tt, and prints its figures. `make test` runs
-what CI runs: the short tests (the production trim script and one point of the generated drive),
-then `make layout`, which draws the bridge and the gate multiplexer into build/layout, and
+what CI runs: `make layout`, which draws the bridge and the gate multiplexer into build/layout,
+the short tests (the production trim script, one point of the generated drive and one point of
+the generated presets), and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
 many parallel runs as the machine's CPU quota (or its cores) allows. On eight cores it took 4094 s
 (CI of commit 476a049, gear integration). On two cores (`taskset -c 0,1`) it took 4884 s
