@@ -1,4 +1,4 @@
-iq: preset, amplitude 2.85 V, no load, 30 us, whole PWM periods from 15 us
+iq: preset, amplitude 2.85 V, no load, 45 us, whole PWM periods from 15 us
 .param code=8
 
 * SOURCES
@@ -16,7 +16,7 @@ vamp lk_amp 0 {vdrv}
 .control
 set num_threads=1
 save v(vout) v(xdut.clk) i(vjoin)
-tran 5n 30u 0 5n
+tran 5n 45u 0 5n
 
 * WHOLE PWM PERIODS
 * From the first clock after 15 us to the last clock of the run.

@@ -1,4 +1,4 @@
-regulate: preset at the corner's amplitude, 2 mA, 30 us, window 15 to 30 us
+regulate: preset at the corner's amplitude, 2 mA, 45 us, window 15 to 45 us
 .param code=8
 
 * SOURCES
@@ -19,28 +19,28 @@ iload vout 0 dc 2m
 .control
 set num_threads=1
 save v(vout) v(xdut.p_off) v(xdut.n_force) v(xdut.xctrl.q) v(xdut.ovp) v(xdut.ready) v(xdut.vea) v(xdut.saw) v(rfp) v(rfn) i(vprim) i(vjoin)
-tran 5n 30u 0 5n
+tran 5n 45u 0 5n
 
 * MEASURES
-meas tran vout_avg avg v(vout) from=15u to=30u
-meas tran vout_max max v(vout) from=15u to=30u
-meas tran vout_min min v(vout) from=15u to=30u
-meas tran vout_first avg v(vout) from=15u to=20u
-meas tran vout_last avg v(vout) from=25u to=30u
+meas tran vout_avg avg v(vout) from=15u to=45u
+meas tran vout_max max v(vout) from=15u to=45u
+meas tran vout_min min v(vout) from=15u to=45u
+meas tran vout_first avg v(vout) from=15u to=25u
+meas tran vout_last avg v(vout) from=35u to=45u
 * The PWM latch's own duty, so that a short forced by ovp does not count as regulation.
-meas tran pwm_avg avg v(xdut.xctrl.q) from=15u to=30u
-meas tran ovp_avg avg v(xdut.ovp) from=15u to=30u
-meas tran ready_min min v(xdut.ready) from=15u to=30u
+meas tran pwm_avg avg v(xdut.xctrl.q) from=15u to=45u
+meas tran ovp_avg avg v(xdut.ovp) from=15u to=45u
+meas tran ready_min min v(xdut.ready) from=15u to=45u
 let tank = abs(v(rfp) - v(rfn))
-meas tran tank_peak max tank from=15u to=30u
+meas tran tank_peak max tank from=15u to=45u
 let short = v(xdut.p_off) gt 0.9
 let conducting = 1 - short
 let iprim = abs(i(vprim))
 let iprim_short = iprim * short
 let iprim_conducting = iprim * conducting
-meas tran share_short avg short from=15u to=30u
-meas tran ishort avg iprim_short from=15u to=30u
-meas tran iconducting avg iprim_conducting from=15u to=30u
+meas tran share_short avg short from=15u to=45u
+meas tran ishort avg iprim_short from=15u to=45u
+meas tran iconducting avg iprim_conducting from=15u to=45u
 let i_in_short = ishort / share_short
 let i_in_conduction = iconducting / (1 - share_short)
 let depth = 200 * abs(i_in_short - i_in_conduction) / (i_in_short + i_in_conduction + abs(i_in_short - i_in_conduction))

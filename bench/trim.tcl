@@ -45,8 +45,8 @@ proc typical_header {text} {
 # DECK
 # A mid-code run starts from the settled preset of its corner (bench/presets.inc). A trimmed run
 # starts from its own mid-code run, with the output moved by 8 mV a code and vea, the first stage
-# and the integrator where that run ended. Each averages vout over the end of the run, 15 to 35 us
-# at mid-code and 15 to 30 us with the chosen code, and prints the drift across that window.
+# and the integrator where that run ended. Each averages vout over 15 to 45 us and prints the
+# drift across that window.
 proc write_deck {name header code t_from t_stop {start {}}} {
     global root rundir env
     if {$start eq {}} {
@@ -126,15 +126,15 @@ spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdg
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
     if {$env(SIGNOFF_CORNER) eq "tt"} {
-        write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
+        write_deck mid $env(SIGNOFF_HEADER) 8 15u 45u
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]
         set untrimmed_typical $untrimmed
     } else {
         spit [file join $rundir header_tt.spice] [typical_header $header]
-        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u
+        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 45u
         set untrimmed_typical [figure [simulate mid_tt] vout_v]
-        write_deck mid $env(SIGNOFF_HEADER) 8 15u 35u
+        write_deck mid $env(SIGNOFF_HEADER) 8 15u 45u
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]
     }
@@ -148,7 +148,7 @@ if {[catch {
     } else {
         set start [list [expr {$untrimmed + 0.008 * ($code - 8)}] [figure $mid_log vea_v] \
             [figure $mid_log first_v] [figure $mid_log integrator_v]]
-        write_deck trimmed $env(SIGNOFF_HEADER) $code 15u 30u $start
+        write_deck trimmed $env(SIGNOFF_HEADER) $code 15u 45u $start
         set trimmed_log [simulate trimmed]
         set trimmed [figure $trimmed_log vout_v]
         set trimmed_drift [figure $trimmed_log drift_mv]

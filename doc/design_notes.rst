@@ -1052,43 +1052,57 @@ generated:
 
 - bench/settle.tcl is a command bench of signoff/lskrect.toml (settle). At one corner it runs
   every point that a preset bench starts from (amplitude and load) for 100 us, the points side
-  by side, and takes the means of vout and vea over 60 to 100 us. A point whose two 20 us halves
-  differ by more than 3 mV of vout or 8 mV of vea runs again from where it ended, at most three
-  times, and a point still moving fails the generator.
+  by side, and takes the means of vout, vea, the amplifier's first stage and its integrator over
+  60 to 100 us. A point whose two 20 us halves differ by more than 3 mV of vout or 8 mV of vea
+  runs again from where it ended, at most three times, and a point still moving fails the
+  generator.
 - ``make presets`` (bench/presets.tcl) runs settle at the three corners through ``signoff sim``
-  and writes bench/presets.inc, which holds each point as a comment and two behavioural sources
+  and writes bench/presets.inc, which holds each point as a comment and four behavioural sources
   that pick the point by temperature, preset_amp and preset_ma. A bench that asks for a point not
   in the file gets an error at every evaluation, and its run is void.
-- A trimmed run of the trim bench starts from its own mid-code run: vout moved by 8 mV a code and
-  vea where the mid-code run ended.
-- The short tests run the tt point of regulate from its preset for 50 us (``make
-  presets-check``) and fail if its output moves more than 3 mV or vea more than 10 mV from the
-  table.
+- A trimmed run of the trim bench starts from its own mid-code run: vout moved by 8 mV a code, and
+  vea, the first stage and the integrator where the mid-code run ended.
+- The short tests run the tt point of regulate from its preset for 55 us (``make
+  presets-check``) and fail if the output over 15 to 55 us is more than 3 mV, or vea more than
+  10 mV, from the table.
+
+Means of vout and vea alone did not make a settled start. The first generated table failed its
+own check by 12 mV at tt (2.85 V, 2 mA). Scratch copies of the check deck at tt, with vout, vea,
+the first stage and the integrator read every 5 us against the settled level, showed three
+causes:
+
+- The carrier starts from rest, and the link takes about 10 us to ring up. Released at 1 ns, the
+  output sagged 44 mV in the first 5 us, the loop drove vea up, and the output overshot by 26 mV
+  and took 40 us to come back.
+- At DC the first stage sits 65 mV and the integrator 18 mV away from their running levels,
+  because the preset opens the loop. Released, vea jumped by 50 mV.
+- Holding vout and vea for 16 us cured the sag but not the jump, and the output still rose by
+  15 mV after the release.
+
+With all four held for 12 us the output stayed within 1.3 mV of its settled level from 10 to
+60 us. bench/preset.inc now holds them until 12 us.
 
 At light load the skipping latch makes the output wander. A 300 us run at 2.85 V with no load and
 a 200 us run at 3.3 V and 0.5 mA (scratch copies of the settle deck at tt, commit febc20a) read
 10 us means of 1.7965 to 1.8054 V and 1.7955 to 1.8019 V once settled, where 2 mA stays within
-about 1 mV. The first of those two runs started from vea 0.29 V, well under the 0.46 V that no
-load needs: the output then fell at the 1 mV/us that the controller current draws from 100 nF,
-for 50 us, before the integrator brought vea up to the ramp. The tolerances of the generator
-are therefore set on 20 us means, and a starting level for each load is built in.
+about 1 mV. The tolerances of the generator are therefore set on 20 us means, and a starting
+level for each load is built in.
 
-The run of ``make presets`` on commit 2e24e59 (the regulating bias, the detector with hysteresis
-and the bridge with its rings) settled every point within two rounds and took 9 minutes on eight
-cores:
+The run of ``make presets`` on the state of commit 2e24e59 with these holds settled every point
+in one round, in 12 minutes on eight cores. vea in volts:
 
 ========  ==========  ==========  ==========  ==========  ==========
 Corner    2 mA, own   0.5 mA,     0.5 mA,     2 mA,       no load,
           amplitude   2.4 V       3.3 V       2.4 V       2.85 V
 ========  ==========  ==========  ==========  ==========  ==========
-tt        0.642       0.507       0.432       0.676       0.410
-ss_cold   0.684       0.469       0.442       (own)
-ff_hot    0.568       0.435       0.420       0.648
+tt        0.643       0.509       0.433       0.676       0.406
+ss_cold   0.686       0.471       0.443       (own)
+ff_hot    0.569       0.436       0.420       0.649
 ========  ==========  ==========  ==========  ==========  ==========
 
-The cells give vea in volts. The settled outputs lie between 1.7987 and 1.8012 V. ripple_beat (a
-review bench, 5 mA with a bench current pulling the clock) keeps a preset of its own, because
-the pull changes the vea that its load needs.
+The settled outputs lie between 1.7985 and 1.7996 V. ripple_beat (a review bench, 5 mA with a
+bench current pulling the clock) keeps a preset of its own, because the pull changes the vea
+that its load needs, and its first stage and integrator are estimates.
 
 Trim of the mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
