@@ -4,6 +4,7 @@
 
 set bench [file dirname [file normalize [info script]]]
 set root [file dirname $bench]
+source [file join $bench common.tcl]
 set outdir [file join $root build presets]
 set corners {tt ss_cold ff_hot}
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
@@ -12,13 +13,6 @@ set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 # over 15 to 55 us.
 set check_vout 0.003
 set check_vea 0.010
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc run_corners {benchname corners} {
     global root outdir signoff

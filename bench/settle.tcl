@@ -3,6 +3,7 @@
 # Usage: settle.tcl ?--check?  (--check runs the tt point of regulate once from its preset)
 
 set root [pwd]
+source [file join $root bench common.tcl]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "settle: $name is not set"
@@ -34,19 +35,6 @@ set rounds 3
 set stop_us 100
 set vout_tolerance 0.003
 set vea_tolerance 0.008
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 proc tag {amp load} {
     return [string map {. p} [format "a%.2f_l%.1f" $amp $load]]
@@ -133,13 +121,6 @@ echo "integrator_b = $&integrator_b"
     spit [file join $rundir $name.sp] $body
 }
 
-proc figure {log name} {
-    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $log -> value]} {
-        error "no $name in the log"
-    }
-    return $value
-}
-
 # RUNS
 # The points of a round run side by side, one ngspice thread each, at most PRESET_JOBS at once.
 proc simulate_all {names} {
@@ -171,7 +152,7 @@ proc simulate_all {names} {
 
 set cwd [pwd]
 cd $rundir
-spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
+write_spiceinit $rundir $root
 if {[catch {
     if {$check} {
         if {$corner ne "tt"} {

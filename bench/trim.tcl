@@ -4,6 +4,7 @@
 # which is a tt run, the first run is both.
 
 set root [pwd]
+source [file join $root bench common.tcl]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS} {
     if {![info exists env($name)]} {
         puts stderr "trim bench: $name is not set"
@@ -11,19 +12,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_
     }
 }
 set rundir $env(SIGNOFF_DIR)
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # TYPICAL HEADER
 # The same sample (or none) on the kit's tt section at 27 C and the tt amplitude.
@@ -112,17 +100,10 @@ proc simulate {name} {
     return $log
 }
 
-proc figure {log name} {
-    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $log -> value]} {
-        error "no $name in the log"
-    }
-    return $value
-}
-
 # RUNS
 set cwd [pwd]
 cd $rundir
-spit .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
+write_spiceinit $rundir $root
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
     if {$env(SIGNOFF_CORNER) eq "tt"} {

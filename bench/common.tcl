@@ -1,0 +1,26 @@
+# FILES
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# NGSPICE
+# One thread a run, and the project's root on the source path for the decks' relative includes.
+proc write_spiceinit {rundir root} {
+    spit [file join $rundir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
+}
+
+proc figure {log name} {
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $log -> value]} {
+        error "no $name in the log"
+    }
+    return $value
+}
