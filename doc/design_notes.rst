@@ -122,6 +122,18 @@ The preset part settles within 10 us, and cutting it from 40 to 30 us would save
 up to 76.5 us (ss_cold, 2.4 V), so there is room for about 15 us per run at most. Both tails
 are the Rz Cz tail of the loop (see Start-up into heavy loads), and no bench was shortened.
 
+CI of commit 57d94be (``.ci/run`` on a clean clone, held to two cores with ``taskset -c 0,1``,
+empty HOME, ``signoff run -j 2``) took 3542 s of wall time: 3050 s for the rows of
+signoff/lskrect.toml, 206 s for the planted fault, about four minutes for the short tests (the
+preset point runs 55 us of the whole circuit) and the rest for the layouts and the two block
+configurations. That is within the 5400 s of the budget with 1858 s to spare. This state has the
+regulating bias, the detector with hysteresis, the bridge with its rings, and regulate, iq and
+trim read over 15 to 45 us, so it runs more simulated time than commit b491c2f (4884 s), and it
+ran faster on this machine. Its verdicts were SIGNOFF OPEN for lskrect and bridge and SIGNOFF
+PASS for gmux, and every row figure equals the eight-core ``signoff run -j 8`` of commit
+ec9c7b3, which took 864 s for the rows of lskrect. Extracting the bridge now takes about 45 s
+against 11 s, once for each configuration run.
+
 Large-signal path of the loop
 -----------------------------
 
@@ -499,7 +511,9 @@ The cells give the time of ready in us. The level over 90 to 100 us and the dip 
 - The output never passes 1.841 V.
 
 The largest loads that reach ready and regulate within 100 us at every corner are therefore
-5 mA at 3.3 V and 2.5 mA at 2.4 V. With the saturated bias of commit 7ed6e71 the same 5 mA at
+5 mA at 3.3 V and 2.5 mA at 2.4 V. startup_time itself (2.4 V, 1 mA) reads 33.5, 36.5 and 38.0 us at
+tt, ss_cold and ff_hot in the run of commit ec9c7b3, so it is met, but the aim of 36 us at every
+corner is missed at ss_cold and ff_hot. With the saturated bias of commit 7ed6e71 the same 5 mA at
 2.4 V stalled at 1.02 V at ss_cold and 1.56 V at tt. The dips after ready stand in
 signoff/pending (large-signal).
 

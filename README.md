@@ -25,61 +25,74 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit b491c2f, held to two cores
-with an empty HOME (verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux). A whole
-`signoff run` of the same state on eight cores gave the same figures. The bridge and the gate multiplexers are simulated from their extracted
-layouts in every row, and every other block from its transistor schematic with junction areas.
-Pending rows are listed with their reasons in `signoff/pending`.
+Every figure below comes from `.ci/run` on a clean clone of commit 57d94be, held to two cores with
+an empty HOME (verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux). A whole `signoff run
+-j 8` of commit ec9c7b3, whose circuits and benches are the same, gave the same figures. The bridge and the gate multiplexers
+are simulated from their extracted layouts in every row, and every other block from its
+transistor schematic with junction areas. Pending rows are listed with their reasons in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 64.7 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 62.9 to 67.0 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.795 to 1.802 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.796 to 1.805 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.796 to 1.802 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7865 to 1.803 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 35.1 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.38 mV/mA | ss_cold, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 5.4 % | ff_hot, 2.4 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.0 mV | ss_cold | met |
-| vgs_max, any 5 V device | at most 5.0 V | 2.85 V | ss_cold, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 38.5, 36 and 34.5 us | tt, ss_cold, ff_hot | met |
-| startup_level | 1.74 to 1.86 V | 1.790 to 1.798 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 88.8 uA | tt | met |
-| efficiency at 5 mA (stretch) | at least 55 % | 72.8 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 51.5 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.916 V | ff_hot, 2.4 V | met |
-| ready_held_loadstep (own row) | at least 1.2 V | 1.558 V | ff_hot, 2.4 V | met |
-| nonoverlap_in (own row) | 2 to 10 ns | 2.99 to 5.77 ns | all corners | met |
-| nonoverlap_out (own row) | 2 to 10 ns | 3.60 to 6.07 ns | all corners | met |
-| ea_follower_ringing (own row) | at most 25 % | 8.4 % | ff_hot | met |
-| ea_preset_ringing (own row) | at most 25 % | 11.2 % | tt | met |
-| bias_loop_ringing (own row) | at most 25 % | 838 % | ff_hot | pending |
-| bias_level (own row) | 90 to 110 % | 59.4 % | ss_cold | pending |
-| bias_startup (own row) | at most 20 us | 19.0 us | ss_cold | met |
-| saw_startup (own row) | at most 20 us | 11.8 us | ss_cold | met |
-| saw_frequency (own row) | 0.75 to 1.25 MHz | 0.679 MHz | ss_cold | pending |
-| ndrv_turn_off (own row) | at most 5 ns | 4.44 ns | tt | met |
-| ndrv_current (own row) | at most 25 uA | 14.4 uA | ff_hot | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 63.6 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 59.2 to 72.4 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.7994 to 1.8011 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.8001 to 1.8174 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.7994 to 1.8011 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7881 to 1.8014 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 31.4 mV | ss_cold, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 1.60 mV/mA | ss_cold, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 12.9 % | ff_hot, 2.4 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.3 mV | ss_cold | met |
+| vgs_max, any 5 V device | at most 5.0 V | 2.90 V | ss_cold, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA | at most 40 us | 33.5, 36.5 and 38.0 us | tt, ss_cold, ff_hot | met |
+| startup_level | 1.74 to 1.86 V | 1.792 to 1.797 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 119.6 uA | tt | met |
+| efficiency at 5 mA (stretch) | at least 55 % | 72.6 % | tt, 3.3 V | met |
+| lsk_depth (stretch) | at least 20 % | 55.1 % | tt | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.913 V | ff_hot, 3.3 V | met |
+| ready_held_loadstep (own row) | at least 1.2 V | 1.544 V | ff_hot, 2.4 V | met |
+| nonoverlap_in (own row) | 2 to 10 ns | 2.91 to 5.69 ns | all corners | met |
+| nonoverlap_out (own row) | 2 to 10 ns | 3.60 to 5.50 ns | all corners | met |
+| regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -1.24 to 0.64 mV | all corners | met |
+| iq_drift (own row) | -3 to 3 mV | 0.06 mV | tt | met |
+| linestep_drift (own row) | -3 to 3 mV | -2.18 to 1.00 mV | all corners | met |
+| loadstep_drift (own row) | -3 to 3 mV | 3.51 mV | ss_cold, 2.4 V | pending |
+| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -17.3 mV | tt, sample 3 | pending |
+| trim_drift_mismatch (own row) | -3 to 3 mV | 14.4 mV | tt, sample 8 | pending |
+| ea_follower_ringing (own row) | at most 25 % | 6.5 % | ff_hot | met |
+| ea_preset_ringing (own row) | at most 25 % | 7.7 % | ff_hot | met |
+| bias_loop_ringing (own row) | at most 25 % | 3.0 % | ff_hot | met |
+| bias_level (own row) | 90 to 110 % | 101.8 to 102.0 % | all corners | met |
+| bias_startup (own row) | at most 20 us | 18.5 us | ss_cold | met |
+| bias_supply_low, share at vdd 1.0 V (own row) | at least 50 % | 96.4 % | ss_cold | met |
+| bias_supply_min, bias_supply_max, 1.4 to 1.95 V (own rows) | 90 to 110 % | 99.7 to 102.5 % | all corners | met |
+| saw_startup (own row) | at most 20 us | 9.8 us | ss_cold | met |
+| saw_frequency (own row) | 0.75 to 1.25 MHz | 0.858 to 1.115 MHz | all corners | met |
+| ndrv_turn_off, fed from the bias block (own row) | at most 5 ns | 4.24 ns | ff_hot | met |
+| ndrv_current (own row) | at most 25 uA | 14.7 uA | ff_hot | met |
 | deadtime_rise (own row) | 2 to 10 ns | 3.18 to 6.07 ns | all corners | met |
 | deadtime_fall (own row) | 2 to 10 ns | 3.54 to 5.79 ns | all corners | met |
+| por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
+| por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
+| por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
 | model_agreement, logic, flow rows | | not built | | pending |
 
-The bias rows miss because the bias loop does not regulate (doc/design_notes.rst, Bias
-headroom), and the low bias currents also slow the PWM clock. The loop crosses over at 29 to
-35 kHz on an average plant, above the 20 kHz that the specification names, and that stands in
-signoff/pending (loop-crossover).
+The drift misses are tails, not wander. The 5 mA windows of loadstep at ss_cold and at 2.4 V
+ff_hot still sit on the recovery from the 0.5 to 5 mA step, and each mismatch sample of the trim
+bench starts from the tt preset while its own offset puts its output up to 18 mV away. The loop
+crosses over at 29 to 35 kHz on an average plant, above the 20 kHz that the specification names,
+and that stands in signoff/pending (loop-crossover) after three attempts.
 
-The bridge and the gate multiplexer are drawn (layout/, `make layout`) and have configurations of
-their own, signoff/bridge.toml and signoff/gmux.toml. Both pass DRC and LVS. Their rows are read on
-the extracted netlists, in the CI run of commit 476a049 (gear integration, which these two
-configurations keep):
+The bridge and the gate multiplexer are drawn (layout/, `make layout`) with guard and collector
+rings and metal over the whole of every finger, and have configurations of their own,
+signoff/bridge.toml and signoff/gmux.toml. Both pass DRC and LVS, and the planted well fault of
+the bridge fails LVS. Their rows are read on the extracted netlists in the same run:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | bridge_drop, at 26 mA | at most 0.25 V | 0.398 to 0.411 V | all corners | pending |
-| gmux_delay, sel to the PMOS gate | at most 10 ns | 7.86 to 9.16 ns | all corners | met |
+| gmux_delay, sel to the PMOS gate | at most 10 ns | 7.93 to 9.26 ns | all corners | met |
 
 ## Ports
 
@@ -102,12 +115,12 @@ configurations keep):
 | PWM clock | 1 MHz by design; 0.98, 0.86 and 1.11 MHz at tt, ss_cold and ff_hot (bias_saw_start, schematic, commit 39b7ef5) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
-| Start-up | por near vdd 1.4 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Start-up load | a constant sink on from the start: up to 5 mA at 3.3 V and 2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner, with dips of 117 to 140 mV and 71 to 76 mV after ready (`make review-startup-constant`, commit 2e24e59, extracted bridge and gmux, doc/design_notes.rst) |
 | Bias | six 2 uA outputs, 96 to 98 % of vref over the bias resistor at vdd 1.0 V and 100 to 103 % from 1.4 to 1.95 V (bias_supply, schematic, commit 39b7ef5) |
 | Power-on reset | rises at 1.41 to 1.59 V and falls at 1.13 to 1.27 V over the three corners (hold_por, schematic, commit 9c00d11) |
 | Bridge | PMOS 1200/0.5 um in 150 um fingers, NMOS 1000/0.5 um in 125 um fingers, g5v0d10v5 |
-| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 2.99 to 5.77 ns entering the short, 3.60 to 6.07 ns leaving it (regulate, 2 mA, three corners, CI of commit b491c2f) |
+| Non-overlap | one RC delay cell (deadtime, 8 transistors), 4.4 ns at tt; 2.91 to 5.69 ns entering the short, 3.60 to 5.50 ns leaving it (regulate, 2 mA, three corners, CI of commit 57d94be) |
 
 ## Blocks
 
@@ -176,9 +189,9 @@ what CI runs: `make layout`, which draws the bridge and the gate multiplexer int
 the short tests (the production trim script, one point of the generated drive and one point of
 the generated presets), and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
-many parallel runs as the machine's CPU quota (or its cores) allows. On eight cores it took 4094 s
-(CI of commit 476a049, gear integration). On two cores (`taskset -c 0,1`) it took 4884 s
-(CI of commit b491c2f, trapezoidal integration), see doc/design_notes.rst (Cost of CI). `make review`
+many parallel runs as the machine's CPU quota (or its cores) allows. On two cores (`taskset -c
+0,1`) it took 3542 s (CI of commit 57d94be), see doc/design_notes.rst (Cost of CI). `make presets`
+generates the presets again after a change to any block, and `make drive` the drive. `make review`
 runs the design-review benches, which are outside CI. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
