@@ -24,3 +24,14 @@ proc figure {log name} {
     }
     return $value
 }
+
+# ENVIRONMENT
+proc require_env {bench names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            puts stderr "$bench: $name is not set"
+            exit 2
+        }
+    }
+}

@@ -4,12 +4,7 @@
 
 set root [pwd]
 source [file join $root bench common.tcl]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        puts stderr "settle: $name is not set"
-        exit 2
-    }
-}
+require_env "settle" {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP}
 set rundir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set check [expr {[lindex $argv 0] eq "--check"}]

@@ -5,12 +5,7 @@
 
 set root [pwd]
 source [file join $root bench common.tcl]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS} {
-    if {![info exists env($name)]} {
-        puts stderr "trim bench: $name is not set"
-        exit 2
-    }
-}
+require_env "trim bench" {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS}
 set rundir $env(SIGNOFF_DIR)
 
 # TYPICAL HEADER
