@@ -1,4 +1,4 @@
-loadstep: preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us
+loadstep: preset, 0.5 mA to 40 us, 5 mA to 175 us, 0.5 mA to 183 us
 .param code=8
 
 * SOURCES
@@ -14,37 +14,37 @@ vamp lk_amp 0 {vdrv}
 .include bench/preset.inc
 
 * LOAD
-iload vout 0 pwl(0 0.5m 40u 0.5m 40.1u 5m 155u 5m 155.1u 0.5m)
+iload vout 0 pwl(0 0.5m 40u 0.5m 40.1u 5m 175u 5m 175.1u 0.5m)
 
 .control
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
-tran 5n 163u 0 5n
+tran 5n 183u 0 5n
 
 * LEVELS
 meas tran vlight avg v(vout) from=30u to=40u
-meas tran vheavy avg v(vout) from=135u to=155u
-meas tran vheavy_max max v(vout) from=135u to=155u
-meas tran vheavy_min min v(vout) from=135u to=155u
-meas tran vpeak max v(vout) from=155u to=163u
+meas tran vheavy avg v(vout) from=155u to=175u
+meas tran vheavy_max max v(vout) from=155u to=175u
+meas tran vheavy_min min v(vout) from=155u to=175u
+meas tran vpeak max v(vout) from=175u to=183u
 
 * DRIFT
 * Mean of the last third of each level window less that of its first third, the larger kept.
 meas tran light_first avg v(vout) from=30u to=33.333u
 meas tran light_last avg v(vout) from=36.667u to=40u
-meas tran heavy_first avg v(vout) from=135u to=141.667u
-meas tran heavy_last avg v(vout) from=148.333u to=155u
+meas tran heavy_first avg v(vout) from=155u to=161.667u
+meas tran heavy_last avg v(vout) from=168.333u to=175u
 let drift_light = light_last - light_first
 let drift_heavy = heavy_last - heavy_first
 let drift = drift_light
 if abs(drift_heavy) gt abs(drift_light)
   let drift = drift_heavy
 end
-meas tran ready_min min v(xdut.ready) from=0 to=163u
+meas tran ready_min min v(xdut.ready) from=0 to=183u
 
 * STEP RESPONSE
 * vout averaged over 1 us, one PWM period, in 0.5 us steps after the 0.5 to 5 mA step.
-let steps = 228
+let steps = 268
 let smooth = vector(steps)
 let k = 0
 while k < steps
@@ -87,9 +87,9 @@ end
 * EFFICIENCY
 * Input power at rfp and rfn over 135 whole carrier periods at 5 mA.
 let pin = v(rfp) * i(vinp) + v(rfn) * i(vinn)
-let t_end = 135u + 135 / 6.78meg
-meas tran pin_avg avg pin from=135u to=$&t_end
-meas tran vout_pce avg v(vout) from=135u to=$&t_end
+let t_end = 155u + 135 / 6.78meg
+meas tran pin_avg avg pin from=155u to=$&t_end
+meas tran vout_pce avg v(vout) from=155u to=$&t_end
 let pce = 100 * vout_pce * 5m / pin_avg
 
 let fig_ripple_mv = 1000 * (vheavy_max - vheavy_min)

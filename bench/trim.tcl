@@ -28,8 +28,8 @@ proc typical_header {text} {
 # DECK
 # A mid-code run starts from the settled preset of its corner (bench/presets.inc). A trimmed run
 # starts from its own mid-code run, with the output moved by 8 mV a code and vea, the first stage
-# and the integrator where that run ended. Each averages vout over 15 to 45 us and prints the
-# drift across that window.
+# and the integrator where that run ended. Each averages vout over its window (15 to 45 us, or 60
+# to 90 us for a mismatch sample) and prints the drift across it.
 proc write_deck {name header code t_from t_stop {start {}}} {
     global root rundir env
     if {$start eq {}} {
@@ -101,8 +101,14 @@ cd $rundir
 write_spiceinit $rundir $root
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
+    # A mismatch sample starts from the preset of tt, and its own offsets kick the output about
+    # 20 mV away from it. Its runs read 60 to 90 us, once that kick has died away.
+    set run_window {15u 45u}
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+        set run_window {60u 90u}
+    }
     if {$env(SIGNOFF_CORNER) eq "tt"} {
-        write_deck mid $env(SIGNOFF_HEADER) 8 15u 45u
+        write_deck mid $env(SIGNOFF_HEADER) 8 {*}$run_window
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]
         set untrimmed_typical $untrimmed
@@ -110,7 +116,7 @@ if {[catch {
         spit [file join $rundir header_tt.spice] [typical_header $header]
         write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 45u
         set untrimmed_typical [figure [simulate mid_tt] vout_v]
-        write_deck mid $env(SIGNOFF_HEADER) 8 15u 45u
+        write_deck mid $env(SIGNOFF_HEADER) 8 {*}$run_window
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]
     }
@@ -124,7 +130,7 @@ if {[catch {
     } else {
         set start [list [expr {$untrimmed + 0.008 * ($code - 8)}] [figure $mid_log vea_v] \
             [figure $mid_log first_v] [figure $mid_log integrator_v]]
-        write_deck trimmed $env(SIGNOFF_HEADER) $code 15u 45u $start
+        write_deck trimmed $env(SIGNOFF_HEADER) $code {*}$run_window $start
         set trimmed_log [simulate trimmed]
         set trimmed [figure $trimmed_log vout_v]
         set trimmed_drift [figure $trimmed_log drift_mv]

@@ -274,12 +274,30 @@ on the average plant crosses over at 31.9, 34.6 and 29.3 kHz with 63, 62 and 62 
 ss_cold, ff_hot), the same as on the ideal source, because the network and not the amplifier's
 bias sets it.
 
-At the crossings (bench/review/crossings.toml) every bias row is met except saw_frequency at
+At the crossings (bench/review/crossings.toml) every bias row was met except saw_frequency at
 slow_rc_low, 1.278 MHz against 1.25 MHz. With an exact vref/R current the ramp period follows the
-poly resistor times the MIM capacitor, which spreads 1.66:1 over the crossings (0.770 MHz at
-fast_rc_high) against a window of 1.67:1. A current 2 % lower only moves the miss to
-fast_rc_high. The fix belongs in the saw (a period that does not follow R times C, or a trim),
-and the crossing stays listed in signoff/pending.
+poly resistor times the MIM capacitor. The kit's passive corners move res_high_po by -14.8 and
++13.8 % and the MIM capacitance by -11.1 and +11.6 %, so R times C spreads 1.677:1 between
+slow_rc_low and fast_rc_high, against a window of 0.75 to 1.25 MHz, which is 1.667:1. Only the
+transistor terms of the period (the detector's trip level and delays) pull the two ends together,
+and they gave 1.66:1. A clock timed by R times C alone cannot hold the window there with margin.
+
+Two attempts are recorded:
+
+- A bias current 2 % lower only moved the miss to fast_rc_high.
+- A ramp capacitor of 34.2 by 35.35 um instead of 33.8 by 34.8 um (2.9 % more) centres the clock
+  at 0.957 MHz at tt. ``signoff sim bench/review/crossings.toml bias_saw_start`` then read 1.244
+  MHz at slow_rc_low and 0.753 MHz at fast_rc_high, about 0.5 % inside each limit (schematic,
+  scratch worktree of commit b8ed3a4). With it, ``make presets`` failed at ff_hot: at 3.3 V and
+  0.5 mA and at 2.4 V and 2 mA the 20 us halves of the settle runs still differed by 4.9 to
+  8.2 mV of vout after three rounds of 100 us, where the present clock settles every point in one
+  round. The clock moved against the carrier, and the output now wandered with their beat. It
+  was not taken.
+
+A clock that holds the window at the crossings with margin needs a period term that does not
+follow R times C, such as a reset pulse timed by the transistors, and the beat with the carrier
+has to be settled first (ripple-beat in signoff/pending). The crossing stays listed there with
+its best figure.
 
 Start-up runs
 ~~~~~~~~~~~~~
@@ -1146,6 +1164,66 @@ the bench read it on the tail and trimmed a sample that needed no trim. Read aft
 sample would have kept code 8. The miss comes from the slow loop and the preset, not from the
 divider, and the row stays pending with its figure. Windows of 60 us and more on every trim run
 would triple the cost of the trim bench, which CI cannot hold.
+
+Drift after a kick
+~~~~~~~~~~~~~~~~~~
+
+Three drift rows missed in the CI of commit 57d94be, and in each the window sat on a kick that
+the bench itself gave.
+
+- loadstep_drift read 3.51 mV at ss_cold and 2.4 V (3.22 mV at 3.3 V, -3.12 mV at ff_hot and
+  2.4 V). Its 5 mA window of 135 to 155 us began 95 us after the 0.5 to 5 mA step, and the
+  recovery took 82 us there.
+- trim_untrimmed_drift_mismatch read -17.3 mV and trim_drift_mismatch 14.4 mV. Every sample
+  starts from the preset of tt, which its own offsets do not match.
+
+A scratch copy of loadstep with the 5 mA phase run to 235 us (ss_cold at 2.4 and 3.3 V, ff_hot at
+2.4 V, extracted bridge and gmux, commit b8ed3a4) read these drifts, each the last third of a
+20 us window less its first third:
+
+==================  =========  =========  =========  =========  =========
+Window (us)         135-155    155-175    175-195    195-215    215-235
+==================  =========  =========  =========  =========  =========
+ss_cold, 2.4 V      3.51       0.71       0.66       0.07       0.31
+ss_cold, 3.3 V      3.22       0.43       0.51       1.56       -1.04
+ff_hot, 2.4 V       -3.12      -1.48      -1.47      0.88       0.66
+==================  =========  =========  =========  =========  =========
+
+The 5 mA phase of loadstep now ends at 175 us, and its level, ripple, efficiency and drift are
+read over 155 to 175 us. That adds 20 us to each of its six runs. ``signoff sim`` of loadstep at
+the three corners and both amplitudes then read drifts of -1.71 to 1.81 mV, so loadstep_drift is
+met (extracted bridge and gmux, the state after commit b8ed3a4). The recovery at ss_cold and
+2.4 V now reads 87.5 us, because the longer record holds a later excursion.
+
+A scratch copy of the trim bench ran the mid-code deck of every sample to 155 us (tt, 8 samples,
+commit b8ed3a4). 10 us means of vout in volts:
+
+==========  ======  ======  ======  ======  ======  ======  ======  ======
+Window      15-25   25-35   35-45   45-55   55-65   65-75   75-85   85-95
+==========  ======  ======  ======  ======  ======  ======  ======  ======
+tt          1.8004  1.7996  1.7993  1.7997  1.7998  1.7987  1.7992  1.7989
+sample 1    1.8042  1.8042  1.7957  1.8053  1.8089  1.8074  1.8066  1.8050
+sample 2    1.8108  1.8054  1.8010  1.7992  1.7982  1.7964  1.7953  1.7966
+sample 3    1.8255  1.8183  1.8083  1.8036  1.8041  1.8023  1.8033  1.8034
+sample 4    1.8054  1.8044  1.8048  1.8007  1.8039  1.8024  1.8033  1.8026
+sample 5    1.7992  1.8013  1.7998  1.8005  1.8044  1.8041  1.8008  1.8057
+sample 6    1.8095  1.8067  1.8040  1.8016  1.8007  1.8001  1.8007  1.7996
+sample 7    1.8037  1.8058  1.8037  1.8022  1.8019  1.8022  1.8019  1.8011
+sample 8    1.8062  1.8067  1.8040  1.8038  1.8006  1.8037  1.8004  1.7996
+==========  ======  ======  ======  ======  ======  ======  ======  ======
+
+The kick dies away within about 45 us. Later means still move by 2 to 5 mV from one 10 us window
+to the next (sample 5, and tt itself from 125 to 155 us), which is the wander of the output with
+the beat of the clock against the carrier. The mid-code run of a sample now reads 60 to 90 us.
+Its trimmed run starts from where that run ended and keeps 15 to 45 us. This adds 45 us to each
+of the eight samples. Corner runs still read 15 to 45 us from their settled presets.
+
+``signoff sim`` of the trim bench at tt with its 8 samples (the state after commit b8ed3a4) then
+read mid-code drifts of -4.23 to 1.61 mV, where they had been -17.3 to 0.6 mV. Sample 8 misses
+with -4.23 mV, on the wander. Sample 1, trimmed to code 7, read -5.16 mV over 15 to 45 us of its
+trimmed run, which started from the end of its mid-code run with the output moved by 8 mV. The
+trimmed run of a sample now reads 60 to 90 us as well. Both mismatch drift rows stay in
+signoff/pending with these figures.
 
 Production trim at a half step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
