@@ -110,3 +110,25 @@ review-crossings: layout
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# Long runs of the real-number model at tt, outside CI. The model_table bench simulates the
+# blocks once (bridge at 2.4, 2.85 and 3.3 V) and each record writes a CSV to build/model.
+MODEL_FIGURES := build/model/table/spec/model_table/tt/model_figures.txt
+
+.PHONY: model-records model-startup model-ripple model-load
+
+$(MODEL_FIGURES): bench/model.tcl $(wildcard ip/*.spice) | layout
+	$(SIGNOFF) sim $(CONFIG) model_table --corner tt --out build/model/table
+	test -s $@
+
+model-records: model-startup model-ripple model-load
+
+model-startup: $(MODEL_FIGURES)
+	tclsh model/records.tcl startup $(MODEL_FIGURES)
+
+model-ripple: $(MODEL_FIGURES)
+	tclsh model/records.tcl ripple $(MODEL_FIGURES)
+
+model-load: $(MODEL_FIGURES)
+	tclsh model/records.tcl load $(MODEL_FIGURES)

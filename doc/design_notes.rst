@@ -1688,3 +1688,212 @@ Not run: ss_cold and ff_hot, mismatch samples, and a clock closer to the subharm
 window that holds its beat. At a clock locked to the subharmonic a sweep of carrier_deg would
 cover the phases instead. Restarting the ramp at a coil zero crossing, which removes the beat,
 is not built.
+
+Real-number model
+-----------------
+
+model/lskrect_model.sv models the analog part of the macro in real numbers for Icarus Verilog,
+around the controller logic of rtl/lskrect_ctrl.sv. It takes a fixed step of 1 ns and has no
+solver, so every block is written as its equation and updated once a step. Its figures are not
+typed in. The model bench (bench/model.tcl) simulates the blocks at the corner, writes the
+figures as ``name = value`` lines, and the model reads them at its start.
+
+- The output is one equation, ``C dvout/dt = i_bridge - i_drive - i_controller - i_load``, with
+  C the 100 nF outside the macro and a load that gives way below 0.1 V, as in the start-up bench.
+- In conduction the bridge delivers its steady mean current at the output level and amplitude,
+  times a PWM factor at the conduction share of the last period. In the short it delivers the
+  short's current, a few uA out of vout.
+- The PWM factor is needed because the link's envelope (about 2 us) does not settle within a
+  1 MHz period. At 2.85 V a share of 0.2 delivers 0.64 of its part of the steady current and a
+  share of 0.7 delivers 1.11 of it. At the larger shares the circulating current of the shorted
+  coil is released into vout. The input power is treated the same way.
+- The sawtooth rises from its floor to its top, the clock pulse dumps it, and the period starts
+  as the pulse falls. The PWM comparator rises a delay after the ramp crosses vea and falls at
+  once on the dump, which overdrives it by hundreds of mV.
+- The error amplifier is a single pole, ``dvea/dt = 2 pi GBW (vref - vos - vfb) - (2 pi GBW /
+  A0)(vea - vrest)``. Cp and the Rz, Cz branch join vea to vfb, and the divider drives vfb
+  through its Thevenin resistance, so vfb and the voltages on Cp and Cz follow from the currents
+  at vfb. Until ready the amplifier servos its preset tap, vea is ``(vref - 2/7 vout) / (5/7)``,
+  and Cz is held between 0.30 and 0.50 of vout.
+- The hold releases its power-on reset above the rising threshold and sets it again below the
+  falling one. The ready comparator has its offset and delay, compares tap_hi with vref until
+  ready and tap_lo after it, and gives ovp once ready is set.
+- The reference is the bench's, ``min(vout_peak / 2, 0.90 V)``. The controller draws its current
+  at 1.8 V as a conductance, and the gate multiplexers and NMOS drivers their own current in
+  each state.
+
+Figures of the model bench at tt (``signoff sim signoff/lskrect.toml model --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Block run
+   * - Bridge current in conduction, 0.9, 1.8 and 2.2 V (2.85 V)
+     - 8.26, 7.20 and 5.90 mA
+     - bridge, gmux and ndrv on the link, vout held at nine levels, 2 us each
+   * - PWM factor at shares 0.2, 0.35, 0.5 and 0.7 (2.85 V)
+     - 0.64, 0.81, 0.97 and 1.11
+     - the same run, 1 MHz PWM at 1.8 V, five periods each
+   * - Short current and input power (2.85 V)
+     - -4.3 uA and 1.83 mW
+     - the same run, short held for 2 us
+   * - Input power in conduction at 1.8 V (2.85 V)
+     - 14.7 mW
+     - the same run
+   * - gmux and ndrv current, conducting and shorted
+     - 82.6 and 55.5 uA
+     - the same run, drivers on their own supply at the level
+   * - Controller current at 1.8 V
+     - 57.7 uA
+     - bias, saw and cmp 28.7, ea 12.2, divider 6.3, cmp_rdy and hold 10.5
+   * - Ramp period, clock pulse, floor and top
+     - 993.6 ns, 34.1 ns, 0.376 V, 1.186 V
+     - bias, saw and cmp at 1.8 V, 8 us
+   * - PWM comparator delay at the ramp crossing
+     - 24.0 ns
+     - the same run, vea at 0.64 V
+   * - Amplifier gain, gain-bandwidth, offset
+     - 75.3 dB, 3.30 MHz, 0.03 mV
+     - ea open loop with ready set, vea servoed to 0.64 V at DC, AC
+   * - Rz, Cz, Cp
+     - 374.4 kOhm, 53.3 pF, 3.00 pF
+     - the network devices of the ea netlist alone, DC and 100 kHz
+   * - Divider ratio at codes 0, 8 and 15, Thevenin resistance
+     - 0.5172, 0.5003, 0.4849, 100.0 kOhm
+     - the divider at every code at 1.8 V, 1 uA drawn from vfb
+   * - tap_hi and tap_lo ratios
+     - 0.4950 and 0.4740
+     - the same run
+   * - Power-on reset, rising and falling
+     - 1.678 and 1.068 V
+     - bias, divider, cmp_rdy and hold on a supply ramp
+   * - Ready comparator offset and delay
+     - 0.05 mV and 233 ns
+     - the same run, ovp crossings rising and falling at 50 mV/us
+
+The ready crossing of the same run gives a delay of 207 ns. The power-on thresholds are read
+on a rise of 0.34 V/us, so the rising one is above the 1.49 V that hold_por reads on its slow
+ramp. Neither matters while regulating, because ready needs 1.82 V.
+
+Agreement
+~~~~~~~~~
+
+The row model_agreement compares the mean output of the model with that of the regulate deck,
+both at tt, 2.85 V, 2 mA and code 8. The bench runs the transistor deck on one core while the
+block runs take the other, then runs the model from 0 V for 300 us and reads it over 150 to
+300 us. ``signoff sim signoff/lskrect.toml model --corner tt`` (the bridge and gate multiplexers
+from their extracted layouts, every other block from its schematic, on the state that added the
+model) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Mean output (V)
+     - 1.79901
+     - 1.79980
+   * - Short duty (%)
+     - 64.09
+     - 63.61
+   * - Ripple (mV)
+     - 13.7
+     - 18.9
+
+error_mv is -0.79 mV against the limit of 15 mV. The whole bench took 168 and 184 s on two cores in two runs, of
+which 30 s is the model run. The model's ripple is lower because it delivers the mean current
+through the conduction time, where the bridge delivers half waves of the carrier. The transistor
+ctrl is still the hand netlist, whose latch starts conduction during the clock pulse, about 34 ns
+a period earlier than the SystemVerilog logic, so the duties are not quite the same circuit.
+
+Model records
+~~~~~~~~~~~~~
+
+The records are make targets outside CI (``make model-records``). They run the model_table bench
+once at tt, which repeats the block runs with the bridge at 2.4, 2.85 and 3.3 V, and write CSV
+files to build/model. The figures below are from that table.
+
+``make model-startup`` starts from 0 V at 2.4 V and 1 mA at every code. ready sets at 30.0 us
+at every code, and the output settles within 20 mV in 43.5 us (code 15) to 67.0 us (code 0),
+53.5 us at code 8, to 1.7401 V at code 0, 1.7990 V at code 8 and 1.8560 V at code 15 (7.7 mV a
+code). The startup bench of the transistors settles in 33.5 us at tt. The model's tail after
+ready is longer. It releases vea at the preset 0.53 V and needs 0.59 V at 1 mA, which its
+integrator covers in about 25 us. A likely part is the transistor ctrl, which conducts during
+the clock pulse as well and so needs less of vea at the same load. This has not been run down.
+
+``make model-ripple`` runs 5 mA for 600 us and reads the last 300 us. The ripple is 9.8 mV at
+2.4 V (short duty 19.2 %) and 20.8 mV at 3.3 V (40.6 %), with the output at 1.7989 V at both.
+At 2.4 V ready sets only near 97 us and the output settles near 150 us, so a shorter window
+reads the start-up tail.
+
+``make model-load`` runs 0.5 to 5 mA at the three amplitudes for 400 us and reads the last
+150 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (mA)
+     - vout at 2.4 V (V)
+     - Efficiency at 2.4 V (%)
+     - vout at 2.85 V (V)
+     - Efficiency at 2.85 V (%)
+     - vout at 3.3 V (V)
+     - Efficiency at 3.3 V (%)
+   * - 0.5
+     - 1.7990
+     - 27.0
+     - 1.7991
+     - 25.3
+     - 1.7991
+     - 23.2
+   * - 1
+     - 1.7990
+     - 40.9
+     - 1.7990
+     - 37.4
+     - 1.7990
+     - 34.6
+   * - 2
+     - 1.7990
+     - 58.7
+     - 1.7990
+     - 54.2
+     - 1.7990
+     - 50.1
+   * - 3
+     - 1.7990
+     - 69.2
+     - 1.7990
+     - 64.5
+     - 1.7990
+     - 60.2
+   * - 4
+     - 1.7989
+     - 75.5
+     - 1.7989
+     - 71.3
+     - 1.7990
+     - 67.4
+   * - 5
+     - 1.7989
+     - 81.5
+     - 1.7989
+     - 76.2
+     - 1.7989
+     - 72.3
+
+The output holds within 0.2 mV over the loads, where loadstep reads up to 1.60 mV/mA, because
+the model's amplifier has no error but its finite gain. The efficiency is the load power over the
+input power at rfp and rfn, as loadstep takes it.
+The input power comes from the bridge run: the steady power at the output level times its PWM
+factor in conduction, and the short's power in the short. At 3.3 V and 5 mA the model gives
+72.3 %, against 72.6 % from loadstep at tt (CI of commit 57d94be).
+
+Not modelled: the slew of the amplifier, the bias, ramp and comparators below 1.8 V (the ramp
+runs from the start, and the controller current scales with vout), the 45 uA of the preset
+divider and integrator clamp before ready, the carrier inside a period and its beat with the
+PWM clock, and mismatch. The PWM factor is measured at 1.8 V and 1 MHz and applied at every
+level, and held below a share of 0.2.

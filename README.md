@@ -76,7 +76,8 @@ transistor schematic with junction areas. Pending rows are listed with their rea
 | por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
 | por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
-| model_agreement, logic, flow rows | | not built | | pending |
+| model_agreement, model mean output less the transistors', 2 mA (signoff sim, not yet in a CI run) | at most 15 mV | -0.79 mV | tt | met |
+| logic, flow rows | | not built | | pending |
 
 The drift misses are tails, not wander. The 5 mA windows of loadstep at ss_cold and at 2.4 V
 ff_hot still sit on the recovery from the 0.5 to 5 mA step, and each mismatch sample of the trim
@@ -146,6 +147,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 |---|---|---|
 | regulate | preset, the corner's amplitude, 2 mA, 45 us, window 15 to 45 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns, drift_mv |
 | trim | command (bench/trim.tcl): mid-code at tt (45 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (45 us) and with that code from its own mid-code run (45 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
+| model | command (bench/model.tcl): block runs at the corner (bridge with gmux and ndrv on the link, vout held at 0.3 to 2.2 V in conduction, PWM at 1 MHz with four conduction shares and the short; saw and cmp; ea open loop and its network; divider at every code; divider and hold on a supply ramp), then model/lskrect_model.sv with rtl/lskrect_ctrl.sv in Icarus from 0 V for 300 us, read over 150 to 300 us, and the regulate deck once | error_mv, model_vout_v, transistor_vout_v, model_ripple_mv, model_duty_pct, the block figures |
 | loadstep | preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, drift_mv |
 | linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
@@ -192,7 +194,9 @@ the generated presets), and
 many parallel runs as the machine's CPU quota (or its cores) allows. On two cores (`taskset -c
 0,1`) it took 3542 s (CI of commit 57d94be), see doc/design_notes.rst (Cost of CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make review`
-runs the design-review benches, which are outside CI. The production trim is
+runs the design-review benches, which are outside CI. `make model-records` runs the long records of
+the real-number model at tt (start-up at every code, ripple at 5 mA, output and efficiency against
+load) into CSV files under build/model, see doc/design_notes.rst (Real-number model). The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
 
@@ -204,4 +208,5 @@ output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
 - ngspice 45 and the sky130A PDK under $PDK_ROOT (sky130_fd_pr devices, sky130_fd_sc_hd cells).
 - Magic 8.3 and netgen for the layouts, and KLayout's Python module ($PYTHON_EXE) for the
   pictures in doc/ (`make layout-png`).
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the real-number model and the controller logic.
 - tclsh 8.6 with tcltest, GNU make.
