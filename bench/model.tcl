@@ -662,5 +662,8 @@ if {!$table_only} {
     puts "transistor_vout_v = $transistor_vout"
     puts "transistor_duty_pct = $transistor_duty"
     puts "transistor_ripple_mv = $transistor_ripple"
-    puts "error_mv = [format %.3f [expr {1000 * ($model_vout - $transistor_vout)}]]"
+    # The row bounds the size of the difference; its sign is printed beside it.
+    set difference [expr {1000 * ($model_vout - $transistor_vout)}]
+    puts "error_mv = [format %.3f [expr {abs($difference)}]]"
+    puts "signed_error_mv = [format %.3f $difference]"
 }

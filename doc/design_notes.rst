@@ -1803,7 +1803,9 @@ model) gave:
      - 13.7
      - 18.9
 
-error_mv is -0.79 mV against the limit of 15 mV, the same in two runs. The whole bench took
+The model reads 0.79 mV below the transistors against the limit of 15 mV, the same in two runs.
+The bench prints the size of the difference as error_mv, which the row bounds, and its sign as
+signed_error_mv. The whole bench took
 168 and 184 s on two cores, of which 30 s is the model run. The model's ripple is lower because it delivers the mean current
 through the conduction time, where the bridge delivers half waves of the carrier. The transistor
 ctrl is still the hand netlist, whose latch starts conduction during the clock pulse, about 34 ns
