@@ -33,7 +33,7 @@ module lskrect_model #(
     real vref, vpeak, vfb, vcp, vcz, tap;
     real i_bridge, i_drive, i_controller, p_in, e_in;
     logic por_ok, cmp_rdy, rdy_raw, above;
-    real t_clock, t_period, t_conducting, share;
+    real t_clock, t_period, t_conducting, share, t_cross;
 
     // BLOCK FIGURES
     real controller_a;
@@ -270,6 +270,7 @@ module lskrect_model #(
         p_in = 0;
         t_clock = 0;
         t_period = 0;
+        t_cross = 0;
         t_conducting = 0;
         share = 1.0;
         clk = 1'b0;
@@ -312,14 +313,13 @@ module lskrect_model #(
 
         // PWM COMPARATOR
         // The delay read at the ramp crossing applies to the rising edge. The dump overdrives
-        // the comparator by hundreds of mV, so pwm falls at once, inside the clock pulse.
+        // the comparator by hundreds of mV, so pwm falls at once, inside the clock pulse. A
+        // crossing closer to the top than the delay never reaches pwm.
         if ((saw > vea) != above) begin
             above = saw > vea;
-            if (above)
-                pwm <= #(cmp_delay_s * 1e9) 1'b1;
-            else
-                pwm = 1'b0;
+            t_cross = now;
         end
+        pwm = above && now - t_cross >= cmp_delay_s;
 
         // BRIDGE
         // Steady current and input power at the output level, each times its PWM factor at the
