@@ -5,7 +5,8 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check review review-loopsign review-vgs-phase \
+.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check flow ctrl-logic \
+	flow-check logic logic-gates review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
 	review-startup-mismatch review-startup-constant clean
 
@@ -16,7 +17,7 @@ regulate: layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # CI
-test: short-tests signoff
+test: short-tests flow-check signoff
 
 # The preset point of the short tests simulates the extracted bridge and gmux.
 short-tests: layout
@@ -54,6 +55,27 @@ presets: layout
 
 presets-check: layout
 	tclsh bench/presets.tcl --check
+
+# CONTROLLER LOGIC
+# The stock OpenROAD flow on rtl/lskrect_ctrl.sv in build/flow, and the SPICE of its routed logic
+FLOW_WORK := build/flow
+ROUTED := $(FLOW_WORK)/results/sky130hd/lskrect_ctrl/base/6_final.v
+
+flow:
+	bash flow/run.sh $(FLOW_WORK)
+
+ctrl-logic: flow
+	tclsh flow/netlist.tcl $(ROUTED) ip/ctrl_logic.spice
+
+flow-check: flow
+	tclsh flow/netlist.tcl --check $(ROUTED) ip/ctrl_logic.spice
+
+logic:
+	tclsh bench/logic.tcl
+
+# Every logic testbench on the routed netlist and the kit's cell models
+logic-gates: flow
+	tclsh bench/logic.tcl --gates $(ROUTED)
 
 # DESIGN REVIEW RUNS
 # Outside CI; their results are kept in doc/design_notes.rst.

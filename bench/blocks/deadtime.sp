@@ -1,4 +1,4 @@
-deadtime testbench: rise and fall delay into the gate loads of ctrl
+deadtime testbench: rise and fall delay into the gate load of ctrl
 
 * SUPPLY AND INPUT
 vsup vdd 0 {vdd}
@@ -7,10 +7,9 @@ vin in 0 pulse(0 {vdd} 20n 0.2n 0.2n 40n 100n)
 * DEVICE UNDER TEST
 xdut in late vdd 0 deadtime
 
-* LOADS
-* The OR and AND gates of the non-overlap, each with its other input quiet.
-xpoff 0 late 0 0 vdd vdd poff sky130_fd_sc_hd__or2_1
-xnf vdd late 0 0 vdd vdd nforce sky130_fd_sc_hd__and2_1
+* LOAD
+* late enters the routed logic through one port buffer (ip/ctrl_logic.spice).
+xload late 0 0 vdd vdd late_buffered sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

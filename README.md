@@ -157,7 +157,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | bias_saw_start | bias and saw, vdd from 0 V over 20 us, 34 us | level_pct, start_us, clock_us, freq_mhz |
 | bias_supply | bias alone, DC sweep of vdd from 0.9 to 1.95 V, vref = min(vdd/2, 0.9 V) | low_supply_pct, level_min_pct, level_max_pct |
 | hold_por | hold alone, vdd up to 1.8 V, down to 1.5 V with 40 mV of 1 MHz ripple, then to 0.8 V | rise_v, fall_v, hysteresis_mv |
-| deadtime | deadtime alone into the or2_1 and and2_1 of ctrl, three 40 ns pulses, 320 ns | rise_ns, fall_ns |
+| deadtime | deadtime alone into the input buffer (buf_2) of ctrl, three 40 ns pulses, 320 ns | rise_ns, fall_ns |
 | ndrv | one ndrv and its bridge NMOS on a 3 V sine through 100 Ohm, force pulse, 2 uA reference from 0.9 V over a res_high_po | toff_ns, ton_ns, iq_ua, reverse_charge_pc |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
 | startup_load, startup_sink (review) | from 0 V into 360 Ohm, or a 5 mA sink that pgood switches on, 100 us (`make review-large-signal`) | ready_us, vout_v, dip_mv |
