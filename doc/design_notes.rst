@@ -795,6 +795,107 @@ extracted, deadtime (667866e, run later)         264     1.7978   65.08
 The first two ran side by side. The RC non-overlap delay (below) pays for the extraction, and
 the whole circuit with both costs about 11 % less than the schematic with the chain.
 
+Controller logic and flow
+-------------------------
+
+The logic of ctrl is written in SystemVerilog (rtl/lskrect_ctrl.sv) and built by the stock
+OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd). ``flow/run.sh`` runs synthesis,
+floorplan, placement, clock tree, routing and the final report in a work folder outside the
+sources (build/flow, or the bench's own folder under signoff), then KLayout DRC on the GDS and
+OpenSTA on the routed netlist with its extraction. ``flow/netlist.tcl`` writes the routed logic
+cells as the SPICE subcircuit lskrect_ctrl in ip/ctrl_logic.spice, and ip/ctrl.spice holds that
+subcircuit beside the analog deadtime cell, so every transistor bench simulates the logic that
+is routed.
+
+- The PWM latch is a dfbbn_1, a falling-edge flop with asynchronous set and reset. Its set is
+  pwm AND ready, its reset is ready low, and its D input is tied low through a conb_1, so the
+  falling edge of clk ends the short unless pwm still holds the set.
+- The dropout monitor counts falling edges of clk with no short in four dfrtn_1 and raises
+  dropout at the sixteenth. The next short clears it.
+- Every port has a buf_2 of its own. The flow's port buffering picked clkdlybuf4s15_1, a delay
+  cell, on its own, and that sat in the path from pwm to the short.
+- The flop's Q is brought out of lskrect_ctrl as the port stopped, which the wrapper names q,
+  so the benches that probe or preset the latch (regulate, loopsign, startup_wrong) keep the
+  name ``xdut.xctrl.q``. startup_wrong now presets the flop's slave stage.
+- The routed logic holds 36 cells and 422 transistors (the hand netlist held 58), in a 60 by
+  60 um die at 16 % utilisation.
+
+The SDC (flow/constraint.sdc) gives clk a period of 800 ns, against 900 ns at ff_hot, and a
+35 ns high pulse. pwm, ready, ovp and late are asynchronous. Each has a zero input delay only
+to give it an arrival, a 5 ns maximum delay to every endpoint and no hold check. 5 ns is half
+a percent of the period. The outputs have an external delay of 1 ns from the falling edge. The
+flow repairs at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a hold
+margin of 0.1 ns, and conb_1 is padded by one site either side before every legalisation,
+because it breaks npc.2 beside some cells.
+
+``signoff sim signoff/lskrect.toml flow logic`` of commit 055b623 gave:
+
+========================================== ========== ========
+Figure                                     Limit      Value
+========================================== ========== ========
+Detailed route violations                             0
+KLayout DRC violations                                0
+violations                                 at most 0  0
+Worst setup slack, ss_n40C_1v60, derated   at least 0 2.124 ns
+Worst hold slack, ff_n40C_1v95, derated    at least 0 0.214 ns
+reset_unknowns                             at most 0  0
+========================================== ========== ========
+
+The flow's own final report of the same run read 2.213 and 0.224 ns without the derates. The
+setup figure is the 5 ns bound from ovp to p_off, and the hold figure a path of the dropout
+monitor into its own flop.
+The flow takes 75 to 95 s of wall time on two cores, and ``make flow-check``, which runs it
+and compares ip/ctrl_logic.spice with what it gives, is part of ``make test``. Two runs of the
+same sources gave the same netlist.
+
+The reset test (bench/logic/reset_tb.sv) drives 36 controllers at once, one for each value
+of clk and pwm (0, 1, X) and of ovp and late (0, 1) during reset, so that each starts from
+the unknown state of power-up. ovp and late reach the outputs through gates alone, so the test
+keeps them known. It counts every output that is X or Z in reset, after the release and after 20
+clock periods. It read 0 on the RTL and 0 on the routed netlist with the kit's cell models
+(``make logic-gates``, FUNCTIONAL and UNIT_DELAY). A copy of the RTL with the reset of
+dropout removed read 72. The RTL's latch takes the gated set as its event, so a release of
+ready with pwm high sets the short in simulation as the cell does.
+
+The new latch ends the short at the falling edge of clk. The old NOR latch ended it as soon as
+clk was high and pwm low, early in the 35 ns pulse, so each period now conducts a little less. Runs at tt (``signoff sim``, one core,
+extracted bridge and gmux, presets of the hand netlist):
+
+======================= ============= ============== ============
+Figure                  Hand netlist  Routed logic   Limit
+======================= ============= ============== ============
+regulate vout_v         1.7998 V      1.7950 V       1.74 to 1.86
+regulate drift_mv       -1.09         2.64           -3 to 3
+regulate off_duty_pct   63.61         63.62          5 to 95
+regulate lsk_depth_pct  55.12         55.10          at least 20
+regulate ripple_mv      18.9          21.4
+nonoverlap_in_ns        4.02          4.17           2 to 10
+nonoverlap_out_ns       4.43          4.71           2 to 10
+deadtime rise_ns        4.37          4.32           2 to 10
+deadtime fall_ns        4.53          4.49           2 to 10
+startup settle_us       33.5          34.5           at most 40
+startup vout_v          1.7936        1.7899         1.74 to 1.86
+startup ready_low_v     1.7777        1.7708
+regulate CPU time       155 s         288 s
+======================= ============= ============== ============
+
+The hand netlist was run from commit b8ed3a4 and the routed logic from 055b623. The deadtime
+bench now loads late with the buf_2 that it meets in the routed logic, where it had the
+or2_1 and and2_1 of the hand netlist. The regulate output sits 5 mV lower and still drifts
+up, because its preset holds vea for the old latch. The presets are to be generated again for
+the whole design.
+
+startup_time is met at tt but sits on an edge. It counts from the last time the output is
+outside 20 mV of its level at 70 us, and the dip after ready now reaches 1.7708 V against a
+band that ends at 1.7699 V. An earlier routed netlist of the same logic, whose cells differed
+only in their names and order and in the clock leaf of two counter flops, dipped to 1.7634 V
+against 1.7726 V and read 46.5 us. startup_wrong at tt, with the flop and both level shifters
+preset to the short, settled in 31 us at 1.7929 V, and ngspice took the new initial conditions
+without a warning. ss_cold and ff_hot have not been run with the routed logic.
+
+The routed logic nearly doubles the CPU time of a whole-circuit run (regulate at tt, 288 against
+155 s on one core, with other jobs on the machine), with 422 transistors of logic against 58.
+
 Design failures
 ---------------
 

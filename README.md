@@ -32,6 +32,11 @@ are simulated from their extracted layouts in every row, and every other block f
 transistor schematic with junction areas. Pending rows are listed with their reasons in
 `signoff/pending`.
 
+Those whole-circuit figures were taken with the hand netlist of ctrl. ctrl now holds the routed
+logic of rtl/lskrect_ctrl.sv, and with it only regulate, startup, startup_wrong and deadtime at tt have been run so far
+(doc/design_notes.rst, Controller logic and flow). The logic and flow rows come from `signoff sim
+signoff/lskrect.toml flow logic` of commit 055b623.
+
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 63.6 % | tt | met |
@@ -76,7 +81,11 @@ transistor schematic with junction areas. Pending rows are listed with their rea
 | por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
 | por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
-| model_agreement, logic, flow rows | | not built | | pending |
+| logic_reset, unknown outputs after reset (own bench) | at most 0 | 0 | RTL | met |
+| flow_violations, route and DRC (own bench) | at most 0 | 0 | routed logic | met |
+| flow_setup_slack, 5 % derate (own bench) | at least 0 ns | 2.124 ns | ss_n40C_1v60 | met |
+| flow_hold_slack, 5 % derate (own bench) | at least 0 ns | 0.214 ns | ff_n40C_1v95 | met |
+| model_agreement, logic_bench | | not built | | pending |
 
 The drift misses are tails, not wander. The 5 mA windows of loadstep at ss_cold and at 2.4 V
 ff_hot still sit on the recovery from the 0.5 to 5 mA step, and each mismatch sample of the trim
@@ -105,7 +114,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | vref | input | 0 to 0.90 V | Reference, 0.90 V once settled |
 | trim3 to trim0 | input | vdd logic | Output trim, about 8 mV a code, mid-code 8 (1000) |
 | pgood | output | vdd logic | ready |
-| dropout | output | vdd logic | Held low; the dropout monitor is not built yet |
+| dropout | output | vdd logic | High after 16 clock periods with no short, cleared by the next short |
 
 ## Key parameters
 
@@ -137,7 +146,8 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current, a native-pair amplifier on a low-threshold mirror, regulating from vdd 1.0 V |
 | hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch and ovp |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
-| ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates around deadtime (sky130_fd_sc_hd cells) |
+| ctrl | ip/ctrl.spice | the routed logic (lskrect_ctrl) and deadtime between its short and late |
+| lskrect_ctrl | rtl/lskrect_ctrl.sv, ip/ctrl_logic.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates, dropout monitor; sky130_fd_sc_hd cells generated from the routed netlist by flow/netlist.tcl |
 | lskrect | ip/lskrect.spice | top level, instances only |
 
 ## Testbenches
@@ -165,6 +175,8 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | startup_constant (review) | from 0 V into a constant sink that ignores pgood, 1.5 to 5 mA, both amplitude ends, 100 us (`make review-startup-constant`) | ready_us, vout_v, dip_mv, drift_mv |
 | ripple_beat (review) | preset, 5 mA, PWM clock pulled near 6.78 MHz / 7 by a bench current into ib4, 85 us, window 25 to 85 us (`make review-ripple-beat`) | ripple_mv, clock_mhz, beat_us, period_ripple_low_mv, period_ripple_high_mv, wander_mv, vout_v, drift_mv, vea_v |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
+| flow | command (flow/run.sh): the stock OpenROAD flow on rtl/lskrect_ctrl.sv, KLayout DRC, OpenSTA on the routed netlist at ss_n40C_1v60 and ff_n40C_1v95, one at a time, 5 % derates | violations, setup_slack_ns, hold_slack_ns |
+| logic | command (bench/logic.tcl): every bench/logic/*_tb.sv in Icarus Verilog on the RTL | reset_unknowns, failures (once a testbench checks itself) |
 
 The link (bench/link.inc) is the published one: a series-tuned primary driven through 1 Ohm and
 a parallel-tuned secondary. The amplitude of a bench is the secondary peak that its drive gives
@@ -191,7 +203,11 @@ the generated presets), and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
 many parallel runs as the machine's CPU quota (or its cores) allows. On two cores (`taskset -c
 0,1`) it took 3542 s (CI of commit 57d94be), see doc/design_notes.rst (Cost of CI). `make presets`
-generates the presets again after a change to any block, and `make drive` the drive. `make review`
+generates the presets again after a change to any block, and `make drive` the drive. `make flow`
+runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
+from its routed netlist, and `make flow-check`, part of `make test`, fails when that file differs
+from what the flow gives. `make logic` runs the logic testbenches on the RTL and `make logic-gates`
+on the routed netlist with the kit's cell models. `make review`
 runs the design-review benches, which are outside CI. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
@@ -204,4 +220,6 @@ output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
 - ngspice 45 and the sky130A PDK under $PDK_ROOT (sky130_fd_pr devices, sky130_fd_sc_hd cells).
 - Magic 8.3 and netgen for the layouts, and KLayout's Python module ($PYTHON_EXE) for the
   pictures in doc/ (`make layout-png`).
+- OpenROAD-flow-scripts in $FLOW_HOME with Yosys, OpenROAD, OpenSTA and KLayout, for the logic.
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`).
 - tclsh 8.6 with tcltest, GNU make.
