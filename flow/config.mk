@@ -23,9 +23,13 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.5
 
-# The port buffers sit in the path from pwm to the short. Left to itself the resizer picks a delay
-# buffer (clkdlybuf4s15_1) there.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# Every transistor of this block is simulated in each whole-circuit run, whose CPU time grows with
+# their count. The inputs come from neighbouring analog blocks and are left unbuffered, and the
+# clock tree is built of clkbuf_1, which 1 MHz allows. The outputs keep buf_2, which drives the
+# gate multiplexers and NMOS drivers, and which stops the resizer from putting a delay buffer
+# (clkdlybuf4s15_1) in the path from pwm to the short.
+export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_2
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
 
 # conb_1 next to some cells breaks npc.2, so it is padded before every legalisation.
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
