@@ -5,9 +5,10 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check review review-loopsign review-vgs-phase \
+.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check flow ctrl-logic \
+	flow-check logic logic-gates review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
-	review-startup-mismatch review-startup-constant clean
+	review-startup-mismatch review-startup-constant review-ctrl-routed clean
 
 all: regulate
 
@@ -16,7 +17,7 @@ regulate: layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # CI
-test: short-tests signoff
+test: short-tests flow-check signoff
 
 # The preset point of the short tests simulates the extracted bridge and gmux.
 short-tests: layout
@@ -55,12 +56,33 @@ presets: layout
 presets-check: layout
 	tclsh bench/presets.tcl --check
 
+# CONTROLLER LOGIC
+# The stock OpenROAD flow on rtl/lskrect_ctrl.sv in build/flow, and the SPICE of its routed logic
+FLOW_WORK := build/flow
+ROUTED := $(FLOW_WORK)/results/sky130hd/lskrect_ctrl/base/6_final.v
+
+flow:
+	bash flow/run.sh $(FLOW_WORK)
+
+ctrl-logic: flow
+	tclsh flow/netlist.tcl $(ROUTED) ip/ctrl_logic.spice
+
+flow-check: flow
+	tclsh flow/netlist.tcl --check $(ROUTED) ip/ctrl_logic.spice
+
+logic:
+	tclsh bench/logic.tcl
+
+# Every logic testbench on the routed netlist and the kit's cell models
+logic-gates: flow
+	tclsh bench/logic.tcl --gates $(ROUTED)
+
 # DESIGN REVIEW RUNS
 # Outside CI; their results are kept in doc/design_notes.rst.
 CORNERS := tt ss_cold ff_hot
 
 review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings \
-	review-large-signal review-ripple-beat review-startup-mismatch review-startup-constant
+	review-large-signal review-ripple-beat review-startup-mismatch review-startup-constant review-ctrl-routed
 
 # Every review run simulates the extracted bridge and gmux, so each needs the layouts.
 review-loopsign: layout
@@ -91,6 +113,15 @@ review-startup-constant: layout
 	status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) startup_constant --corner $$corner --at amp=2.4,3.3 --at sink_ma=$(CONSTANT_LOADS) \
 		--out build/review/startup_constant_$$corner || status=1; done; exit $$status
+
+# A copy of the sources in build/ctrl_routed with ip/ctrl_routed.spice as ctrl, so that regulate and
+# startup simulate the routed logic.
+review-ctrl-routed: layout
+	rm -rf build/ctrl_routed && mkdir -p build/ctrl_routed
+	rsync -a --exclude build --exclude .git ./ build/ctrl_routed/
+	cp ip/ctrl_routed.spice build/ctrl_routed/ip/ctrl.spice
+	mkdir -p build/ctrl_routed/build && cp -r build/layout build/ctrl_routed/build/
+	cd build/ctrl_routed && $(SIGNOFF) sim $(CONFIG) regulate startup --corner tt,ss_cold,ff_hot --out ../review/ctrl_routed
 
 # Ripple at 5 mA with the PWM clock pulled to the seventh subharmonic of the carrier
 review-ripple-beat: layout

@@ -813,6 +813,122 @@ extracted, deadtime (667866e, run later)         264     1.7978   65.08
 The first two ran side by side. The RC non-overlap delay (below) pays for the extraction, and
 the whole circuit with both costs about 11 % less than the schematic with the chain.
 
+Controller logic and flow
+-------------------------
+
+The logic of ctrl is written in SystemVerilog (rtl/lskrect_ctrl.sv) and built by the stock
+OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd). ``flow/run.sh`` runs synthesis,
+floorplan, placement, clock tree, routing and the final report in a work folder outside the
+sources (build/flow, or the bench's own folder under signoff), then KLayout DRC on the GDS and
+OpenSTA on the routed netlist with its extraction. ``flow/netlist.tcl`` writes the routed logic
+cells as the SPICE subcircuit lskrect_ctrl in ip/ctrl_logic.spice, and ip/ctrl_routed.spice
+holds that subcircuit beside the analog deadtime cell. The transistor benches of CI still
+simulate the hand netlist in ip/ctrl.spice, because the routed logic nearly doubles their CPU
+time (see the end of this section). ``make review-ctrl-routed`` runs regulate and startup at the
+three corners with the routed logic in its place.
+
+- The PWM latch is a dfbbn_1, a falling-edge flop with asynchronous set and reset. Its set is
+  pwm AND ready, its reset is ready low, and its D input is tied low through a conb_1, so the
+  falling edge of clk ends the short unless pwm still holds the set.
+- The dropout monitor counts falling edges of clk with no short in four dfrtn_1 and raises
+  dropout at the sixteenth. The next short clears it.
+- Every output has a buf_2 of its own. The flow's port buffering picked clkdlybuf4s15_1, a
+  delay cell, on its own, and that sat in the path from pwm to the short. The inputs come from
+  neighbouring analog blocks and are not buffered, and the clock tree is built of clkbuf_1.
+- The flop's Q is brought out of lskrect_ctrl as the port stopped, which the wrapper names q,
+  so the benches that probe the latch (regulate, loopsign) keep the name ``xdut.xctrl.q``.
+- The routed logic holds 32 cells and 350 transistors (the hand netlist holds 58), in a 60 by
+  60 um die. The first routing buffered every port and built the clock tree of clkbuf_8, which
+  gave 36 cells and 422 transistors.
+
+The SDC (flow/constraint.sdc) gives clk a period of 800 ns, against 900 ns at ff_hot, and a
+35 ns high pulse. pwm, ready, ovp and late are asynchronous. Each has a zero input delay only
+to give it an arrival, a 5 ns maximum delay to every endpoint and no hold check. 5 ns is half
+a percent of the period. The outputs have an external delay of 1 ns from the falling edge. The
+flow repairs at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a hold
+margin of 0.1 ns, and conb_1 is padded by one site either side before every legalisation,
+because it breaks npc.2 beside some cells.
+
+``signoff sim signoff/lskrect.toml flow logic`` of commit 055b623 (every port buffered) gave:
+
+========================================== ========== ========
+Figure                                     Limit      Value
+========================================== ========== ========
+Detailed route violations                             0
+KLayout DRC violations                                0
+violations                                 at most 0  0
+Worst setup slack, ss_n40C_1v60, derated   at least 0 2.124 ns
+Worst hold slack, ff_n40C_1v95, derated    at least 0 0.214 ns
+reset_unknowns                             at most 0  0
+========================================== ========== ========
+
+The flow's own final report of the same run read 2.213 and 0.224 ns without the derates. With
+the inputs unbuffered and the clkbuf_1 tree (commit bf6b0f6), ``flow/run.sh`` read no violation,
+2.352 ns of setup slack and 0.223 ns of hold slack. The
+setup figure is the 5 ns bound from ovp to p_off, and the hold figure a path of the dropout
+monitor into its own flop.
+The flow takes 75 to 95 s of wall time on two cores, and ``make flow-check``, which runs it
+and compares ip/ctrl_logic.spice with what it gives, is part of ``make test``. Two runs of the
+same sources gave the same netlist.
+
+The reset test (bench/logic/reset_tb.sv) drives 36 controllers at once, one for each value
+of clk and pwm (0, 1, X) and of ovp and late (0, 1) during reset, so that each starts from
+the unknown state of power-up. ovp and late reach the outputs through gates alone, so the test
+keeps them known. It counts every output that is X or Z in reset, after the release and after 20
+clock periods. It read 0 on the RTL and 0 on the routed netlist with the kit's cell models
+(``make logic-gates``, FUNCTIONAL and UNIT_DELAY). A copy of the RTL with the reset of
+dropout removed read 72. The RTL's latch takes the gated set as its event, so a release of
+ready with pwm high sets the short in simulation as the cell does.
+
+The new latch ends the short at the falling edge of clk. The old NOR latch ended it as soon as
+clk was high and pwm low, early in the 35 ns pulse, so each period now conducts a little less.
+Runs at tt with the first routing in place of the hand netlist (``signoff sim``, one core,
+extracted bridge and gmux, presets of the hand netlist):
+
+======================= ============= ============== ============
+Figure                  Hand netlist  Routed logic   Limit
+======================= ============= ============== ============
+regulate vout_v         1.7998 V      1.7950 V       1.74 to 1.86
+regulate drift_mv       -1.09         2.64           -3 to 3
+regulate off_duty_pct   63.61         63.62          5 to 95
+regulate lsk_depth_pct  55.12         55.10          at least 20
+regulate ripple_mv      18.9          21.4
+nonoverlap_in_ns        4.02          4.17           2 to 10
+nonoverlap_out_ns       4.43          4.71           2 to 10
+deadtime rise_ns        4.37          4.32           2 to 10
+deadtime fall_ns        4.53          4.49           2 to 10
+startup settle_us       33.5          34.5           at most 40
+startup vout_v          1.7936        1.7899         1.74 to 1.86
+startup ready_low_v     1.7777        1.7708
+regulate CPU time       155 s         288 s
+======================= ============= ============== ============
+
+The hand netlist was run from commit b8ed3a4 and the routed logic from 055b623, where the
+deadtime bench loaded late with the buf_2 of the routed logic. The regulate output sits 5 mV
+lower and still drifts up, because its preset holds vea for the old latch. The presets would
+have to be generated again with the routed logic.
+
+startup_time is met at tt but sits on an edge. It counts from the last time the output is
+outside 20 mV of its level at 70 us, and the dip after ready now reaches 1.7708 V against a
+band that ends at 1.7699 V. An earlier routed netlist of the same logic, whose cells differed
+only in their names and order and in the clock leaf of two counter flops, dipped to 1.7634 V
+against 1.7726 V and read 46.5 us. startup_wrong at tt, with the flop and both level shifters
+preset to the short, settled in 31 us at 1.7929 V, and ngspice took the new initial conditions
+without a warning. ss_cold and ff_hot have not been run with the routed logic.
+
+The routed logic nearly doubles the CPU time of a whole-circuit run. regulate at tt took 288
+against 155 s on one core with 422 transistors of logic, with other jobs on the machine. A 12 us
+copy of regulate with ``rusage all``, each alone on a core, took 60.7 s with the 350-transistor
+routing against 34.5 s with the hand netlist. Both took 6800 to 7500 timepoints and about 48000
+iterations, but the matrix grew from 1959 to 3497 equations, because every kit transistor brings
+internal nodes of its own. The matrix load time went from 22.6 to 39.3 s and the factor time from
+6.3 to 10.7 s. The two-core CI, 5000 to 5400 s with the hand netlist, would grow by about 70 %
+over its 5400 s budget, and startup_time stands on an edge. The hand netlist therefore stays in
+the CI benches, and the swap stays in signoff/pending (ctrl-routed). Ways to make room are a
+smaller monitor (the four-bit counter and its flag are five dfrtn_1, 140 transistors), shorter
+whole-circuit windows once the presets hold every node that the latch needs, and a lighter
+simulation of the digital cells.
+
 Design failures
 ---------------
 
