@@ -5,7 +5,7 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check review review-loopsign review-vgs-phase \
+.PHONY: datasheet-runs datasheet-plots datasheet-rows all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
 	review-startup-mismatch review-startup-constant clean
 
@@ -110,3 +110,22 @@ review-crossings: layout
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# The plots read a signoff sim of startup and loadstep at tt and the model's load record; the rows
+# read the reports of a whole run. RUNS_LABEL, SWEEP_LABEL and LABEL name those runs.
+PLOT_PYTHON := build/plotenv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
+
+datasheet-runs: layout
+	$(SIGNOFF) sim $(CONFIG) startup loadstep --corner tt --out build/datasheet
+
+datasheet-plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots.py --runs build/datasheet --runs-label "$(RUNS_LABEL)" \
+		--sweep build/model/load.csv --sweep-label "$(SWEEP_LABEL)"
+
+datasheet-rows:
+	python3 doc/datasheet.py --runs build/signoff --label "$(LABEL)"

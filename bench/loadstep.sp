@@ -20,6 +20,7 @@ iload vout 0 pwl(0 0.5m 40u 0.5m 40.1u 5m 175u 5m 175.1u 0.5m)
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
 tran 5n 183u 0 5n
+wrdata loadstep_wave.txt v(vout)
 
 * LEVELS
 meas tran vlight avg v(vout) from=30u to=40u

@@ -13,6 +13,7 @@ bload vout 0 i = {load_ma * 1e-3} * min(max(v(vout), 0) / 0.1, 1)
 set num_threads=1
 save v(vout) v(vref) v(xdut.ready)
 tran 5n 70u 0 5n uic
+wrdata startup_wave.txt v(vout) v(xdut.ready)
 
 * FINAL LEVEL
 meas tran final avg v(vout) from=60u to=70u
