@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import pathlib
 import sys
 import tomllib
@@ -44,7 +45,14 @@ def items(report):
     spec = data.get("checks", {}).get("spec")
     if not spec or "items" not in spec:
         fail(f"{report} has no spec check")
-    return {item["name"]: item for item in spec["items"]}, data.get("verdict", "")
+    found = {item["name"]: item for item in spec["items"]}
+    # Stretch rows gate nothing, and the report keeps them among its notes.
+    for note in spec.get("notes", []):
+        if note.startswith("stretch row "):
+            name, _, text = note[len("stretch row "):].partition(", ")
+            status = "pass" if text.startswith("met") else "fail"
+            found[name] = {"name": name, "status": status, "text": text.split(": ", 1)[-1]}
+    return found, data.get("verdict", "")
 
 
 def status(item):
@@ -86,7 +94,8 @@ def main():
             bench = row["figure"].split(".")[0]
             source = OWN_SOURCES.get(bench, SOURCES[config])
             kind = " (stretch)" if row.get("stretch") else ""
-            rows.append([row["name"] + kind, row.get("about", ""), limit(row), item["text"], status(item), source])
+            figure = re.sub(r" \((at least|at most)[^)]*\)", "", item["text"], count=1)
+            rows.append([row["name"] + kind, row.get("about", ""), limit(row), figure, status(item), source])
     lines += table(["Row", "Requirement", "Limit", "Figure", "Status", "Source"], rows, [14, 24, 10, 30, 7, 15])
     lines += ["", f"Verdicts: {', '.join(verdicts)}.", ""]
 

@@ -146,3 +146,32 @@ names.
 .. figure:: gmux_layout.png
 
    One gate multiplexer (layout/gmux.tcl).
+
+Start-up into a load
+--------------------
+
+From 0 V into a constant sink that is on from the start and ignores pgood, 5 mA at 3.3 V and
+2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner. The dips after ready are
+117 to 140 mV and 71 to 76 mV, more than the 60 mV that the start-up review asks. 5 mA at 2.4 V
+stalls at 1.789 V at tt and 1.660 V at ss_cold (``make review-startup-constant``, commit
+2e24e59, extracted bridge and gmux). A load that pgood switches on is the intended use.
+
+What was not run
+----------------
+
+- The transistor benches simulate the hand-written netlist of ctrl. The routed logic of
+  rtl/lskrect_ctrl.sv, which holds the dropout monitor, has run on the transistors only at tt
+  (regulate, startup and startup_wrong), so the dropout output of the macro is held low in every
+  transistor figure above. The logic itself is checked on the real-number model and on its
+  routed gate netlist in Icarus.
+- The model is compared with the transistors at tt and 2 mA only. It leaves out the carrier
+  inside a period, the amplifier's slew, mismatch and every block below 1.8 V.
+- Mismatch is run at tt only (8 samples), and the crossings of the ranges only on the block
+  benches.
+- Noise is not simulated.
+
+Pending rows
+------------
+
+Every item that is unmet or not built is listed in the second table of the characteristics,
+with its best figure and the attempts made.

@@ -2093,3 +2093,52 @@ runs from the start, and the controller current scales with vout), the 45 uA of 
 divider and integrator clamp before ready, the carrier inside a period and its beat with the
 PWM clock, and mismatch. The PWM factor is measured at 1.8 V and 1 MHz and applied at every
 level, and held below a share of 0.2.
+
+Logic testbench on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bench/logic/ctrl_tb.sv runs rtl/lskrect_ctrl.sv on the real-number model with the tt figures in
+tests/cases/model_figures_tt.txt, which ``bench/model.tcl --table`` wrote. late is short_out
+delayed by 5 ns, as the deadtime cell delays it. The testbench counts failures by kind and ends
+with ``failures = N``, and every wait is bounded by a count of periods.
+
+- Start-up from 0 V at 2.4 V and 1 mA. ready came at 30.05 us, against a bound of 41.05 us taken
+  from the model's smallest charging current. No short, no dropout and no pgood were seen during
+  the hold.
+- n_force never rose or fell within the non-overlap delay of p_off, in any phase.
+- At 2.85 V the mean output read 1.793, 1.808 and 1.774 V at 2, 0.5 and 5 mA, with short duties
+  of 64, 89 and 34 %, and every conduction started at a falling edge of clk.
+- At 3.3 V with no load, 14 of 15 periods were skipped.
+- With vout pushed to 2.0 V, ovp held the short for 5.6 us and then released it.
+- At 2.4 V and 6 mA the PWM stopped shorting, and dropout was asserted after exactly 16 periods
+  with no short. It cleared at the next short.
+- A fall of ready in mid-run cleared dropout and held the rectifier in conduction for 14.9 us.
+
+Lowering the amplitude alone does not reach dropout in the model, because below 2.4 V it keeps
+the bridge figures of 2.4 V, so the dropout phase raises the load instead. vea is clamped to at
+most vout and the ramp tops out at 1.19 V, so dropout can only be asserted while vout stays above
+about 1.19 V. At 2.4 V and 6.5 mA the output sat near 1.1 V, the PWM still shorted every period,
+and ready fell without dropout ever being asserted. This is a limit of the monitor as designed,
+and it is not run on the transistors.
+
+The model first held pwm high for good when the ramp crossed vea less than the comparator delay
+before its top, because a delayed assignment survived the dump, and the output collapsed at
+2.4 V and 6.3 mA. pwm now follows the time of the last crossing. The testbench still moves vea,
+the Cz plate and the Cp node together across that band when it enters and leaves dropout.
+
+``tclsh bench/logic.tcl`` read failures 0 and reset_unknowns 0 in 23 s (state of commit 43bb5ff).
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Besides ea_inputs_swapped (caught by function_typ) and the untied well of the bridge (caught by
+LVS), two faults come with the model and the logic:
+
+- tests/faults/saw_cap_digit.patch draws the ramp capacitor 3.38 um wide instead of 33.8 um. The
+  clock runs near 5.7 MHz (saw_period_ns 175.1 in the model's block run). The model, which takes
+  that period from the saw run, stays at 1.7990 V, while the transistor output rises to 1.8302 V,
+  so error_mv reads 31.2 mV against 15 (``signoff sim`` of the model bench at tt on a patched
+  copy of commit 085089d).
+- tests/faults/ctrl_nforce_or.patch writes ``n_force = short_out | late``, which makes n_force the
+  same as p_off, so the NMOS close before the PMOS open. The logic testbench read 422 failures
+  with it, 211 each for an n_force edge within the non-overlap delay of a p_off edge.
