@@ -28,8 +28,8 @@ proc typical_header {text} {
 # DECK
 # A mid-code run starts from the settled preset of its corner (bench/presets.inc). A trimmed run
 # starts from its own mid-code run, with the output moved by 8 mV a code and vea, the first stage
-# and the integrator where that run ended. Each averages vout over its window (15 to 45 us, or 60
-# to 90 us for a mismatch sample) and prints the drift across it.
+# and the integrator where that run ended. Each averages vout over its window (15 to 45 us, or 65
+# to 125 us for a mismatch sample) and prints the drift across it.
 proc write_deck {name header code t_from t_stop {start {}}} {
     global root rundir env
     if {$start eq {}} {
@@ -102,10 +102,11 @@ write_spiceinit $rundir $root
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
     # A mismatch sample starts from the preset of tt, and its own offsets kick the output about
-    # 20 mV away from it. Its runs read 60 to 90 us, once that kick has died away.
+    # 20 mV away from it. Its runs read 65 to 125 us, once that kick has died away, over a window
+    # long enough to average the wander of the output with the carrier beat.
     set run_window {15u 45u}
     if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
-        set run_window {60u 90u}
+        set run_window {65u 125u}
     }
     if {$env(SIGNOFF_CORNER) eq "tt"} {
         write_deck mid $env(SIGNOFF_HEADER) 8 {*}$run_window

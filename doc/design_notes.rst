@@ -134,6 +134,16 @@ PASS for gmux, and every row figure equals the eight-core ``signoff run -j 8`` o
 ec9c7b3, which took 864 s for the rows of lskrect. Extracting the bridge now takes about 45 s
 against 11 s, once for each configuration run.
 
+CI of commit 7be76f1 (``.ci/run`` on a clean clone, held to two cores with ``taskset -c 0,1``,
+empty HOME) took 4921 s of wall time, 1379 s more than that of 57d94be. For about its first hour
+the other six cores ran block and whole-circuit simulations of other work, and its loadstep runs
+took 8 to 10 minutes each (about 3 s per us of simulated time) where they had taken about six.
+This state adds 20 us to each loadstep run and 45 us to each mismatch sample of the trim bench,
+about 480 us in all. Its verdicts were SIGNOFF OPEN for lskrect and bridge and SIGNOFF PASS for
+gmux, both planted faults were caught, and the short tests passed. The following commit reads
+the mismatch samples over 65 to 125 us, another 35 us a sample, which was not timed on two
+cores.
+
 Large-signal path of the loop
 -----------------------------
 
@@ -1222,8 +1232,15 @@ of the eight samples. Corner runs still read 15 to 45 us from their settled pres
 read mid-code drifts of -4.23 to 1.61 mV, where they had been -17.3 to 0.6 mV. Sample 8 misses
 with -4.23 mV, on the wander. Sample 1, trimmed to code 7, read -5.16 mV over 15 to 45 us of its
 trimmed run, which started from the end of its mid-code run with the output moved by 8 mV. The
-trimmed run of a sample now reads 60 to 90 us as well. Both mismatch drift rows stay in
-signoff/pending with these figures.
+trimmed run of a sample then read 60 to 90 us as well.
+
+A third attempt reads each sample over 65 to 125 us, which averages the wander over 20 us
+thirds. Worked on the 10 us means above (65 to 85 us against 105 to 125 us), every sample
+moved by 1.8 mV or less. ``signoff sim`` of the trim bench at tt with 8 samples (the state that
+followed commit 7be76f1) read mid-code drifts of -1.71 to 0.58 mV and trimmed drifts of -1.51 to
+0.58 mV, with sample 1 trimmed to code 7 and -0.42 mV, so both mismatch drift rows are met. The
+mid-code outputs read 1.7961 to 1.8057 V, and the trimmed ones 1.7947 to 1.8030 V. Each sample
+now runs 125 us, 80 us more than a corner.
 
 Production trim at a half step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

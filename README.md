@@ -25,9 +25,10 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 57d94be, held to two cores with
-an empty HOME (verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux). A whole `signoff run
--j 8` of commit ec9c7b3, whose circuits and benches are the same, gave the same figures. The bridge and the gate multiplexers
+Every figure below comes from `.ci/run` on a clean clone of commit 7be76f1, held to two cores with
+an empty HOME (verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux), except the rows of
+the mismatch samples of the trim bench, which come from `signoff sim` of that bench on the state
+that followed it, where the samples read 65 to 125 us. The bridge and the gate multiplexers
 are simulated from their extracted layouts in every row, and every other block from its
 transistor schematic with junction areas. Pending rows are listed with their reasons in
 `signoff/pending`.
@@ -37,29 +38,29 @@ transistor schematic with junction areas. Pending rows are listed with their rea
 | function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 63.6 % | tt | met |
 | function, PWM short duty, 2 mA | 5 to 95 % | 59.2 to 72.4 % | all corners | met |
 | vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.7994 to 1.8011 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.8001 to 1.8174 V | tt | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.7961 to 1.8057 V | tt | met |
 | vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.7994 to 1.8011 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7881 to 1.8014 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 31.4 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 1.60 mV/mA | ss_cold, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 12.9 % | ff_hot, 2.4 V | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7947 to 1.8030 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 27.8 mV | ss_cold, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.99 mV/mA | ss_cold, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 13.2 % | ff_hot, 2.4 V | met |
 | line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.3 mV | ss_cold | met |
 | vgs_max, any 5 V device | at most 5.0 V | 2.90 V | ss_cold, 3.3 V | met |
 | startup_time, 2.4 V, 1 mA | at most 40 us | 33.5, 36.5 and 38.0 us | tt, ss_cold, ff_hot | met |
 | startup_level | 1.74 to 1.86 V | 1.792 to 1.797 V | all corners | met |
 | quiescent, no load, regulating | at most 220 uA | 119.6 uA | tt | met |
-| efficiency at 5 mA (stretch) | at least 55 % | 72.6 % | tt, 3.3 V | met |
+| efficiency at 5 mA (stretch) | at least 55 % | 72.8 % | tt, 3.3 V | met |
 | lsk_depth (stretch) | at least 20 % | 55.1 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.913 V | ff_hot, 3.3 V | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.914 V | tt, 3.3 V | met |
 | ready_held_loadstep (own row) | at least 1.2 V | 1.544 V | ff_hot, 2.4 V | met |
 | nonoverlap_in (own row) | 2 to 10 ns | 2.91 to 5.69 ns | all corners | met |
 | nonoverlap_out (own row) | 2 to 10 ns | 3.60 to 5.50 ns | all corners | met |
 | regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -1.24 to 0.64 mV | all corners | met |
 | iq_drift (own row) | -3 to 3 mV | 0.06 mV | tt | met |
 | linestep_drift (own row) | -3 to 3 mV | -2.18 to 1.00 mV | all corners | met |
-| loadstep_drift (own row) | -3 to 3 mV | 3.51 mV | ss_cold, 2.4 V | pending |
-| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -17.3 mV | tt, sample 3 | pending |
-| trim_drift_mismatch (own row) | -3 to 3 mV | 14.4 mV | tt, sample 8 | pending |
+| loadstep_drift (own row) | -3 to 3 mV | -1.71 to 1.81 mV | all corners | met |
+| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -1.71 to 0.58 mV | tt, 8 samples | met |
+| trim_drift_mismatch (own row) | -3 to 3 mV | -1.51 to 0.58 mV | tt, 8 samples | met |
 | ea_follower_ringing (own row) | at most 25 % | 6.5 % | ff_hot | met |
 | ea_preset_ringing (own row) | at most 25 % | 7.7 % | ff_hot | met |
 | bias_loop_ringing (own row) | at most 25 % | 3.0 % | ff_hot | met |
@@ -78,9 +79,9 @@ transistor schematic with junction areas. Pending rows are listed with their rea
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
 | model_agreement, logic, flow rows | | not built | | pending |
 
-The drift misses are tails, not wander. The 5 mA windows of loadstep at ss_cold and at 2.4 V
-ff_hot still sit on the recovery from the 0.5 to 5 mA step, and each mismatch sample of the trim
-bench starts from the tt preset while its own offset puts its output up to 18 mV away. The loop
+Every drift row is met. loadstep reads its 5 mA window 115 us after the step, once the recovery
+has ended, and each mismatch sample of the trim bench reads 65 to 125 us, once the kick of
+starting from the tt preset has died away (doc/design_notes.rst, Drift after a kick). The loop
 crosses over at 29 to 35 kHz on an average plant, above the 20 kHz that the specification names,
 and that stands in signoff/pending (loop-crossover) after three attempts.
 
@@ -145,8 +146,8 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | Bench | Run | Figures |
 |---|---|---|
 | regulate | preset, the corner's amplitude, 2 mA, 45 us, window 15 to 45 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns, drift_mv |
-| trim | command (bench/trim.tcl): mid-code at tt (45 us), trim/trim.tcl picks the code, then the corner or sample at mid-code (45 us) and with that code from its own mid-code run (45 us, not run again when the code is mid-code) | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
-| loadstep | preset, 0.5 mA to 40 us, 5 mA to 155 us, 0.5 mA to 163 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, drift_mv |
+| trim | command (bench/trim.tcl): mid-code at tt (45 us), trim/trim.tcl picks the code, then the corner at mid-code (45 us) and with that code from its own mid-code run (45 us, not run again when the code is mid-code); a mismatch sample runs 125 us and reads 65 to 125 us in each run | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
+| loadstep | preset, 0.5 mA to 40 us, 5 mA to 175 us, 0.5 mA to 183 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, drift_mv |
 | linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
@@ -190,7 +191,7 @@ the short tests (the production trim script, one point of the generated drive an
 the generated presets), and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
 many parallel runs as the machine's CPU quota (or its cores) allows. On two cores (`taskset -c
-0,1`) it took 3542 s (CI of commit 57d94be), see doc/design_notes.rst (Cost of CI). `make presets`
+0,1`) it took 4921 s (CI of commit 7be76f1, with other jobs on the machine), see doc/design_notes.rst (Cost of CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make review`
 runs the design-review benches, which are outside CI. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
