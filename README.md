@@ -82,12 +82,12 @@ flow).
 | por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
 | por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
-| model_agreement, model mean output less the transistors', 2 mA (signoff sim, not yet in a CI run) | at most 15 mV | -0.79 mV | tt | met |
+| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA (signoff sim of commit 085089d) | at most 15 mV | 0.79 mV (model lower) | tt | met |
 | logic_reset, unknown outputs after reset (own bench) | at most 0 | 0 | RTL | met |
 | flow_violations, route and DRC (own bench) | at most 0 | 0 | routed logic | met |
-| flow_setup_slack, 5 % derate (own bench) | at least 0 ns | 2.124 ns | ss_n40C_1v60 | met |
-| flow_hold_slack, 5 % derate (own bench) | at least 0 ns | 0.214 ns | ff_n40C_1v95 | met |
-| logic_bench | | not built | | pending |
+| flow_setup_slack, 5 % derate (flow/run.sh of commit bf6b0f6) | at least 0 ns | 2.352 ns | ss_n40C_1v60 | met |
+| flow_hold_slack, 5 % derate (flow/run.sh of commit bf6b0f6) | at least 0 ns | 0.223 ns | ff_n40C_1v95 | met |
+| logic_bench, failures of bench/logic/ctrl_tb.sv on the model (tclsh bench/logic.tcl of commit 43bb5ff) | at most 0 | 0 | RTL | met |
 
 Every drift row is met. loadstep reads its 5 mA window 115 us after the step, once the recovery
 has ended, and each mismatch sample of the trim bench reads 65 to 125 us, once the kick of
@@ -179,7 +179,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | ripple_beat (review) | preset, 5 mA, PWM clock pulled near 6.78 MHz / 7 by a bench current into ib4, 85 us, window 25 to 85 us (`make review-ripple-beat`) | ripple_mv, clock_mhz, beat_us, period_ripple_low_mv, period_ripple_high_mv, wander_mv, vout_v, drift_mv, vea_v |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
 | flow | command (flow/run.sh): the stock OpenROAD flow on rtl/lskrect_ctrl.sv, KLayout DRC, OpenSTA on the routed netlist at ss_n40C_1v60 and ff_n40C_1v95, one at a time, 5 % derates | violations, setup_slack_ns, hold_slack_ns |
-| logic | command (bench/logic.tcl): every bench/logic/*_tb.sv in Icarus Verilog on the RTL | reset_unknowns, failures (once a testbench checks itself) |
+| logic | command (bench/logic.tcl): every bench/logic/*_tb.sv in Icarus Verilog on the RTL, the reset test (reset_tb.sv) and the self-checking testbench on the real-number model (ctrl_tb.sv: start-up, regulation at three loads, pulse skipping, ovp, dropout, reset) | reset_unknowns, failures |
 
 The link (bench/link.inc) is the published one: a series-tuned primary driven through 1 Ohm and
 a parallel-tuned secondary. The amplitude of a bench is the secondary peak that its drive gives
