@@ -144,6 +144,15 @@ gmux, both planted faults were caught, and the short tests passed. The following
 the mismatch samples over 65 to 125 us, another 35 us a sample, which was not timed on two
 cores.
 
+CI of commit 78574a1 (``.ci/run`` on a clean clone, all eight cores, empty HOME) took 2454 s of
+wall time and 10300 CPU-s of user time. It adds the flow twice (``make flow-check`` and the flow
+bench, about 80 s each), the logic bench (25 s), the model bench (about 3 minutes, with one
+45 us transistor run) and two planted faults, and the samples of the trim bench run 125 us. Its
+verdicts were SIGNOFF PASS for lskrect and gmux and SIGNOFF OPEN for bridge. It was not timed on
+two cores. Its user time is 1.18 times the 8740 CPU-s of the two-core CI of commit 7be76f1, so a
+two-core run would take about 5200 to 5800 s by estimate, at or over the 5400 s budget. That
+has to be timed before more runs are added.
+
 Large-signal path of the loop
 -----------------------------
 

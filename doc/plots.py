@@ -54,8 +54,9 @@ def read_table(path, columns):
         fail(f"{path}: unreadable number")
 
 
-def finish(figure, axes, path, title):
+def finish(figure, axes, path, title, label):
     axes.set_title(title, fontsize=9)
+    figure.text(0.99, 0.01, label, fontsize=6, color="0.4", ha="right", va="bottom")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -74,7 +75,7 @@ def startup(runs, out, label):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.legend(fontsize=7, loc="lower right")
-    finish(figure, axes, out / "startup.png", f"Start-up from 0 V, 2.4 V, 1 mA, tt ({label})")
+    finish(figure, axes, out / "startup.png", "Start-up from 0 V, 2.4 V, 1 mA, tt", label)
 
 
 # LOAD STEP
@@ -86,15 +87,15 @@ def loadstep(runs, out, label):
     axes.set_xlabel("time (us), 0.5 to 5 mA at 40 us, back at 175 us")
     axes.set_ylabel("vout (V)")
     axes.legend(fontsize=7)
-    finish(figure, axes, out / "loadstep.png", f"Load step, tt ({label})")
+    finish(figure, axes, out / "loadstep.png", "Load step, tt", label)
 
 
 # MODEL SWEEPS
 def sweeps(table, out, label):
     rows = read_table(table, ("amp_v", "load_ma", "vout_v", "pce_pct"))
     amplitudes = sorted({row["amp_v"] for row in rows})
-    for column, name, axis in (("vout_v", "output_load.png", "vout (V)"),
-                               ("pce_pct", "efficiency_load.png", "efficiency (%)")):
+    for column, name, axis, limits in (("vout_v", "output_load.png", "vout (V)", (1.78, 1.82)),
+                                       ("pce_pct", "efficiency_load.png", "efficiency (%)", (0, 100))):
         figure, axes = plt.subplots(figsize=SIZE)
         for amplitude in amplitudes:
             points = sorted((row["load_ma"], row[column]) for row in rows if row["amp_v"] == amplitude)
@@ -102,8 +103,9 @@ def sweeps(table, out, label):
                       linewidth=0.8, label=f"{amplitude:g} V")
         axes.set_xlabel("load (mA)")
         axes.set_ylabel(axis)
+        axes.set_ylim(*limits)
         axes.legend(fontsize=7)
-        finish(figure, axes, out / name, f"{axis.split(' (')[0].capitalize()} against load, tt ({label})")
+        finish(figure, axes, out / name, f"{axis.split(' (')[0].capitalize()} against load, tt", label)
 
 
 def main():

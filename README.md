@@ -25,10 +25,11 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 7be76f1, held to two cores with
-an empty HOME (verdicts SIGNOFF OPEN for lskrect and bridge, PASS for gmux), except the rows of
-the mismatch samples of the trim bench, which come from `signoff sim` of that bench on the state
-that followed it, where the samples read 65 to 125 us. The bridge and the gate multiplexers
+Every figure below comes from `.ci/run` on a clean clone of commit 78574a1, on eight cores with an
+empty HOME (verdicts SIGNOFF PASS for lskrect and gmux, SIGNOFF OPEN for bridge). The same rows
+of the transistor benches read the same in the two-core CI of commit 7be76f1, except the rows of
+the mismatch samples of the trim bench, which now read 65 to 125 us. doc/datasheet.rst lists
+every row with its figure. The bridge and the gate multiplexers
 are simulated from their extracted layouts in every row, and every other block from its
 transistor schematic with junction areas. Pending rows are listed with their reasons in
 `signoff/pending`.
@@ -82,12 +83,12 @@ flow).
 | por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
 | por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
-| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA (signoff sim of commit 085089d) | at most 15 mV | 0.79 mV (model lower) | tt | met |
-| logic_reset, unknown outputs after reset (own bench) | at most 0 | 0 | RTL | met |
-| flow_violations, route and DRC (own bench) | at most 0 | 0 | routed logic | met |
-| flow_setup_slack, 5 % derate (flow/run.sh of commit bf6b0f6) | at least 0 ns | 2.352 ns | ss_n40C_1v60 | met |
-| flow_hold_slack, 5 % derate (flow/run.sh of commit bf6b0f6) | at least 0 ns | 0.223 ns | ff_n40C_1v95 | met |
-| logic_bench, failures of bench/logic/ctrl_tb.sv on the model (tclsh bench/logic.tcl of commit 43bb5ff) | at most 0 | 0 | RTL | met |
+| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA | at most 15 mV | 0.80 mV (model lower) | tt | met |
+| logic_reset, unknown outputs after reset | at most 0 | 0 | RTL | met |
+| flow_violations, route and DRC | at most 0 | 0 | routed logic | met |
+| flow_setup_slack, 5 % derate | at least 0 ns | 2.352 ns | ss_n40C_1v60 | met |
+| flow_hold_slack, 5 % derate | at least 0 ns | 0.223 ns | ff_n40C_1v95 | met |
+| logic_bench, failures of bench/logic/ctrl_tb.sv on the model | at most 0 | 0 | RTL | met |
 
 Every drift row is met. loadstep reads its 5 mA window 115 us after the step, once the recovery
 has ended, and each mismatch sample of the trim bench reads 65 to 125 us, once the kick of
@@ -205,7 +206,8 @@ the short tests (the production trim script, one point of the generated drive an
 the generated presets), and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
 many parallel runs as the machine's CPU quota (or its cores) allows. On two cores (`taskset -c
-0,1`) it took 4921 s (CI of commit 7be76f1, with other jobs on the machine), see doc/design_notes.rst (Cost of CI). `make presets`
+0,1`) it took 4921 s (CI of commit 7be76f1, with other jobs on the machine), and on eight cores
+2454 s (CI of commit 78574a1, which adds the model, logic and flow benches), see doc/design_notes.rst (Cost of CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
 from its routed netlist, and `make flow-check`, part of `make test`, fails when that file differs
@@ -213,7 +215,9 @@ from what the flow gives. `make logic` runs the logic testbenches on the RTL and
 on the routed netlist with the kit's cell models. `make model-records` runs the long records of
 the real-number model at tt (start-up at every code, ripple at 5 mA, output and efficiency against
 load) into CSV files under build/model, see doc/design_notes.rst (Real-number model). `make review`
-runs the design-review benches, which are outside CI. The production trim is
+runs the design-review benches, which are outside CI. `make datasheet-runs`, `make
+datasheet-plots` and `make datasheet-rows` redraw the curves and the rows table of
+doc/datasheet.rst from named runs. The production trim is
 `tclsh trim/trim.tcl MEASURED_VOLTS`, which prints the code that brings the measured mid-code
 output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
 
@@ -227,4 +231,6 @@ output nearest 1.80 V and fails on a missing, garbled or out-of-range reading.
   pictures in doc/ (`make layout-png`).
 - OpenROAD-flow-scripts in $FLOW_HOME with Yosys, OpenROAD, OpenSTA and KLayout, for the logic.
 - Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the real-number model and the controller logic.
+- Python 3 for the rows of the datasheet, and matplotlib from PyPI, which `make datasheet-plots`
+  installs into build/plotenv, for its curves.
 - tclsh 8.6 with tcltest, GNU make.
