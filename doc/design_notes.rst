@@ -941,12 +941,30 @@ copy of regulate with ``rusage all``, each alone on a core, took 60.7 s with the
 routing against 34.5 s with the hand netlist. Both took 6800 to 7500 timepoints and about 48000
 iterations, but the matrix grew from 1959 to 3497 equations, because every kit transistor brings
 internal nodes of its own. The matrix load time went from 22.6 to 39.3 s and the factor time from
-6.3 to 10.7 s. The two-core CI, 5000 to 5400 s with the hand netlist, would grow by about 70 %
-over its 5400 s budget, and startup_time stands on an edge. The hand netlist therefore stays in
+6.3 to 10.7 s. The two-core CI, 4921 s with the hand netlist (commit 7be76f1), would grow by
+about 70 % and pass its 5400 s budget, and startup_time stands on an edge. The hand netlist therefore stays in
 the CI benches, and the swap stays in signoff/pending (ctrl-routed). Ways to make room are a
 smaller monitor (the four-bit counter and its flag are five dfrtn_1, 140 transistors), shorter
 whole-circuit windows once the presets hold every node that the latch needs, and a lighter
 simulation of the digital cells.
+
+``make review-ctrl-routed`` (commit 42abf43, extracted bridge and gmux, the presets of the hand
+latch) ran regulate and startup at the three corners with the 350-transistor routing:
+
+======================= ========= ========= =========
+Figure                  tt        ss_cold   ff_hot
+======================= ========= ========= =========
+regulate vout_v (V)     1.7937    1.7920    1.7954
+regulate drift_mv       3.03      4.92      0.55
+off duty (%)            63.5      58.9      72.3
+lsk_depth (%)           55.1      52.4      42.9
+startup settle_us       34.5      36.0      41.0
+startup vout_v (V)      1.7874    1.7864    1.7920
+======================= ========= ========= =========
+
+startup_time misses at ff_hot by 1 us, and the regulate windows still drift because their
+presets hold vea for the hand latch. The outputs sit 4 to 9 mV below those of the hand netlist
+in both benches. None of these is in CI.
 
 Design failures
 ---------------
