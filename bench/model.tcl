@@ -54,16 +54,6 @@ proc tag {value} {
     return [string map {. p} $value]
 }
 
-proc simulate {name} {
-    global rundir
-    set status [catch {exec ngspice -b [file join $rundir $name.sp] 2>@1} log]
-    spit [file join $rundir $name.log] $log
-    if {$status} {
-        error "ngspice failed on $name, see [file join $rundir $name.log]"
-    }
-    return $log
-}
-
 # BRIDGE
 # The bridge with both gate multiplexers and NMOS drivers on the link, vout held by a source.
 # A staircase of levels in conduction, then PWM at 1 MHz with four conduction shares at 1.8 V,

@@ -84,17 +84,6 @@ echo "integrator_v = $&integrator_end"
     return [file join $rundir $name.sp]
 }
 
-proc simulate {name} {
-    global rundir
-    set deck [file join $rundir $name.sp]
-    set status [catch {exec ngspice -b $deck 2>@1} log]
-    spit [file join $rundir $name.log] $log
-    if {$status} {
-        error "ngspice failed on $name, see [file join $rundir $name.log]"
-    }
-    return $log
-}
-
 # RUNS
 set cwd [pwd]
 cd $rundir
