@@ -1,10 +1,11 @@
 current_design lskrect_ctrl
 
 # CLOCK
-# The saw's reset pulse, about 35 ns high once a period. The period is 0.90 us at ff_hot, so 0.80 us
-# leaves margin. Every register takes the falling edge.
+# The saw's reset pulse, 34 to 56 ns high once a period. The shortest period is 0.86 us, at the
+# crossing of slow transistors and low passives, so 0.80 us leaves margin. Every register takes
+# the falling edge.
 set clock_period 800
-create_clock -name clk -period $clock_period -waveform {0 35} [get_ports clk]
+create_clock -name clk -period $clock_period -waveform {0 56} [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.3 [get_clocks clk]

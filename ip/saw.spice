@@ -9,7 +9,7 @@ xpref bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 * RAMP
 xpchg1 saw bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 2 uA charge current
 xpchg2 saw bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcramp saw vss sky130_fd_pr__cap_mim_m3_1 w=33.8 l=34.8 $ 2.4 pF, 1 us at 2 uA over 0.8 V
+xcramp saw vss sky130_fd_pr__cap_mim_m3_1 w=34.15 l=34.8 $ 2.4 pF, 0.955 MHz at tt with the pulse
 
 * TOP DETECTOR
 xnfol vdd saw follow vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ level shift down by one vgs
@@ -39,14 +39,18 @@ xpb2 pulse_n pulse bmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 * PULSE TIMER
 * The timer restarts only once pulse is well below mid-rail, so done holds the latch
 * until it has flipped. Restarting on the first movement of pulse gave runt resets.
+* The pulse is timed by transistors alone, a long NMOS on vdd into a gate capacitor. It
+* lengthens at the slow corner, and with it the ramp's reset settles lower, which holds the
+* clock inside its window where low passives meet slow transistors. A timer on the bias current
+* and a MIM capacitor followed the ramp's R times C.
 xnla pulse_low pulse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong pull-down, low threshold
 xpla pulse_low pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
 xnti timer_in pulse_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpti timer_in pulse_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpdl delay timer_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ recharges the timing node in about 1 ns
 xndl delay timer_in dtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xndls dtail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA sets pulse length
-xcdl delay vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ about 30 fF, 35 ns pulse
+xndls dtail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few uA, 41 ns pulse at tt
+xcdl vss delay vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 210 fF gate capacitor
 * A Schmitt inverter reads the timing node. A plain inverter lets the latch, the
 * timer and done settle at a midpoint for tens of ns.
 xpdn1 dsp delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x pmos, balanced thresholds
