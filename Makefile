@@ -6,7 +6,7 @@ JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
 .PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check flow ctrl-logic \
-	flow-check logic logic-gates review review-loopsign review-vgs-phase \
+	flow-check ctrl-gates gates-check logic logic-gates review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
 	review-startup-mismatch review-startup-constant review-ctrl-routed datasheet-runs datasheet-plots datasheet-rows clean
 
@@ -17,7 +17,7 @@ regulate: layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # CI
-test: short-tests flow-check signoff
+test: short-tests flow-check gates-check signoff
 
 # The preset point of the short tests simulates the extracted bridge and gmux.
 short-tests: layout
@@ -69,6 +69,13 @@ ctrl-logic: flow
 
 flow-check: flow
 	tclsh flow/netlist.tcl --check $(ROUTED) ip/ctrl_logic.spice
+
+# The same cells as XSPICE digital models for the whole-circuit benches, delays from the tt Liberty
+ctrl-gates: flow
+	tclsh flow/netlist.tcl --gates $(ROUTED) ip/ctrl_gates.spice
+
+gates-check: flow
+	tclsh flow/netlist.tcl --check --gates $(ROUTED) ip/ctrl_gates.spice
 
 logic:
 	tclsh bench/logic.tcl
