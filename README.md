@@ -34,10 +34,13 @@ are simulated from their extracted layouts in every row, and every other block f
 transistor schematic with junction areas. Pending rows are listed with their reasons in
 `signoff/pending`.
 
-The whole-circuit rows simulate the hand netlist of ctrl (ip/ctrl.spice). The routed logic of
-rtl/lskrect_ctrl.sv (ip/ctrl_logic.spice) is not in those benches yet, because it nearly doubles
-their CPU time, see signoff/pending (ctrl-routed) and doc/design_notes.rst (Controller logic and
-flow).
+The rows above were read with the hand netlist of ctrl. ip/ctrl.spice now holds the gate-level
+view of the routed logic of rtl/lskrect_ctrl.sv (a copy of ip/ctrl_xspice.spice): its cells are
+XSPICE digital models in ip/ctrl_gates.spice, event-driven inside the analog run, and the
+deadtime delay stays at transistor level. The transistor netlist of the same logic
+(ip/ctrl_logic.spice, wrapped by ip/ctrl_routed.spice) nearly doubles the CPU time of a
+whole-circuit run, see signoff/pending (ctrl-routed). The presets still hold vea for the hand
+netlist.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -149,8 +152,8 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current, a native-pair amplifier on a low-threshold mirror, regulating from vdd 1.0 V |
 | hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch and ovp |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
-| ctrl | ip/ctrl.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates around deadtime (hand netlist of sky130_fd_sc_hd cells, simulated in the transistor benches) |
-| lskrect_ctrl | rtl/lskrect_ctrl.sv, ip/ctrl_logic.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates, dropout monitor; sky130_fd_sc_hd cells generated from the routed netlist by flow/netlist.tcl |
+| ctrl | ip/ctrl.spice | lskrect_ctrl at gate level around the deadtime delay, simulated in the transistor benches (ip/ctrl_xspice.spice) |
+| lskrect_ctrl | rtl/lskrect_ctrl.sv, ip/ctrl_logic.spice, ip/ctrl_gates.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates, dropout monitor; sky130_fd_sc_hd cells generated from the routed netlist by flow/netlist.tcl, as transistors or as XSPICE digital models |
 | lskrect | ip/lskrect.spice | top level, instances only |
 
 ## Testbenches
@@ -211,7 +214,8 @@ many parallel runs as the machine's CPU quota (or its cores) allows. On two core
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
 from its routed netlist, and `make flow-check`, part of `make test`, fails when that file differs
-from what the flow gives. `make logic` runs the logic testbenches on the RTL and `make logic-gates`
+from what the flow gives. `make ctrl-gates` and `make gates-check` do the same for the gate-level
+view, ip/ctrl_gates.spice. `make logic` runs the logic testbenches on the RTL and `make logic-gates`
 on the routed netlist with the kit's cell models. `make model-records` runs the long records of
 the real-number model at tt (start-up at every code, ripple at 5 mA, output and efficiency against
 load) into CSV files under build/model, see doc/design_notes.rst (Real-number model). `make review`
