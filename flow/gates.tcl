@@ -318,9 +318,9 @@ proc gate_view {} {
     }
 
     # Outputs
-    # Each output pulls to vdd or vss through its cell's drive resistance, so at a low vdd it is
-    # low and weak. An unknown state reads low.
     append output "\n* OUTPUTS\n"
+    append output "* Each output pulls to vdd or vss through its cell's resistance, the slope of its delay against load,\n"
+    append output "* so it is low and weak at a low vdd. An unknown state reads low.\n"
     foreach port [concat $ports [list $probe_register]] {
         if {$port ne $probe_register && [dict get $directions $port] ne "output"} {
             continue
