@@ -15,7 +15,7 @@ proc spit {path text} {
 # NGSPICE
 # One thread a run, and the project's root on the source path for the decks' relative includes.
 proc write_spiceinit {rundir root} {
-    spit [file join $rundir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
+    spit [file join $rundir .spiceinit] "set num_threads=1\nset xtrtol=3\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
 }
 
 # One deck of the run folder, its log kept beside it

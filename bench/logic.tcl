@@ -44,7 +44,9 @@ if {$gates ne {}} {
     set models [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
     set sources [lsearch -all -inline -not -exact $sources [file join $root rtl lskrect_ctrl.sv]]
     lappend sources $gates [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]
-    lappend options -DFUNCTIONAL -DUNIT_DELAY=#1
+    # A flop's unit delay of 0.1 ns stays under the testbenches' half-step sampling offset. At 1 ns
+    # a dropout cleared by ready still read high at the next sample.
+    lappend options -DFUNCTIONAL -DUNIT_DELAY=#0.1
 }
 
 set testbenches [lsort [glob -nocomplain -directory [file join $root bench logic] *_tb.sv]]

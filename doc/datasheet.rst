@@ -159,11 +159,10 @@ stalls at 1.789 V at tt and 1.660 V at ss_cold (``make review-startup-constant``
 What was not run
 ----------------
 
-- The transistor benches simulate the hand-written netlist of ctrl. The routed logic of
-  rtl/lskrect_ctrl.sv, which holds the dropout monitor, has run on the transistors only at tt
-  (regulate, startup and startup_wrong), so the dropout output of the macro is held low in every
-  transistor figure above. The logic itself is checked on the real-number model and on its
-  routed gate netlist in Icarus.
+- The transistor benches simulate the routed logic of rtl/lskrect_ctrl.sv at gate level, with
+  XSPICE digital models and typical delays at every corner. Its cells at transistor level have run
+  only outside CI, with an earlier saw and presets (``make review-ctrl-routed``). The logic itself
+  is checked on the real-number model and on its routed gate netlist in Icarus.
 - The model is compared with the transistors at tt and 2 mA only. It leaves out the carrier
   inside a period, the amplifier's slew, mismatch and every block below 1.8 V.
 - Mismatch is run at tt only (8 samples), and the crossings of the ranges only on the block

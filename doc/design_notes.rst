@@ -301,7 +301,7 @@ slow_rc_low and fast_rc_high, against a window of 0.75 to 1.25 MHz, which is 1.6
 transistor terms of the period (the detector's trip level and delays) pull the two ends together,
 and they gave 1.66:1. A clock timed by R times C alone cannot hold the window there with margin.
 
-Two attempts are recorded:
+Three attempts are recorded:
 
 - A bias current 2 % lower only moved the miss to fast_rc_high.
 - A ramp capacitor of 34.2 by 35.35 um instead of 33.8 by 34.8 um (2.9 % more) centres the clock
@@ -312,11 +312,42 @@ Two attempts are recorded:
   8.2 mV of vout after three rounds of 100 us, where the present clock settles every point in one
   round. The clock moved against the carrier, and the output now wandered with their beat. It
   was not taken.
+- The third attempt times the reset pulse by transistors alone. The timer's 1 uA mirror of the
+  bias and its 30 fF MIM capacitor became a 0.42/10 um NMOS with its gate on vdd, discharging
+  an NMOS gate capacitor of 5 by 5 um. The pulse is 41.5 ns at tt, 49 ns at slow_rc_low and
+  34 ns at fast_rc_high (bench/blocks/saw.sp). The longer pulse at the slow corner also lets
+  the ramp's floor settle lower, so the ramp spans more there. With the ramp capacitor at 34.15
+  by 34.8 um, bias_saw_start read the clocks in the table below at the seven corners of
+  bench/review/crossings.toml and the main corners (schematic, commit 9805435). It was taken.
 
-A clock that holds the window at the crossings with margin needs a period term that does not
-follow R times C, such as a reset pulse timed by the transistors, and the beat with the carrier
-has to be settled first (ripple-beat in signoff/pending). The crossing stays listed there with
-its best figure.
+=============== ========= ========== ======================
+Corner          Before    Now        Pulse (ns, saw bench)
+=============== ========= ========== ======================
+tt              0.979     0.955      41.5
+ss_cold         0.858     0.859      45.0
+ff_hot          1.115     1.053      39.7
+slow_rc_low     1.278     1.169      49.4
+fast_rc_high    0.770     0.787      33.8
+slow_cold_low   0.807     0.793      56.1
+fast_hot_low    1.062     0.987      46.1
+=============== ========= ========== ======================
+
+The clock is in MHz. A first version of the third attempt, with the ramp capacitor at 33.05 um,
+ran at 0.981, 0.883 and 1.082 MHz at tt, ss_cold and ff_hot, and ``make presets`` failed at
+ss_cold, 2.4 V and 0.5 mA, where the 20 us halves differed by up to 7 mV of vout and 15 mV of
+vea in each of three rounds. Twice the carrier over that clock is 15.36, a third of a period off a whole number, so
+the pattern of carrier half-cycles in the conduction window repeats every three periods and
+slips through it at about 20 kHz, inside the loop's bandwidth. The old clock and the rejected
+capacitor fit the same rule: the failing point of the second attempt, 1.083 MHz at ff_hot, has
+12.52 half-cycles a period. The capacitor of 34.15 um keeps every main corner at least 64 kHz
+from such a beat with a period of up to four clocks (6.78 MHz over the clock is 7.10, 7.89 and
+6.44 at tt, ss_cold and ff_hot), and ``make presets`` then settled every point in one round.
+This is a rule of thumb and not a cure: the cure is a clock restarted at a coil zero crossing,
+which stays in signoff/pending (ripple-beat).
+
+The saw's rows at the crossings are kept in bench/review/crossings.toml (``make
+review-crossings``), outside CI, because a corner of the CI configuration runs every
+whole-circuit bench.
 
 Start-up runs
 ~~~~~~~~~~~~~
@@ -841,10 +872,10 @@ floorplan, placement, clock tree, routing and the final report in a work folder 
 sources (build/flow, or the bench's own folder under signoff), then KLayout DRC on the GDS and
 OpenSTA on the routed netlist with its extraction. ``flow/netlist.tcl`` writes the routed logic
 cells as the SPICE subcircuit lskrect_ctrl in ip/ctrl_logic.spice, and ip/ctrl_routed.spice
-holds that subcircuit beside the analog deadtime cell. The transistor benches of CI still
-simulate the hand netlist in ip/ctrl.spice, because the routed logic nearly doubles their CPU
-time (see the end of this section). ``make review-ctrl-routed`` runs regulate and startup at the
-three corners with the routed logic in its place.
+holds that subcircuit beside the analog deadtime cell. The transistor benches of CI simulate the
+same routed logic at gate level (see the end of this section), because its cells at transistor
+level nearly double their CPU time. ``make review-ctrl-routed`` runs regulate and startup at the
+three corners with the cells at transistor level.
 
 - The PWM latch is a dfbbn_1, a falling-edge flop with asynchronous set and reset. Its set is
   pwm AND ready, its reset is ready low, and its D input is tied low through a conb_1, so the
@@ -965,6 +996,55 @@ startup vout_v (V)      1.7874    1.7864    1.7920
 startup_time misses at ff_hot by 1 us, and the regulate windows still drift because their
 presets hold vea for the hand latch. The outputs sit 4 to 9 mV below those of the hand netlist
 in both benches. None of these is in CI.
+
+Gate-level view in the whole-circuit benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole-circuit benches now simulate the routed logic at gate level, and the hand netlist has
+left ip/ctrl.spice. ``flow/netlist.tcl --gates`` (``make ctrl-gates``) writes ip/ctrl_gates.spice
+from the same routed netlist as ip/ctrl_logic.spice. Each cell output is an XSPICE d_lut whose
+table comes from the cell's function in the tt Liberty, each flop a d_dff on the inverted clock
+with active-low set and reset, and each delay the slowest arc at 50 ps and 5 fF. An input reads
+high above half of vdd, through a B-source that divides it by vdd, and carries the summed pin
+capacitance of the cells it feeds. An output is pulled to vdd or vss by two B current sources
+through the resistance of its driving cell (2.6 kOhm for buf_2), so it is low and weak at low vdd
+and its current comes from vdd. ``make gates-check``, part of ``make test``, regenerates the file
+and compares. The deadtime delay stays at transistor level.
+
+An XSPICE device makes ngspice lower trtol to 1 for the whole circuit, which nearly doubled the
+timepoints. signoff/lskrect.toml and bench/common.tcl set ``xtrtol=3`` in .spiceinit, so the step
+control is the same as before. A 12 us copy of regulate at tt with ``rusage all`` (schematic
+blocks, extracted bridge and gmux, presets of the hand latch, commit ffa8362) gave:
+
+======================= ============= ================ ================ ================
+Figure                  Hand netlist  Routed, cells    Gate level       Gate, xtrtol=3
+======================= ============= ================ ================ ================
+CPU (s)                 29.7          50.5             35.0             26.3
+Circuit equations       1959          3497             1669             1669
+Timepoints              7455          6805             12984            7906
+======================= ============= ================ ================ ================
+
+With the same presets, the full regulate and startup at tt read alike for the transistor cells and
+the gate level: vout 1.7937 and 1.7950 V, drift 3.03 and 3.24 mV, ripple 21.4 and 22.1 mV,
+settle_us 34.5 and 33.5 us. Two figures differ. The non-overlap reads 0.2 to 0.6 ns longer at
+gate level (4.67 and 4.76 ns against 4.01 and 4.58 ns), because the delays are typical figures and
+the outputs are linear resistances. tank_peak_v reads 2.53 against 2.45 V, a single maximum that
+follows the sharper edges of p_off and n_force. The gate level holds no timing of its own at
+ss_cold or ff_hot, so the flow's slack at the slow and fast Liberty corners stands for that.
+
+The latch state cannot take an .ic. ready is low from 0 V and clears the latch, so the start-up
+benches need none, and the preset benches start with the latch clear through the stopped_ic
+parameter of lskrect_ctrl. startup_wrong now presets only the level shifters.
+
+``make logic-gates`` failed with the kit's cell models after the outputs were buffered. The
+flops' unit delay of 1 ns let dropout read high half a model step after ready had cleared it.
+The unit delay is now 0.1 ns, and the run reads 0 failures and 0 reset unknowns on the routing
+of ip/ctrl_logic.spice.
+
+The presets were generated again with the gate-level logic and the new saw (``make presets``).
+The transistor netlist of the routed logic stays a review run (``make review-ctrl-routed``), last
+run at commit 42abf43 with the presets of the hand latch and the old saw. It was not run with the
+present presets.
 
 Design failures
 ---------------

@@ -267,7 +267,8 @@ numbering continues that of the reviews of the plan.
        constant 5 mA at 2.4 V the output stalls at 1.02 V at ss_cold.
      - A native-pair amplifier drives the gate of a low-threshold PMOS mirror whose reference
        copy feeds the bias resistor. The currents hold 96 to 98 % of vref over the resistor at
-       1.0 V and 100 to 103 % from 1.4 V.
+       1.0 V and 100 to 103 % from 1.4 V. The saw's reset pulse is timed by transistors, so the
+       clock holds 0.79 to 1.17 MHz at the crossings.
      - bias_loop_ringing, bias_level, bias_startup, saw_frequency, bias_supply_low,
        bias_supply_min, bias_supply_max; ``make review-crossings``; ``make
        review-startup-constant``

@@ -2,8 +2,9 @@
 
 * TIME STEP
 * With any XSPICE device in the circuit ngspice lowers trtol to 1 for every device, which nearly
-* doubles the timepoints of a whole-circuit run. A deck keeps trtol=3 by "set xtrtol=3" ahead of
-* tran (an .option here is dropped with the rest of the cell file's options).
+* doubles the timepoints of a whole-circuit run. signoff/lskrect.toml and bench/common.tcl keep
+* trtol=3 by "set xtrtol=3" in .spiceinit, because an .option here is dropped with the rest of
+* the cell file's options.
 
 .subckt ctrl clk pwm ready ovp p_off n_force pgood dropout vdd vss
 

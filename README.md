@@ -34,13 +34,11 @@ are simulated from their extracted layouts in every row, and every other block f
 transistor schematic with junction areas. Pending rows are listed with their reasons in
 `signoff/pending`.
 
-The rows above were read with the hand netlist of ctrl. ip/ctrl.spice now holds the gate-level
-view of the routed logic of rtl/lskrect_ctrl.sv (a copy of ip/ctrl_xspice.spice): its cells are
-XSPICE digital models in ip/ctrl_gates.spice, event-driven inside the analog run, and the
-deadtime delay stays at transistor level. The transistor netlist of the same logic
-(ip/ctrl_logic.spice, wrapped by ip/ctrl_routed.spice) nearly doubles the CPU time of a
-whole-circuit run, see signoff/pending (ctrl-routed). The presets still hold vea for the hand
-netlist.
+ctrl in the whole-circuit rows is the gate-level view of the routed logic of rtl/lskrect_ctrl.sv.
+Its cells are XSPICE digital models in ip/ctrl_gates.spice, event-driven inside the analog run,
+with delays from the tt Liberty, and the deadtime delay stays at transistor level. The transistor
+netlist of the same logic (ip/ctrl_logic.spice, wrapped by ip/ctrl_routed.spice) costs 1.7 times
+the CPU of a whole-circuit run and is run outside CI by `make review-ctrl-routed`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -120,7 +118,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | vref | input | 0 to 0.90 V | Reference, 0.90 V once settled |
 | trim3 to trim0 | input | vdd logic | Output trim, about 8 mV a code, mid-code 8 (1000) |
 | pgood | output | vdd logic | ready |
-| dropout | output | vdd logic | High after 16 clock periods with no short, cleared by the next short (rtl/lskrect_ctrl.sv; held low in the hand netlist that the transistor benches simulate) |
+| dropout | output | vdd logic | High after 16 clock periods with no short, cleared by the next short (rtl/lskrect_ctrl.sv) |
 
 ## Key parameters
 
@@ -152,7 +150,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current, a native-pair amplifier on a low-threshold mirror, regulating from vdd 1.0 V |
 | hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch and ovp |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
-| ctrl | ip/ctrl.spice | lskrect_ctrl at gate level around the deadtime delay, simulated in the transistor benches (ip/ctrl_xspice.spice) |
+| ctrl | ip/ctrl.spice | lskrect_ctrl at gate level around the deadtime delay, as the transistor benches simulate it |
 | lskrect_ctrl | rtl/lskrect_ctrl.sv, ip/ctrl_logic.spice, ip/ctrl_gates.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates, dropout monitor; sky130_fd_sc_hd cells generated from the routed netlist by flow/netlist.tcl, as transistors or as XSPICE digital models |
 | lskrect | ip/lskrect.spice | top level, instances only |
 
