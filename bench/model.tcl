@@ -191,7 +191,7 @@ proc bridge_line {log name} {
 
 # SAWTOOTH AND PWM COMPARATOR
 # Fed from the bias block, the comparator set at the tt operating level of vea. Read over 3 to
-# 8 us: period, floor, top, clock pulse, comparator delay from the ramp crossing and supply.
+# 9 us: period, floor, top, clock pulse, comparator delay from the ramp crossing and supply.
 proc saw_deck {} {
     global rundir env
     set body [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST)] {model saw run
@@ -213,7 +213,7 @@ rib6 ib6 0 100k
 .ic v(saw)=0.45
 .control
 set num_threads=1
-tran 1n 8u 0 1n
+tran 1n 9u 0 1n
 meas tran t_first when v(clk)=0.9 rise=1 td=3u
 meas tran t_last when v(clk)=0.9 rise=5 td=3u
 meas tran t_fall when v(clk)=0.9 fall=1 td=$&t_first
