@@ -1042,9 +1042,43 @@ The unit delay is now 0.1 ns, and the run reads 0 failures and 0 reset unknowns 
 of ip/ctrl_logic.spice.
 
 The presets were generated again with the gate-level logic and the new saw (``make presets``).
-The transistor netlist of the routed logic stays a review run (``make review-ctrl-routed``), last
-run at commit 42abf43 with the presets of the hand latch and the old saw. It was not run with the
-present presets.
+The transistor netlist of the routed logic stays a review run. ``make review-ctrl-routed`` on
+commit 2d7066f (these presets, extracted bridge and gmux) read, against the gate level of the
+eight-core CI of commit 01184b2:
+
+========================= ============================ ============================
+Figure                    Cells (tt, ss_cold, ff_hot)  Gate (tt, ss_cold, ff_hot)
+========================= ============================ ============================
+regulate vout_v (V)       1.8012, 1.7988, 1.7994       1.8001, 1.8008, 1.7989
+regulate drift_mv         -2.57, 1.40, -0.55           -2.07, -0.13, -2.38
+lsk_depth (%)             54.5, 52.5, 51.1             54.7 at tt
+startup settle_us         36, 52.5, 36                 36, 36, 33
+startup ready_low_v       1.7699, 1.7569, 1.7862       1.7702, 1.7757, 1.7884
+========================= ============================ ============================
+
+startup_time misses at ss_cold with the cells at transistor level. In both views the output
+overshoots to 1.82 V after ready and then sags below 1.79 V on the loop's integral tail until
+about 66 us. With the cells the sag deepens by about 15 mV between 46 and 52 us and reaches
+1.7569 V, under the 20 mV band around the 70 us level of 1.7892 V, so the settling time jumps
+from 36 to 52.5 us. The gate level sags to 1.7757 V at that point.
+
+The sag is the integrator starting below its running level. The clamp string held it at 0.30 vdd
+(0.54 V), where 1 mA at 2.4 V needs about 0.57 V. Three clamp levels were run with startup at
+three corners (scratch copies of commit 2d7066f, extracted bridge and gmux):
+
+============================= ======================= ======================= ==================
+Integrator clamp              Cells, settle_us        Cells, ready_low_v      Gate, settle_us
+============================= ======================= ======================= ==================
+0.30 vdd (before)             36, 52.5, 36            1.7699, 1.7569, 1.7862  36, 36, 33
+0.32 vdd (6.3 and 11.84 um)   37.5, 34, 35            1.7808, 1.7868, 1.7921  36.5, 34, 32
+0.326 vdd                     37, 33, 38.5            1.7813, 1.7908, 1.7930  not run
+0.337 vdd                     36.5, 31, 41.5          1.7928, 1.7952, 1.7953  not run
+============================= ======================= ======================= ==================
+
+Each cell gives tt, ss_cold and ff_hot. A higher clamp shortens the sag at ss_cold and lengthens
+the overshoot at ff_hot. 0.32 vdd is taken, and the model's clamp follows it. The start-up
+reviews of heavier loads (``make review-startup-constant``, ``make review-large-signal``) were not
+run again with it.
 
 Design failures
 ---------------

@@ -42,41 +42,41 @@ the CPU of a whole-circuit run and is run outside CI by `make review-ctrl-routed
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 63.6 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 59.2 to 72.4 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.7994 to 1.8011 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.7961 to 1.8057 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.7994 to 1.8011 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7947 to 1.8030 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 27.8 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.99 mV/mA | ss_cold, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 13.2 % | ff_hot, 2.4 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.3 mV | ss_cold | met |
-| vgs_max, any 5 V device | at most 5.0 V | 2.90 V | ss_cold, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 33.5, 36.5 and 38.0 us | tt, ss_cold, ff_hot | met |
-| startup_level | 1.74 to 1.86 V | 1.792 to 1.797 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 119.6 uA | tt | met |
-| efficiency at 5 mA (stretch) | at least 55 % | 72.8 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 55.1 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.914 V | tt, 3.3 V | met |
-| ready_held_loadstep (own row) | at least 1.2 V | 1.544 V | ff_hot, 2.4 V | met |
-| nonoverlap_in (own row) | 2 to 10 ns | 2.91 to 5.69 ns | all corners | met |
-| nonoverlap_out (own row) | 2 to 10 ns | 3.60 to 5.50 ns | all corners | met |
-| regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -1.24 to 0.64 mV | all corners | met |
-| iq_drift (own row) | -3 to 3 mV | 0.06 mV | tt | met |
-| linestep_drift (own row) | -3 to 3 mV | -2.18 to 1.00 mV | all corners | met |
-| loadstep_drift (own row) | -3 to 3 mV | -1.71 to 1.81 mV | all corners | met |
-| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -1.71 to 0.58 mV | tt, 8 samples | met |
-| trim_drift_mismatch (own row) | -3 to 3 mV | -1.51 to 0.58 mV | tt, 8 samples | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 62.9 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 59.1 to 68.7 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.7989 to 1.8008 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.7963 to 1.8048 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.7989 to 1.8008 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7944 to 1.8033 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 29.0 mV | ss_cold, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.73 mV/mA | ss_cold, 2.4 V | met |
+| loop_stability, second extremum | at most 25 % | 3.5 % | ff_hot, 2.4 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 0.99 mV | tt | met |
+| vgs_max, any 5 V device | at most 5.0 V | 2.97 V | ss_cold, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA | at most 40 us | 33 to 36 us | all corners | met |
+| startup_level | 1.74 to 1.86 V | 1.787 to 1.794 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 123.2 uA | tt | met |
+| efficiency at 5 mA (stretch) | at least 55 % | 72.7 % | tt, 3.3 V | met |
+| lsk_depth (stretch) | at least 20 % | 54.7 % | tt | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.912 V | tt, 2.4 V | met |
+| ready_held_loadstep (own row) | at least 1.2 V | 1.553 V | ff_hot, 2.4 V | met |
+| nonoverlap_in (own row) | 2 to 10 ns | 3.40 to 6.33 ns | all corners | met |
+| nonoverlap_out (own row) | 2 to 10 ns | 4.06 to 5.88 ns | all corners | met |
+| regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -2.38 to -0.13 mV | all corners | met |
+| iq_drift (own row) | -3 to 3 mV | 1.71 mV | tt | met |
+| linestep_drift (own row) | -3 to 3 mV | -1.77 to 1.61 mV | all corners | met |
+| loadstep_drift (own row) | -3 to 3 mV | -1.04 to 1.50 mV | all corners | met |
+| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -2.55 to 1.48 mV | tt, 8 samples | met |
+| trim_drift_mismatch (own row) | -3 to 3 mV | -2.55 to 1.48 mV | tt, 8 samples | met |
 | ea_follower_ringing (own row) | at most 25 % | 6.5 % | ff_hot | met |
 | ea_preset_ringing (own row) | at most 25 % | 7.7 % | ff_hot | met |
 | bias_loop_ringing (own row) | at most 25 % | 3.0 % | ff_hot | met |
-| bias_level (own row) | 90 to 110 % | 101.8 to 102.0 % | all corners | met |
+| bias_level (own row) | 90 to 110 % | 101.9 % | all corners | met |
 | bias_startup (own row) | at most 20 us | 18.5 us | ss_cold | met |
 | bias_supply_low, share at vdd 1.0 V (own row) | at least 50 % | 96.4 % | ss_cold | met |
 | bias_supply_min, bias_supply_max, 1.4 to 1.95 V (own rows) | 90 to 110 % | 99.7 to 102.5 % | all corners | met |
-| saw_startup (own row) | at most 20 us | 9.8 us | ss_cold | met |
-| saw_frequency (own row) | 0.75 to 1.25 MHz | 0.858 to 1.115 MHz | all corners | met |
+| saw_startup (own row) | at most 20 us | 10.0 us | ss_cold | met |
+| saw_frequency (own row) | 0.75 to 1.25 MHz | 0.859 to 1.053 MHz | all corners | met |
 | ndrv_turn_off, fed from the bias block (own row) | at most 5 ns | 4.24 ns | ff_hot | met |
 | ndrv_current (own row) | at most 25 uA | 14.7 uA | ff_hot | met |
 | deadtime_rise (own row) | 2 to 10 ns | 3.18 to 6.07 ns | all corners | met |
@@ -84,7 +84,7 @@ the CPU of a whole-circuit run and is run outside CI by `make review-ctrl-routed
 | por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
 | por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
-| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA | at most 15 mV | 0.80 mV (model lower) | tt | met |
+| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA | at most 15 mV | 1.06 mV (model lower) | tt | met |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | RTL | met |
 | flow_violations, route and DRC | at most 0 | 0 | routed logic | met |
 | flow_setup_slack, 5 % derate | at least 0 ns | 2.352 ns | ss_n40C_1v60 | met |
@@ -128,7 +128,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | PWM clock | 1 MHz by design; 0.98, 0.86 and 1.11 MHz at tt, ss_cold and ff_hot (bias_saw_start, schematic, commit 39b7ef5) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
-| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea held at 0.54 V and the integrator at 0.58 V (0.32 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Start-up load | a constant sink on from the start: up to 5 mA at 3.3 V and 2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner, with dips of 117 to 140 mV and 71 to 76 mV after ready (`make review-startup-constant`, commit 2e24e59, extracted bridge and gmux, doc/design_notes.rst) |
 | Bias | six 2 uA outputs, 96 to 98 % of vref over the bias resistor at vdd 1.0 V and 100 to 103 % from 1.4 to 1.95 V (bias_supply, schematic, commit 39b7ef5) |
 | Power-on reset | rises at 1.41 to 1.59 V and falls at 1.13 to 1.27 V over the three corners (hold_por, schematic, commit 9c00d11) |
