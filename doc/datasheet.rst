@@ -161,9 +161,10 @@ What was not run
 
 - The transistor benches simulate the routed logic of rtl/lskrect_ctrl.sv at gate level, with
   XSPICE digital models and typical delays at every corner. Its cells at transistor level run
-  only outside CI (``make review-ctrl-routed``, regulate and startup at three corners), where
-  they read start-up within 3 us of the gate level. The logic itself is checked on the
-  real-number model and on its routed gate netlist in Icarus.
+  only outside CI (``make review-ctrl-routed``, regulate and startup at three corners). There
+  startup_time read 52.5 us at ss_cold, over its 40 us limit, where the gate level reads 36 us,
+  see the pending row startup-cells. The logic itself is checked on the real-number model and on
+  its routed gate netlist in Icarus.
 - The model is compared with the transistors at tt and 2 mA only. It leaves out the carrier
   inside a period, the amplifier's slew, mismatch and every block below 1.8 V.
 - Mismatch is run at tt only (8 samples), and the crossings of the ranges only on the block

@@ -1076,9 +1076,15 @@ Integrator clamp              Cells, settle_us        Cells, ready_low_v      Ga
 ============================= ======================= ======================= ==================
 
 Each cell gives tt, ss_cold and ff_hot. A higher clamp shortens the sag at ss_cold and lengthens
-the overshoot at ff_hot. 0.32 vdd is taken, and the model's clamp follows it. The start-up
-reviews of heavier loads (``make review-startup-constant``, ``make review-large-signal``) were not
-run again with it.
+the overshoot at ff_hot. 0.32 vdd was tried in CI (commit 0766291, clean clone, six cores, empty
+HOME). Every row but one was met, and linestep_drift read -3.025 and -3.288 mV at ss_cold and
+ff_hot against its 3 mV bar, where the same benches had read -1.77 and 1.61 mV with the 0.30 vdd
+clamp. The linestep presets hold ready high, so the clamp is off in that bench, and the only
+difference between the two netlists is the length of two resistors in the idle string. The
+linestep windows read the output's wander with the carrier beat, which any change to the
+circuit can move by a few mV (ripple-beat in signoff/pending). The clamp stays at 0.30 vdd, and
+the miss at ss_cold with the cells stays in signoff/pending (startup-cells) with these three
+attempts.
 
 Design failures
 ---------------

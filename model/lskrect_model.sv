@@ -20,7 +20,7 @@ module lskrect_model #(
     localparam real COUT       = 100e-9;  // output capacitor outside the macro
     localparam real VREF_MAX   = 0.90;    // bench reference, min(vout_peak / 2, 0.90 V)
     localparam real PRESET_TAP = 2.0 / 7; // ea preset divider, tap 2/7 of the way from vea to vdd
-    localparam real CZ_LOW     = 0.32;    // integrator side of Cz held at 0.32 vdd until ready
+    localparam real CZ_LOW     = 0.30;    // integrator side of Cz held at 0.30 vdd until ready
     localparam real CZ_HALF    = 0.50;    // plate side of Cz held at 0.50 vdd until ready
     localparam real SINK_KNEE  = 0.1;     // load gives way below 0.1 V, as in the start-up bench
     localparam real PI         = 3.14159265358979;

@@ -125,10 +125,10 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | Parameter | Value |
 |---|---|
 | Carrier | 6.78 MHz |
-| PWM clock | 1 MHz by design; 0.98, 0.86 and 1.11 MHz at tt, ss_cold and ff_hot (bias_saw_start, schematic, commit 39b7ef5) |
+| PWM clock | 1 MHz by design; 0.955, 0.859 and 1.053 MHz at tt, ss_cold and ff_hot, 0.787 to 1.169 MHz at the crossings (bias_saw_start, schematic, commit 9805435) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
-| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea held at 0.54 V and the integrator at 0.58 V (0.32 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Start-up load | a constant sink on from the start: up to 5 mA at 3.3 V and 2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner, with dips of 117 to 140 mV and 71 to 76 mV after ready (`make review-startup-constant`, commit 2e24e59, extracted bridge and gmux, doc/design_notes.rst) |
 | Bias | six 2 uA outputs, 96 to 98 % of vref over the bias resistor at vdd 1.0 V and 100 to 103 % from 1.4 to 1.95 V (bias_supply, schematic, commit 39b7ef5) |
 | Power-on reset | rises at 1.41 to 1.59 V and falls at 1.13 to 1.27 V over the three corners (hold_por, schematic, commit 9c00d11) |
@@ -146,7 +146,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp |
 | cmp | ip/cmp.spice | continuous-time two-stage comparator with a low-threshold PMOS pair (PWM) |
 | cmp_rdy | ip/cmp_rdy.spice | two-stage comparator with a large NMOS pair, sized for offset (ready and ovp) |
-| saw | ip/saw.spice | resistor-set ramp on a MIM, Schmitt-trigger reset, clock |
+| saw | ip/saw.spice | resistor-set ramp on a MIM, reset pulse timed by transistors, clock |
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current, a native-pair amplifier on a low-threshold mirror, regulating from vdd 1.0 V |
 | hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch and ovp |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
