@@ -2302,7 +2302,13 @@ LVS), two faults come with the model and the logic:
   clock runs near 5.7 MHz (saw_period_ns 175.1 in the model's block run). The model, which takes
   that period from the saw run, stays at 1.7990 V, while the transistor output rises to 1.8302 V,
   so error_mv reads 31.2 mV against 15 (``signoff sim`` of the model bench at tt on a patched
-  copy of commit 085089d).
+  copy of commit 085089d). With the transistor-timed reset pulse and the ramp capacitor at
+  34.15 um, the patch draws it 3.415 um wide. The clock runs at 5.5 MHz (saw_period_ns 182.7),
+  the transistor output now sits at 1.7862 V against the model's 1.7990 V, and error_mv reads
+  12.8 mV, inside the 15 mV bar (fault run of the CI of commit a4dd515). The row no longer
+  catches this slip, and the fault is listed in signoff/pending. Regulation hides a wrong
+  capacitor once the model has read the period it gives, and only the loss of control at a clock
+  near the carrier moves the mean output.
 - tests/faults/ctrl_nforce_or.patch writes ``n_force = short_out | late``, which makes n_force the
   same as p_off, so the NMOS close before the PMOS open. The logic testbench read 422 failures
   with it, 211 each for an n_force edge within the non-overlap delay of a p_off edge.

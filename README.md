@@ -25,20 +25,21 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 78574a1, on eight cores with an
-empty HOME (verdicts SIGNOFF PASS for lskrect and gmux, SIGNOFF OPEN for bridge). The same rows
-of the transistor benches read the same in the two-core CI of commit 7be76f1, except the rows of
-the mismatch samples of the trim bench, which now read 65 to 125 us. doc/datasheet.rst lists
-every row with its figure. The bridge and the gate multiplexers
-are simulated from their extracted layouts in every row, and every other block from its
-transistor schematic with junction areas. Pending rows are listed with their reasons in
+Every figure below comes from `.ci/run` on a clean clone of commit a4dd515, on six cores
+(`taskset -c 2-7`) with an empty HOME. Every row of lskrect was met there, and its only failure
+was the planted fault saw_cap_digit, which model_agreement no longer catches and which is now
+listed in `signoff/pending`, so the verdicts are SIGNOFF OPEN for lskrect and bridge and SIGNOFF
+PASS for gmux. doc/datasheet.rst lists every row with its figure. The bridge and the gate
+multiplexers are simulated from their extracted layouts in every row, and every other block
+from its transistor schematic with junction areas. Pending rows are listed with their reasons in
 `signoff/pending`.
 
 ctrl in the whole-circuit rows is the gate-level view of the routed logic of rtl/lskrect_ctrl.sv.
 Its cells are XSPICE digital models in ip/ctrl_gates.spice, event-driven inside the analog run,
 with delays from the tt Liberty, and the deadtime delay stays at transistor level. The transistor
 netlist of the same logic (ip/ctrl_logic.spice, wrapped by ip/ctrl_routed.spice) costs 1.7 times
-the CPU of a whole-circuit run and is run outside CI by `make review-ctrl-routed`.
+the CPU of a whole-circuit run and is run outside CI by `make review-ctrl-routed`. There the
+start-up at ss_cold misses its 40 us limit (52.5 us), see signoff/pending (startup-cells).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
