@@ -153,6 +153,18 @@ two cores. Its user time is 1.18 times the 8740 CPU-s of the two-core CI of comm
 two-core run would take about 5200 to 5800 s by estimate, at or over the 5400 s budget. That
 has to be timed before more runs are added.
 
+CI of commit a4dd515 (``.ci/run`` on a clean clone, held to two cores with ``taskset -c 0,1``,
+empty HOME, every other process kept off those cores) took 5083 s of wall time and 9018 CPU-s of
+user time: 4056 s for the rows of signoff/lskrect.toml, 336 s for the three planted faults, 132 s
+for the flow of ``make flow-check``, and the rest for the short tests, the layouts and the two
+block configurations. That is within the 5400 s of the budget with 317 s to spare. This state
+simulates ctrl at gate level with ``xtrtol=3``, so the routed logic costs nothing over the hand
+netlist, and has the transistor-timed saw. Every row was met. Its verdict was SIGNOFF FAIL for
+lskrect only because model_agreement no longer caught saw_cap_digit. The next commit, 68d8a19,
+lists that fault in signoff/pending and changes no bench. Its CI on six cores (clean clone, empty
+HOME, ``taskset -c 2-7``) took 2117 s, with SIGNOFF OPEN for lskrect and bridge and SIGNOFF PASS
+for gmux.
+
 Large-signal path of the loop
 -----------------------------
 

@@ -208,8 +208,8 @@ the short tests (the production trim script, one point of the generated drive an
 the generated presets), and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
 many parallel runs as the machine's CPU quota (or its cores) allows. On two cores (`taskset -c
-0,1`) it took 4921 s (CI of commit 7be76f1, with other jobs on the machine), and on eight cores
-2454 s (CI of commit 78574a1, which adds the model, logic and flow benches), see doc/design_notes.rst (Cost of CI). `make presets`
+0,1`) it took 5083 s (CI of commit a4dd515), and on six cores 2117 s (CI of commit 68d8a19), see
+doc/design_notes.rst (Cost of CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
 from its routed netlist, and `make flow-check`, part of `make test`, fails when that file differs
