@@ -1118,6 +1118,13 @@ Kit and simulator
   its own initial vea, and every printed figure is a ``let`` first.
 - The trim bench runs its own decks in the run folder, where the relative ``.include`` of the
   top level was not found. It writes a ``.spiceinit`` with the project root on the source path.
+- After the saw was slowed to 0.955 MHz at tt, the model bench's saw run stopped the CI of
+  commit 01184b2: it counts five clock edges after 3 us, and the fifth fell past its 8 us end, so
+  saw_period_ns was never printed. The run now lasts 9 us (commit 6053727).
+- In a tt run of loadstep after the gate-level logic went in, signoff judged load_regulation
+  "not measured", because 0.076 mV/mA is so far under the 5 mV/mA bar that it looked like a
+  missing unit prefix. The loadstep bench now names load_reg_mv_per_ma in as_printed (commit
+  2d7066f). The bar is unchanged.
 
 Simulator step and the non-overlap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
