@@ -8,7 +8,7 @@ JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 .PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check flow ctrl-logic \
 	flow-check ctrl-gates gates-check logic logic-gates review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
-	review-startup-mismatch review-startup-constant review-ctrl-routed datasheet-runs datasheet-plots datasheet-rows clean
+	review-startup-mismatch review-startup-constant review-ctrl-routed review-iq-blocks datasheet-runs datasheet-plots datasheet-rows clean
 
 all: regulate
 
@@ -89,7 +89,8 @@ logic-gates: flow
 CORNERS := tt ss_cold ff_hot
 
 review: review-loopsign review-vgs-phase review-startup-codes review-startup-wrong review-cmp-offset review-crossings \
-	review-large-signal review-ripple-beat review-startup-mismatch review-startup-constant review-ctrl-routed
+	review-large-signal review-ripple-beat review-startup-mismatch review-startup-constant review-ctrl-routed \
+	review-iq-blocks
 
 # Every review run simulates the extracted bridge and gmux, so each needs the layouts.
 review-loopsign: layout
@@ -121,14 +122,18 @@ review-startup-constant: layout
 		$(SIGNOFF) sim $(CONFIG) startup_constant --corner $$corner --at amp=2.4,3.3 --at sink_ma=$(CONSTANT_LOADS) \
 		--out build/review/startup_constant_$$corner || status=1; done; exit $$status
 
-# A copy of the sources in build/ctrl_routed with ip/ctrl_routed.spice as ctrl, so that regulate and
-# startup simulate the routed logic.
+# A copy of the sources in build/ctrl_routed with ip/ctrl_cells.spice renamed to ctrl, and left out
+# of the cells so that its logic is defined once, so that regulate simulates the routed cells at
+# transistor level. startup does so in CI.
 review-ctrl-routed: layout
 	rm -rf build/ctrl_routed && mkdir -p build/ctrl_routed
 	rsync -a --exclude build --exclude .git ./ build/ctrl_routed/
-	cp ip/ctrl_routed.spice build/ctrl_routed/ip/ctrl.spice
+	sed -e 's/^\.subckt ctrl_cells /.subckt ctrl /' -e 's/^\.ends ctrl_cells$$/.ends ctrl/' ip/ctrl_cells.spice \
+		> build/ctrl_routed/ip/ctrl.spice
+	grep -q '^\.subckt ctrl ' build/ctrl_routed/ip/ctrl.spice
+	sed -i 's/, "ctrl_cells"//g' build/ctrl_routed/signoff/lskrect.toml
 	mkdir -p build/ctrl_routed/build && cp -r build/layout build/ctrl_routed/build/
-	cd build/ctrl_routed && $(SIGNOFF) sim $(CONFIG) regulate startup --corner tt,ss_cold,ff_hot --out ../review/ctrl_routed
+	cd build/ctrl_routed && $(SIGNOFF) sim $(CONFIG) regulate --corner tt,ss_cold,ff_hot --out ../review/ctrl_routed
 
 # Ripple at 5 mA with the PWM clock pulled to the seventh subharmonic of the carrier
 review-ripple-beat: layout
@@ -137,6 +142,10 @@ review-ripple-beat: layout
 # Start-up at 3.3 V, 2 mA and code 3 on mismatch samples
 review-startup-mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) startup_mismatch --corner tt --samples 8
+
+# Quiescent current of every block in the operating point of iq, at tt
+review-iq-blocks: layout
+	$(SIGNOFF) sim $(CONFIG) iq_blocks --corner tt --out build/review/iq_blocks
 
 # The shortest bench of each block at each crossing of the ranges
 CROSSINGS := slow_cold_low fast_hot_low fast_rc_high slow_rc_low

@@ -1,5 +1,9 @@
-iq: preset, amplitude 2.85 V, no load, 45 us, whole PWM periods from 15 us
+iq: preset, amplitude 2.85 V, no load, 35 us, whole PWM periods from 15 us
 .param code=8
+
+* CTRL VIEW
+* Gate level (ip/ctrl.spice). Its outputs draw the current of their loads from vdd. The leakage of
+* the 32 cells is not modelled and is not in this figure.
 
 * SOURCES
 .include bench/drive.inc
@@ -16,7 +20,7 @@ vamp lk_amp 0 {vdrv}
 .control
 set num_threads=1
 save v(vout) v(xdut.clk) i(vjoin)
-tran 5n 45u 0 5n
+tran 5n 35u 0 5n
 
 * WHOLE PWM PERIODS
 * From the first clock after 15 us to the last clock of the run.

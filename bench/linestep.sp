@@ -1,10 +1,13 @@
-linestep: preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us
+linestep: preset, 2 mA, amplitude 2.4 V to 30 us, 2.85 V to 95 us, 3.3 V to 160 us
 .param code=8
+
+* CTRL VIEW
+* Gate level (ip/ctrl.spice). The rows read regulated levels, which the loop sets.
 
 * SOURCES
 .include bench/drive.inc
 .include bench/link.inc
-vamp lk_amp 0 pwl(0 {drive_2p40} 40u {drive_2p40} 41u {drive_2p85} 105u {drive_2p85} 106u {drive_3p30})
+vamp lk_amp 0 pwl(0 {drive_2p40} 30u {drive_2p40} 31u {drive_2p85} 95u {drive_2p85} 96u {drive_3p30})
 .include bench/vref.inc
 .include bench/dut.inc
 .include bench/trim_pins.inc
@@ -19,21 +22,21 @@ iload vout 0 dc 2m
 .control
 set num_threads=1
 save v(vout)
-tran 5n 170u 0 5n
-meas tran v24 avg v(vout) from=25u to=40u
-meas tran v285 avg v(vout) from=90u to=105u
-meas tran v33 avg v(vout) from=155u to=170u
-meas tran v285_early avg v(vout) from=65u to=80u
-meas tran v33_early avg v(vout) from=130u to=145u
+tran 5n 160u 0 5n
+meas tran v24 avg v(vout) from=15u to=30u
+meas tran v285 avg v(vout) from=80u to=95u
+meas tran v33 avg v(vout) from=145u to=160u
+meas tran v285_early avg v(vout) from=55u to=70u
+meas tran v33_early avg v(vout) from=120u to=135u
 
 * DRIFT
 * Mean of the last third of each level window less that of its first third, the largest kept.
-meas tran v24_first avg v(vout) from=25u to=30u
-meas tran v24_last avg v(vout) from=35u to=40u
-meas tran v285_first avg v(vout) from=90u to=95u
-meas tran v285_last avg v(vout) from=100u to=105u
-meas tran v33_first avg v(vout) from=155u to=160u
-meas tran v33_last avg v(vout) from=165u to=170u
+meas tran v24_first avg v(vout) from=15u to=20u
+meas tran v24_last avg v(vout) from=25u to=30u
+meas tran v285_first avg v(vout) from=80u to=85u
+meas tran v285_last avg v(vout) from=90u to=95u
+meas tran v33_first avg v(vout) from=145u to=150u
+meas tran v33_last avg v(vout) from=155u to=160u
 let drift = v24_last - v24_first
 if abs(v285_last - v285_first) gt abs(drift)
   let drift = v285_last - v285_first

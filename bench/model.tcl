@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Model bench: block runs give the figures of model/lskrect_model.sv at this corner, the model
-# runs with rtl/lskrect_ctrl.sv in Icarus, and the transistor IP runs the regulate deck once.
+# runs with rtl/lskrect_ctrl.sv in Icarus, and the transistor IP runs the regulate deck at 2 and
+# 5 mA. Those decks simulate ctrl at gate level (ip/ctrl.spice), because the compared figures are
+# set by the loop and the power stage, not by the logic's timing.
 # Usage: model.tcl ?--table?  (--table runs the bridge at 2.4, 2.85 and 3.3 V and only writes
 # the figures, for the model records of the Makefile)
 
@@ -24,7 +26,7 @@ foreach source {model/lskrect_model.sv model/lskrect_model_tb.sv rtl/lskrect_ctr
 
 # SETTINGS
 set code 8
-set load_ma 2
+set loads_ma {2 5}
 set carrier_hz 6.78e6
 set levels {0.3 0.9 1.4 1.6 1.7 1.8 1.9 2.0 2.2}
 set pwm_shares {0.2 0.35 0.5 0.7}
@@ -35,7 +37,9 @@ if {$table_only} {
     set amps [list $env(SIGNOFF_AMP)]
 }
 
-# Model run: from 0 V, 300 us, read over 150 to 300 us, far past its start-up.
+# Model run: from 0 V, 300 us, read over 150 to 300 us, far past its start-up. Its ripple is read
+# over the last part of that as long as the transistor window, because over 150 us the model's
+# output wanders by about 1 mV more at 5 mA.
 set model_stop_us 300
 set model_from_us 150
 
@@ -435,24 +439,64 @@ echo "hold_ovp_off_vref = $&ovp_off_vref"
     spit [file join $rundir hold.sp] $body
 }
 
-# TRANSISTOR RUN
-# bench/regulate.sp as it stands, under this corner's header and netlist.
-proc transistor_deck {} {
+# TRANSISTOR RUNS
+# bench/regulate.sp under this corner's header and netlist, its preset point and load set to
+# each load. Both start from generated presets (bench/settle.tcl).
+proc transistor_deck {load_ma} {
     global rundir env root
-    set deck [split [slurp [file join $root bench regulate.sp]] \n]
-    set body "model transistor run: [lindex $deck 0]\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    set text [slurp [file join $root bench regulate.sp]]
+    foreach {pattern line} [list {^\.param preset_ma=2$} ".param preset_ma=$load_ma" \
+            {^iload vout 0 dc 2m$} "iload vout 0 dc ${load_ma}m"] {
+        if {[regsub -all -line $pattern $text $line text] != 1} {
+            error "bench/regulate.sp has no single line matching $pattern"
+        }
+    }
+    set deck [split $text \n]
+    set body "model transistor run at $load_ma mA, bench/regulate.sp with its load and preset point set\n"
+    append body ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
     append body [join [lrange $deck 1 end] \n]
-    spit [file join $rundir transistor.sp] $body
+    spit [file join $rundir transistor_${load_ma}ma.sp] $body
+}
+
+# Length of the window over which the deck reads the ripple (us)
+proc transistor_window {} {
+    global root
+    set text [slurp [file join $root bench regulate.sp]]
+    set pattern {^meas tran vout_max max v\(vout\) from=([0-9.]+)u to=([0-9.]+)u$}
+    if {![regexp -line $pattern $text -> from to]} {
+        error "bench/regulate.sp reads no vout_max over a window in us"
+    }
+    return [expr {$to - $from}]
+}
+
+# Started in the background, its output into its own log
+proc transistor_start {load_ma} {
+    global rundir
+    transistor_deck $load_ma
+    set name transistor_${load_ma}ma
+    return [open [list |sh -c {ngspice -b "$1" > "$2" 2>&1} sh [file join $rundir $name.sp] \
+        [file join $rundir $name.log]] r]
+}
+
+proc transistor_finish {load_ma pipe} {
+    global rundir
+    set log [file join $rundir transistor_${load_ma}ma.log]
+    read $pipe
+    if {[catch {close $pipe}]} {
+        error "ngspice failed on the transistor run at $load_ma mA, see $log"
+    }
+    return [slurp $log]
 }
 
 # RUNS
 cd $rundir
 write_spiceinit $rundir $root
 if {[catch {
-    # The transistor run takes the second core while the block runs share the first.
+    # The transistor runs take two cores while the block runs share a third.
     if {!$table_only} {
-        transistor_deck
-        set transistor_pipe [open "|ngspice -b [file join $rundir transistor.sp] 2>@1" r]
+        foreach load $loads_ma {
+            dict set transistor_pipes $load [transistor_start $load]
+        }
     }
 
     set figures {}
@@ -484,10 +528,8 @@ if {[catch {
     }
 
     if {!$table_only} {
-        set transistor_log [read $transistor_pipe]
-        spit [file join $rundir transistor.log] $transistor_log
-        if {[catch {close $transistor_pipe} message]} {
-            error "ngspice failed on the transistor run, see [file join $rundir transistor.log]"
+        dict for {load pipe} $transistor_pipes {
+            dict set transistor_logs $load [transistor_finish $load $pipe]
         }
     }
 } message]} {
@@ -600,30 +642,53 @@ foreach pair $derived {
 }
 spit [file join $rundir model_figures.txt] $text
 
-# MODEL RUN
-proc model_run {rundir root amp load_ma code stop_us from_us} {
-    set binary [file join $rundir model.vvp]
+# MODEL RUNS
+# One Icarus run a load, side by side.
+proc model_start {amp load_ma} {
+    global rundir root code model_stop_us model_from_us
+    set name model_${load_ma}ma
+    set binary [file join $rundir $name.vvp]
     exec iverilog -g2012 -o $binary -s lskrect_model_tb \
         -P lskrect_model_tb.AMP=$amp -P lskrect_model_tb.LOAD_A=[expr {$load_ma * 1e-3}] \
         -P lskrect_model_tb.CODE=$code \
         [file join $root model lskrect_model.sv] [file join $root model lskrect_model_tb.sv] \
         [file join $root rtl lskrect_ctrl.sv] 2>@1
-    set log [exec vvp -n $binary +figures=[file join $rundir model_figures.txt] \
-        +stop_us=$stop_us +from_us=$from_us 2>@1]
-    spit [file join $rundir model.log] $log
+    return [open [list |vvp -n $binary +figures=[file join $rundir model_figures.txt] \
+        +stop_us=$model_stop_us +from_us=$model_from_us +ripple_us=[transistor_window] 2>@1] r]
+}
+
+proc model_finish {load_ma pipe} {
+    global rundir
+    set log [read $pipe]
+    set path [file join $rundir model_${load_ma}ma.log]
+    spit $path $log
+    if {[catch {close $pipe}]} {
+        error "the model run at $load_ma mA failed, see $path"
+    }
     return $log
 }
 
+# The model_table bench runs the model at 2 mA alone.
+set model_loads $loads_ma
+if {$table_only} {
+    set model_loads 2
+}
 if {[catch {
     set amp [lindex $amps [expr {$table_only ? 1 : 0}]]
-    set log [model_run $rundir $root $amp $load_ma $code $model_stop_us $model_from_us]
-    set model_vout [figure $log vout_v]
-    set model_ripple [figure $log ripple_mv]
-    set model_duty [figure $log duty_pct]
-    if {!$table_only} {
-        set transistor_vout [figure $transistor_log vout_v]
-        set transistor_duty [figure $transistor_log off_duty_pct]
-        set transistor_ripple [figure $transistor_log ripple_mv]
+    foreach load $model_loads {
+        dict set model_pipes $load [model_start $amp $load]
+    }
+    foreach load $model_loads {
+        set log [model_finish $load [dict get $model_pipes $load]]
+        foreach name {vout_v off_duty_pct ripple_mv} {
+            dict set model $load $name [figure $log $name]
+        }
+        if {!$table_only} {
+            set log [dict get $transistor_logs $load]
+            foreach name {vout_v off_duty_pct ripple_mv} {
+                dict set transistor $load $name [figure $log $name]
+            }
+        }
     }
 } message]} {
     puts stderr "model bench: $message"
@@ -645,15 +710,42 @@ foreach pair $derived {
         puts "[lindex $pair 0] = [lindex $pair 1]"
     }
 }
-puts "model_vout_v = $model_vout"
-puts "model_ripple_mv = $model_ripple"
-puts "model_duty_pct = $model_duty"
+puts "model_vout_v = [dict get $model 2 vout_v]"
 if {!$table_only} {
-    puts "transistor_vout_v = $transistor_vout"
-    puts "transistor_duty_pct = $transistor_duty"
-    puts "transistor_ripple_mv = $transistor_ripple"
+    puts "transistor_vout_v = [dict get $transistor 2 vout_v]"
     # The row bounds the size of the difference; its sign is printed beside it.
-    set difference [expr {1000 * ($model_vout - $transistor_vout)}]
+    set difference [expr {1000 * ([dict get $model 2 vout_v] - [dict get $transistor 2 vout_v])}]
     puts "error_mv = [format %.3f [expr {abs($difference)}]]"
     puts "signed_error_mv = [format %.3f $difference]"
+}
+
+# DUTY AND RIPPLE
+# Off-duty is the share of the window in which the PWM latch holds the short, ripple the output's
+# peak to peak over the window. Errors are model less transistors, the ripple's as a share of
+# the transistors' figure.
+foreach load $model_loads {
+    set suffix ${load}ma
+    puts "model_duty_pct_$suffix = [dict get $model $load off_duty_pct]"
+    puts "model_ripple_mv_$suffix = [dict get $model $load ripple_mv]"
+    if {$table_only} {
+        continue
+    }
+    if {$load != 2} {
+        puts "model_vout_v_$suffix = [dict get $model $load vout_v]"
+        puts "transistor_vout_v_$suffix = [dict get $transistor $load vout_v]"
+    }
+    set duty_model [dict get $model $load off_duty_pct]
+    set duty_transistor [dict get $transistor $load off_duty_pct]
+    set ripple_model [dict get $model $load ripple_mv]
+    set ripple_transistor [dict get $transistor $load ripple_mv]
+    puts "transistor_duty_pct_$suffix = $duty_transistor"
+    puts "transistor_ripple_mv_$suffix = $ripple_transistor"
+    if {$ripple_transistor <= 0} {
+        puts stderr "model bench: no ripple on the transistor output at $load mA"
+        exit 1
+    }
+    puts "duty_error_pp_$suffix = [format %.3f [expr {abs($duty_model - $duty_transistor)}]]"
+    puts "signed_duty_error_pp_$suffix = [format %.3f [expr {$duty_model - $duty_transistor}]]"
+    puts "ripple_error_pct_$suffix = [format %.2f [expr {100 * abs($ripple_model - $ripple_transistor) / $ripple_transistor}]]"
+    puts "signed_ripple_error_pct_$suffix = [format %.2f [expr {100 * ($ripple_model - $ripple_transistor) / $ripple_transistor}]]"
 }

@@ -1,6 +1,11 @@
 regulate: preset at the corner's amplitude, 2 mA, 45 us, window 15 to 45 us
 .param code=8
 
+* CTRL VIEW
+* Gate level (ip/ctrl.spice). The output, duty and LSK depth are set by the loop, not by the logic's
+* timing. The non-overlap rows are set by the transistor-level deadtime delay, to which the gate
+* delays add 0.2 to 0.6 ns more than the cells do at tt (doc/design_notes.rst).
+
 * SOURCES
 .include bench/drive.inc
 .include bench/link.inc

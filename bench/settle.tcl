@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # Settles the regulating circuit at each point that a preset bench starts from, at one corner.
+# ctrl is the gate level (ip/ctrl.spice), the view of every preset bench.
 # Usage: settle.tcl ?--check?  (--check runs the tt point of regulate once from its preset)
 
 set root [pwd]
@@ -12,9 +13,9 @@ set check [expr {[lindex $argv 0] eq "--check"}]
 # POINTS
 # Amplitude (V) and load (mA) of every preset start: regulate and trim at the corner's own
 # amplitude and 2 mA, iq at 2.85 V and no load (tt), loadstep at both amplitude ends and 0.5 mA,
-# linestep at 2.4 V and 2 mA.
+# linestep at 2.4 V and 2 mA, the model bench's second transistor run at 2.85 V and 5 mA (tt).
 array set points {
-    tt      {{2.85 2} {2.85 0} {2.40 0.5} {3.30 0.5} {2.40 2}}
+    tt      {{2.85 2} {2.85 0} {2.40 0.5} {3.30 0.5} {2.40 2} {2.85 5}}
     ss_cold {{2.40 2} {2.40 0.5} {3.30 0.5}}
     ff_hot  {{3.30 2} {2.40 0.5} {3.30 0.5} {2.40 2}}
 }
@@ -55,7 +56,7 @@ proc start_of {corner amp load} {
             }
         }
     }
-    set vea [expr {$load < 0.25 ? 0.46 : $load < 1 ? 0.48 : 0.65}]
+    set vea [expr {$load < 0.25 ? 0.46 : $load < 1 ? 0.48 : $load < 4 ? 0.65 : 0.88}]
     return [list 1.80 $vea 0.60 $vea]
 }
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Trim bench: a mid-code run at tt picks the code with trim/trim.tcl. This corner or sample then
 # runs at mid-code (untrimmed_v) and with that code (vout_v). At tt, and for a mismatch sample,
-# which is a tt run, the first run is both.
+# which is a tt run, the first run is both. ctrl is the gate level (ip/ctrl.spice), because the
+# rows read regulated levels, which the loop sets and the logic's timing does not.
 
 set root [pwd]
 source [file join $root bench common.tcl]
@@ -28,7 +29,7 @@ proc typical_header {text} {
 # DECK
 # A mid-code run starts from the settled preset of its corner (bench/presets.inc). A trimmed run
 # starts from its own mid-code run, with the output moved by 8 mV a code and vea, the first stage
-# and the integrator where that run ended. Each averages vout over its window (15 to 45 us, or 65
+# and the integrator where that run ended. Each averages vout over its window (15 to 35 us, or 65
 # to 125 us for a mismatch sample) and prints the drift across it.
 proc write_deck {name header code t_from t_stop {start {}}} {
     global root rundir env
@@ -93,7 +94,7 @@ if {[catch {
     # A mismatch sample starts from the preset of tt, and its own offsets kick the output about
     # 20 mV away from it. Its runs read 65 to 125 us, once that kick has died away, over a window
     # long enough to average the wander of the output with the carrier beat.
-    set run_window {15u 45u}
+    set run_window {15u 35u}
     if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
         set run_window {65u 125u}
     }
@@ -104,7 +105,7 @@ if {[catch {
         set untrimmed_typical $untrimmed
     } else {
         spit [file join $rundir header_tt.spice] [typical_header $header]
-        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 45u
+        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u
         set untrimmed_typical [figure [simulate mid_tt] vout_v]
         write_deck mid $env(SIGNOFF_HEADER) 8 {*}$run_window
         set mid_log [simulate mid]

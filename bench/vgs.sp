@@ -1,6 +1,10 @@
 vgs: from 0 V, amplitude 3.3 V, 0.5 mA, 40 us
 .param code=8
 
+* CTRL VIEW
+* Gate level (ip/ctrl.spice). The largest gate-source voltage is set by the link and the passive
+* start-up of the bridge, before ready releases the logic.
+
 * SOURCES
 .include bench/drive.inc
 .include bench/link.inc

@@ -156,17 +156,88 @@ From 0 V into a constant sink that is on from the start and ignores pgood, 5 mA 
 stalls at 1.789 V at tt and 1.660 V at ss_cold (``make review-startup-constant``, commit
 2e24e59, extracted bridge and gmux). A load that pgood switches on is the intended use.
 
+Quiescent current by block
+--------------------------
+
+With no load at 2.85 V and tt the vdd pin draws 126.0 uA over the window of the iq bench. The
+figures below come from the iq_blocks review bench (``make review-iq-blocks``, commit dcbb2ac,
+whose iq window was 15 to 45 us, extracted bridge and gmux, other blocks schematic). It runs
+bench/iq.sp on a copy of lskrect in which every block draws vdd through a 0 V source of its own,
+and the blocks add up to the pin of the same run within 0.001 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Block
+     - Current (uA)
+     - Share (%)
+   * - ndrv1
+     - 33.82
+     - 26.8
+   * - ndrv2
+     - 33.43
+     - 26.5
+   * - bias
+     - 15.46
+     - 12.3
+   * - ea
+     - 12.03
+     - 9.5
+   * - cmp_rdy
+     - 9.04
+     - 7.2
+   * - cmp_pwm
+     - 8.95
+     - 7.1
+   * - divider
+     - 6.30
+     - 5.0
+   * - saw
+     - 5.15
+     - 4.1
+   * - hold
+     - 1.40
+     - 1.1
+   * - ctrl
+     - 0.29
+     - 0.2
+   * - gmux1, gmux2
+     - 0.07 each
+     - under 0.1
+   * - Total
+     - 126.00
+     - 100
+
+The bias figure holds the block's own 3.1 uA and its six outputs of 2.06 uA, which feed the
+reference branches of ea, cmp_pwm, cmp_rdy, saw and both ndrv and are left out of their figures.
+The divider's 6.3 uA is all that it draws from the output. The bridge has no vdd port, and the
+gate multiplexers draw another 3.3 uA from vout itself, which the quiescent row does not count.
+Each ndrv draws 31 uA while the coil is shorted, because its comparator loads run whenever its
+terminal is low, and 73 to 87 uA while the bridge conducts.
+
+The quiescent row read 123.2 uA on the unchanged deck of the same commit. With no load the latch
+skips periods, and the 0 V sources move the time steps enough to change which ones: the copy
+conducts 29 times in its window and the unchanged deck 23 times, at about 0.46 uA each. The
+no-load figure therefore carries a few percent from the skip pattern alone.
+
+The current was 88.8 uA at commit b491c2f. The regulating bias raised every bias output from
+1.45 to 2.06 uA at tt, and the blocks that it feeds rose by the same 42 % (ndrv +19.5 uA, ea
++3.5, bias +3.1, cmp_pwm +2.7, cmp_rdy +2.6, saw +1.3), while the new power-on detector of hold
+saved 2.9 uA, giving 119.6 uA at commit 57d94be. The last 3.6 uA came with the gate-level ctrl
+and the new saw, after which the latch conducts in 23 of the window's periods instead of 14.
+
 What was not run
 ----------------
 
-- The transistor benches simulate the routed logic of rtl/lskrect_ctrl.sv at gate level, with
-  XSPICE digital models and typical delays at every corner. Its cells at transistor level run
-  only outside CI (``make review-ctrl-routed``, regulate and startup at three corners). There
-  startup_time read 52.5 us at ss_cold, over its 40 us limit, where the gate level reads 36 us,
-  see the pending row startup-cells. The logic itself is checked on the real-number model and on
-  its routed gate netlist in Icarus.
-- The model is compared with the transistors at tt and 2 mA only. It leaves out the carrier
-  inside a period, the amplifier's slew, mismatch and every block below 1.8 V.
+- The startup bench simulates the routed kit cells of rtl/lskrect_ctrl.sv at transistor level.
+  Every other transistor bench simulates them at gate level, with XSPICE digital models and
+  typical delays at every corner, and says in its first lines why its rows do not depend on
+  them. regulate with the cells runs only outside CI (``make review-ctrl-routed``). The logic
+  itself is checked on the real-number model and on its routed gate netlist in Icarus.
+- The model is compared with the transistors at tt, at 2 and 5 mA, on the mean output, the
+  off-duty and the ripple. It leaves out the carrier inside a period, the amplifier's slew,
+  mismatch and every block below 1.8 V.
 - Mismatch is run at tt only (8 samples), and the crossings of the ranges only on the block
   benches.
 - Noise is not simulated.

@@ -165,6 +165,24 @@ lists that fault in signoff/pending and changes no bench. Its CI on six cores (c
 HOME, ``taskset -c 2-7``) took 2117 s, with SIGNOFF OPEN for lskrect and bridge and SIGNOFF PASS
 for gmux.
 
+CI of commit f6ca7fe was not timed to its end on two cores. ``.ci/run`` on a clean clone, held to
+two cores with ``taskset -c 0,1`` and an empty HOME, was stopped after 89 minutes (09:24 to 10:53
+on the machine's clock), inside the rows of signoff/lskrect.toml. The short tests, the flow of
+``make flow-check`` and the two block configurations took 19 minutes. By the stop regulate at
+three corners, trim at three corners with its eight samples, and four of the six loadstep runs had
+ended. Each 125 us mismatch sample of trim took 8 minutes with two runs at once, about 3.8 CPU-s
+per us of simulated time, and a loadstep run of 173 us took 18 minutes, where the two-core CI of
+a4dd515 ran its benches at about 2.4 CPU-s per us (9018 CPU-s in all). The trim samples are the
+same decks as in a4dd515, so most of that factor of 1.6 is the machine, which ran slower on this
+day. Counted in simulated time, this state adds the startup runs with the cells at transistor
+level (about 580 us at gate-level cost against 210 us) and a 45 us transistor run of the model
+bench, twice with its planted fault, and the shorter windows of trim, iq, loadstep and linestep
+take about 150 us out. That is about 9 % more than a4dd515, which took 5083 s, so by estimate this
+state needs about 5500 s on two cores on the machine of that run, over the 5400 s budget, and
+about 9000 s on the machine of this day. The budget is not shown to hold. The next cut has to
+come from the startup runs, for example a lighter view of the kit cells, or from the 125 us
+mismatch samples of trim.
+
 Large-signal path of the loop
 -----------------------------
 
@@ -883,11 +901,12 @@ OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd). ``flow/run.sh`` runs s
 floorplan, placement, clock tree, routing and the final report in a work folder outside the
 sources (build/flow, or the bench's own folder under signoff), then KLayout DRC on the GDS and
 OpenSTA on the routed netlist with its extraction. ``flow/netlist.tcl`` writes the routed logic
-cells as the SPICE subcircuit lskrect_ctrl in ip/ctrl_logic.spice, and ip/ctrl_routed.spice
-holds that subcircuit beside the analog deadtime cell. The transistor benches of CI simulate the
-same routed logic at gate level (see the end of this section), because its cells at transistor
-level nearly double their CPU time. ``make review-ctrl-routed`` runs regulate and startup at the
-three corners with the cells at transistor level.
+cells as the SPICE subcircuit lskrect_ctrl_cells in ip/ctrl_logic.spice, and ip/ctrl_cells.spice
+holds that subcircuit beside the analog deadtime cell. The startup bench of CI simulates these
+cells at transistor level (see Start-up against the settled level). The other transistor benches
+of CI simulate the same routed logic at gate level (see the end of this section), because its
+cells at transistor level nearly double their CPU time. ``make review-ctrl-routed`` runs regulate
+at the three corners with the cells at transistor level.
 
 - The PWM latch is a dfbbn_1, a falling-edge flop with asynchronous set and reset. Its set is
   pwm AND ready, its reset is ready low, and its D input is tied low through a conb_1, so the
@@ -1097,6 +1116,125 @@ linestep windows read the output's wander with the carrier beat, which any chang
 circuit can move by a few mV (ripple-beat in signoff/pending). The clamp stays at 0.30 vdd, and
 the miss at ss_cold with the cells stays in signoff/pending (startup-cells) with these three
 attempts.
+
+Start-up against the settled level
+----------------------------------
+
+The startup bench read its 20 mV band around the mean of 60 to 70 us, which at tt lay 10 mV under
+the level that the output reaches later, and it simulated the logic at gate level. Both changed:
+
+- ``bench/startup.tcl`` runs ``bench/startup.sp`` with the routed kit cells at transistor level as
+  ctrl. ip/ctrl_cells.spice is a cell of its own in signoff/lskrect.toml, and the bench swaps it
+  for the gate-level ctrl in its copy of the sign-off netlist, failing unless each swapped line is
+  there exactly once. flow/netlist.tcl names the transistor logic lskrect_ctrl_cells, so both
+  views sit in one netlist.
+- The run lasts 100 us. The mean of 80 to 100 us is the settled level, startup_level reads it,
+  and startup_time is the end of the last 1 us mean outside 20 mV of it. The own row
+  startup_drift bounds the mean of the last third of that window less that of the first at 3 mV.
+
+A comparison of the end of a 120 us run with the same figures over its first 100 us showed that
+the stop time does not move the trajectory: both gave 52.5 us, 1.7972 V and 4.40 mV at tt.
+
+With the integrator clamp at 0.30 vdd the routed cells read (``signoff sim ... startup`` in
+scratch copies of commit bac730b, extracted bridge and gmux, figures read over 80 to 100 us):
+
+==================== ============ ============ ============
+Figure               tt           ss_cold      ff_hot
+==================== ============ ============ ============
+settle_us            52.5         55.5         34.0
+vout_v (V)           1.7972       1.7967       1.7986
+drift_mv             4.40         1.31         1.64
+lowest after ready   1.7699       1.7569       1.7862
+==================== ============ ============ ============
+
+The integrator node and vea were written out. At release the clamp holds the integrator at
+0.544 to 0.549 V at every corner, and the level that it settles to is 0.584, 0.591 and 0.546 V
+at tt, ss_cold and ff_hot. The output overshoots ready to 1.828 to 1.838 V, and while it comes
+down the integrator droops by a further 5 to 20 mV. At tt and ss_cold it then has 40 to 50 mV
+to climb at the loop's integral rate, and the output sags to 1.770 and 1.757 V on the way.
+
+We compared the settled need with the ramp of each corner (floor and top from the regulate
+run at vdd 1.8 V: 0.368 to 1.186 V at tt, 0.407 to 1.157 V at ss_cold, 0.319 to 1.234 V at
+ff_hot). The need sits at 26.4, 24.5 and 24.8 % of the ramp's travel, so a preset of the floor
+plus a quarter of the travel would land within 12 mV of it at the three corners, against the 0 to
+45 mV of a fixed fraction of vdd. No fixed fraction of vdd, no floor alone and no mean of the
+ramp comes that close. A preset taken from the ramp needs its floor and top as DC levels without
+loading the ramp, which times the clock, and the ea input pair has no headroom at a 0.58 V common
+mode. That circuit is not built.
+
+Two fixed clamp levels were run on the same bench, in scratch copies of commit bac730b:
+
+==================== ====================== ====================== ====================
+Integrator clamp     settle_us              drift_mv               lowest after ready
+==================== ====================== ====================== ====================
+0.30 vdd (before)    52.5, 55.5, 34.0       4.40, 1.31, 1.64       1.7699, 1.7569, 1.7862
+0.32 vdd             36.0, 55.5, 36.5       1.09, 0.00, 0.08       1.7808, 1.7665, 1.7919
+0.315 vdd            35.5, 33.0, 33.0       -2.09, 2.64, -0.29     1.7806, 1.7758, 1.7918
+==================== ====================== ====================== ====================
+
+Each cell gives tt, ss_cold and ff_hot. 0.315 vdd is now in ip/ea.spice. At release it holds
+the integrator near 0.573 V, 11 and 18 mV under the need at tt and ss_cold and 27 mV over it at
+ff_hot, where the droop during the overshoot takes most of that back. At ss_cold both
+clamps leave the integrator within 10 mV of its need by 45 us, yet the output dips by 15 to 25 mV
+for a few microseconds at 50 to 70 us. These dips follow the beat of the free-running clock
+against the carrier at light load (ripple-beat in signoff/pending), and with 0.32 vdd one of them
+left the band at 55 us. The ss_cold figure of 33 us therefore rests on where the beat falls, and
+a circuit change that moves the timing by a few nanoseconds can move it back to 55 us.
+
+The cells cost 1.9 times the CPU of the gate level in a whole-circuit run (Gate-level view, above),
+so the three startup runs of 100 us cost about as much as 570 us at gate level, against 210 us
+before. The windows that the settled presets hold longer than they need were shortened to make
+room: the corner runs of trim read 15 to 35 us instead of 15 to 45 us, iq runs 35 us, the light
+window of loadstep is 20 to 30 us with the step at 30 us, and the first level of linestep is read
+over 15 to 30 us with the step at 30 us. Every other window keeps its distance from the step
+before it.
+
+The older network (Rz 250 kOhm, Cz 80 pF, Cp 4 pF, a crossover of 21 to 25 kHz on the average
+plant) was run once more with the 0.315 vdd clamp on this bench, in a scratch copy of commit
+655d377. It read startup_time 36, 34 and 43.5 us and startup_drift 4.13, 3.84 and 0.75 mV at tt,
+ss_cold and ff_hot, so it misses at ff_hot and on the drift at two corners, and the network stays
+at Rz 375 kOhm and Cz 53 pF. This is the fourth recorded attempt at a crossover near 20 kHz
+(loop-crossover in signoff/pending).
+
+Overlap at the bridge gates
+---------------------------
+
+The non-overlap rows read p_off and n_force at ctrl, and the drivers of the power stage add
+logic of their own. The loadstep bench therefore reads the gate drive of each PMOS (vout less
+gp1 or gp2) while the NMOS on the same terminal has its gate above 0.66 V, over the whole 5 mA
+hold. 0.66 and 0.83 V are the lowest thresholds of nfet_g5v0d10v5 and pfet_g5v0d10v5 at w=125
+l=0.5 over the three corners (100 nA W/L at 0.1 V, scratch DC run):
+
+=======  ======  ======
+Corner   NMOS    PMOS
+=======  ======  ======
+tt       0.788   0.986
+ss_cold  0.901   1.123
+ff_hot   0.660   0.828
+=======  ======  ======
+
+The row bridge_overlap allows 0.41 V, half the lowest PMOS threshold. The bench also prints the
+PWM periods of the hold in which a diagonal conducts. The charge through a diagonal is not read,
+because the only currents that the bench can read at rfp and rfn are the coil's, which do not
+separate the PMOS from the NMOS.
+
+At 3.3 V it read 1.579, 1.541 and 0.996 V at tt, ss_cold and ff_hot, in 9 of 132, 4 of 117 and 3
+of 146 PWM periods (extracted bridge and gmux, commit ac36a7c, whose step came 10 us later). The
+other loadstep figures of that run equal those of the deck without the overlap figures at tt. A
+waveform at tt shows the cause. When the short ends near a zero of the link current, both
+terminals stay within 0.2 V of ground. Each PMOS gate slews toward the opposite terminal, while
+each ndrv switches its NMOS on as its terminal rings below ground. At 82.64 us MP2 has gp2 at
+0.18 V while gn2 is at 1.49 V, and vout drains through MP2 and MN2 for about 4 ns.
+
+With the step at 30 us and the 0.315 vdd clamp (CI of commit f6ca7fe) it reads 1.456, 1.679 and
+1.296 V at 3.3 V, in 8 of 132, 3 of 117 and 5 of 146 periods, and 1.21 to 1.55 V at 2.4 V.
+
+We held each gmux select at the short while the NMOS gate on its terminal is on (a NOR and an
+inverter on the 1.8 V side, schematic, scratch run at tt). This left 1.059 V in 2 of 131
+periods, with ripple 25.2 mV and efficiency 72.8 % (24.4 mV and 72.7 % before). The NMOS turns on
+in under 1 ns, and the multiplexer needs 1 to 2 ns to return the PMOS gate to vout, so the change
+was not taken. A full fix must also delay the NMOS turn-on until its own select has been at the
+short for longer than that. The row stays in signoff/pending.
 
 Design failures
 ---------------
@@ -2187,6 +2325,37 @@ signed_error_mv. The whole bench took
 through the conduction time, where the bridge delivers half waves of the carrier. The transistor
 ctrl is still the hand netlist, whose latch starts conduction during the clock pulse, about 34 ns
 a period earlier than the SystemVerilog logic, so the duties are not quite the same circuit.
+
+Model on duty and ripple
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop sets the mean output whatever the model, so the model bench also compares the off-duty
+of the PWM latch and the output ripple at 2 and 5 mA, with the regulate deck run at both loads
+from generated presets (a tt point at 2.85 V and 5 mA was added to bench/settle.tcl, and ``make
+presets`` was run again, every point settling in one round and moving by at most 1.9 mV). The
+model used to count ovp's shorts in its duty and to read its ripple over 150 us. It now reads the
+latch alone and its ripple over the last 30 us, as long as the transistor window. ``signoff sim
+signoff/lskrect.toml model --corner tt`` (commit d2d3949, extracted bridge and gmux) gave:
+
+=============  ===========  =============  ============  =============
+Load           Duty model   Duty trans.    Ripple model  Ripple trans.
+=============  ===========  =============  ============  =============
+2 mA           64.09 %      62.68 %        13.9 mV       20.85 mV
+5 mA           33.93 %      32.96 %        17.8 mV       23.05 mV
+=============  ===========  =============  ============  =============
+
+The ripple at 2 mA misses its row (33.2 % against 25 %). A saved run of the transistor deck
+shows 13.6 to 17.3 mV within one PWM period, close to the model, and a wander of the period means
+of 5.8 mV over the window, partly the preset tail (-2.9 mV) and mostly the beat of the clock
+against the carrier. The model has no carrier and cannot show it. The row stays pending. The bench
+now takes 13.0 CPU-minutes at tt against 7.4 before, in 7.0 minutes on three cores.
+
+The new circuit fault saw_mirror_unit leaves one of the two units of the ramp's charge mirror out.
+The clock then runs at 0.493, 0.443 and 0.539 MHz at tt, ss_cold and ff_hot, and saw_frequency
+fails at every corner, while the model, which takes its ramp period from the saw run, follows
+the slower clock. With the planted ramp capacitor (saw_cap_digit) model_agreement reads 13.5 mV,
+inside its 15 mV, and model_duty_5ma reads 7.6 pp against its 2 pp, with the transistors' duty at
+26.4 % and the output sagging to 1.733 V at 5 mA.
 
 Model records
 ~~~~~~~~~~~~~

@@ -314,3 +314,69 @@ numbering continues that of the reviews of the plan.
      - The ndrv bench is fed from the bias block. It turns off in 4.20 to 4.24 ns at the three
        corners and 4.08 to 4.67 ns at the crossings.
      - ndrv_turn_off, ndrv_current
+
+Review of the model, logic and regulating bias
+----------------------------------------------
+
+One reviewer read the netlists, the whole-circuit benches, the model and its bench, and the
+logic at commit e98d0e3, and each finding was then checked by runs beside CI on the extracted
+bridge and gate multiplexers. The numbering continues that of the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Resolution
+     - Covered by
+   * - 17
+     - serious
+     - startup_time was read against the 60 to 70 us mean, 10 mV under the settled output at
+       tt, so it was met against a level still moving.
+     - The startup bench runs 100 us and reads its band, startup_level and a drift row against
+       the mean of 80 to 100 us of the same run.
+     - startup_time, startup_level and startup_drift at three corners
+   * - 18
+     - serious
+     - The start-up rows simulated the logic at gate level, whose typical delays and fixed
+       thresholds moved start-up at tt from 28 to 54.5 us.
+     - The startup bench (bench/startup.tcl) simulates the routed kit cells at transistor level
+       (ip/ctrl_cells.spice) at three corners. Every other whole-circuit bench says in its
+       first lines that it simulates the gate level and why.
+     - startup_time at three corners in CI; startup-cells has left signoff/pending
+   * - 19
+     - serious
+     - The hand-over from the start-up preset lands off the settled duty by a corner-dependent
+       amount (clamp at 0.546 V, need 0.546 to 0.591 V with the cells), which leaves a 20 us
+       integral tail.
+     - The clamp moved to 0.315 vdd after runs at 0.32 and 0.315 vdd, which meets
+       startup_time at 33 to 35.5 us. The ramp-referred preset that the review proposed is
+       analysed (need at 24.5 to 26.4 % of the ramp's travel) and not built. The older
+       network for a 20 kHz crossover missed startup_time at ff_hot (43.5 us).
+     - startup rows; handover-ramp and loop-crossover in signoff/pending; loadstep recovery_us
+       and dip_mv; ``doc/design_notes.rst`` (Start-up against the settled level)
+   * - 20
+     - serious
+     - model_agreement compares only the mean output, which the loop fixes, and the planted
+       ramp-capacitor fault was no longer caught.
+     - The model bench runs model and transistors at 2 and 5 mA and compares off-duty and
+       ripple. A new circuit fault, the ramp's charge mirror with one unit left out, halves the
+       clock that the model takes from the saw run. saw_cap_digit stays listed.
+     - model_duty_2ma, model_duty_5ma, model_ripple_2ma, model_ripple_5ma; the fault
+       ``saw_mirror_unit`` on saw_frequency
+   * - 21
+     - moderate
+     - The non-overlap rows read p_off and n_force, not the bridge. At 5 mA and 3.3 V a
+       diagonal conducts for 1 to 5 ns at some exits from the short.
+     - loadstep reads the PMOS gate drive while the NMOS on the same terminal is on. One fix
+       (gmux select held while that NMOS is on) halved the count and was not taken. The
+       non-overlap rows say that they read ctrl.
+     - bridge_overlap at three corners, listed in signoff/pending
+   * - 22
+     - moderate
+     - iq rose from 88.8 to 123.2 uA and no figure said where the current goes.
+     - The iq_blocks review bench gives every block's vdd current at tt. The regulating bias
+       raised every bias output by 42 %, and the blocks that it feeds rose with it.
+     - ``make review-iq-blocks``; the datasheet's current by block

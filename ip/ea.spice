@@ -37,8 +37,8 @@ xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ Cp 3 pF, pole near 140 kH
 * release the loop with a large false error. The string draws 45 uA during start-up only.
 xmhalf halftop ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once ready
 xrhalf1 halftop half vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, 0.5 us against Cz
-xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=7.01 $ 8.0 kOhm
-xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=11.09 $ 12.0 kOhm, low = 0.30 vdd = the preset
+xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=6.40 $ 7.4 kOhm
+xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=11.70 $ 12.6 kOhm, low = 0.315 vdd, above the need to offset the droop while the output overshoots ready
 xmczn plate ready vfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with Rz 375k
 xmczp plate hold vfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmchn plate hold half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -22,12 +22,12 @@ module lskrect_model_tb #(
     assign #5 late = short_out;  // analog non-overlap delay
 
     // RUN LENGTH
-    // Output read over from_us to stop_us. Start-up settles where the 1 us means, in 0.5 us
-    // steps, last leave 20 mV of the mean of the final 10 us.
+    // Output read over from_us to stop_us, its ripple over the last ripple_us of that. Start-up
+    // settles where the 1 us means, in 0.5 us steps, last leave 20 mV of the mean of the final 10 us.
     localparam int MAX_BLOCKS = 4000;  // 0.5 us blocks, 2 ms
-    real stop_us, from_us, block_sum [0:MAX_BLOCKS-1];
+    real stop_us, from_us, ripple_us, block_sum [0:MAX_BLOCKS-1];
     int  block_count [0:MAX_BLOCKS-1];
-    real sum_vout, sum_vea, sum_short, sum_power_out, samples, vmax, vmin;
+    real sum_vout, sum_vea, sum_short, sum_latch, sum_power_out, samples, vmax, vmin;
     real e_in_from, ready_us;
 
     initial begin
@@ -35,8 +35,12 @@ module lskrect_model_tb #(
             stop_us = 300;
         if (!$value$plusargs("from_us=%f", from_us))
             from_us = stop_us / 2;
+        if (!$value$plusargs("ripple_us=%f", ripple_us))
+            ripple_us = stop_us - from_us;
         if (stop_us * 2 > MAX_BLOCKS || from_us >= stop_us || stop_us - 10 < 0)
             $fatal(1, "lskrect_model_tb: bad window %f to %f us", from_us, stop_us);
+        if (ripple_us <= 0 || ripple_us > stop_us - from_us)
+            $fatal(1, "lskrect_model_tb: ripple window of %f us outside the window", ripple_us);
         for (int k = 0; k < MAX_BLOCKS; k++) begin
             block_sum[k] = 0;
             block_count[k] = 0;
@@ -44,6 +48,7 @@ module lskrect_model_tb #(
         sum_vout = 0;
         sum_vea = 0;
         sum_short = 0;
+        sum_latch = 0;
         sum_power_out = 0;
         samples = 0;
         vmax = -1;
@@ -73,8 +78,11 @@ module lskrect_model_tb #(
                 sum_vout += dut.vout;
                 sum_vea += dut.vea;
                 sum_short += short_out;
+                sum_latch += ctrl.stopped;
                 sum_power_out += dut.vout * dut.load_a;
                 samples += 1;
+            end
+            if (t_us >= stop_us - ripple_us) begin
                 if (dut.vout > vmax)
                     vmax = dut.vout;
                 if (dut.vout < vmin)
@@ -107,6 +115,7 @@ module lskrect_model_tb #(
         $display("vout_v = %.6f", sum_vout / samples);
         $display("ripple_mv = %.3f", 1000 * (vmax - vmin));
         $display("duty_pct = %.3f", 100 * sum_short / samples);
+        $display("off_duty_pct = %.3f", 100 * sum_latch / samples);
         $display("vea_v = %.5f", sum_vea / samples);
         $display("pce_pct = %.3f", pce);
         $display("settle_us = %.1f", settle_us);

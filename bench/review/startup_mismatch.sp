@@ -1,4 +1,4 @@
-startup_mismatch: from 0 V, amplitude 3.3 V, 2 mA, code 3, 70 us
+startup_mismatch: from 0 V, amplitude 3.3 V, 2 mA, code 3, 100 us
 .param code=3
 .param load_ma=2
 

@@ -129,7 +129,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | PWM clock | 1 MHz by design; 0.955, 0.859 and 1.053 MHz at tt, ss_cold and ff_hot, 0.787 to 1.169 MHz at the crossings (bias_saw_start, schematic, commit 9805435) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
-| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea and the integrator held at 0.54 V (0.30 vdd) until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea held at 0.54 V and the integrator at 0.315 vdd until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
 | Start-up load | a constant sink on from the start: up to 5 mA at 3.3 V and 2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner, with dips of 117 to 140 mV and 71 to 76 mV after ready (`make review-startup-constant`, commit 2e24e59, extracted bridge and gmux, doc/design_notes.rst) |
 | Bias | six 2 uA outputs, 96 to 98 % of vref over the bias resistor at vdd 1.0 V and 100 to 103 % from 1.4 to 1.95 V (bias_supply, schematic, commit 39b7ef5) |
 | Power-on reset | rises at 1.41 to 1.59 V and falls at 1.13 to 1.27 V over the three corners (hold_por, schematic, commit 9c00d11) |
@@ -151,7 +151,8 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current, a native-pair amplifier on a low-threshold mirror, regulating from vdd 1.0 V |
 | hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch and ovp |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
-| ctrl | ip/ctrl.spice | lskrect_ctrl at gate level around the deadtime delay, as the transistor benches simulate it |
+| ctrl | ip/ctrl.spice | lskrect_ctrl at gate level around the deadtime delay, as every transistor bench but startup simulates it |
+| ctrl_cells | ip/ctrl_cells.spice | the routed kit cells at transistor level (lskrect_ctrl_cells) around the deadtime delay, which the startup bench puts in place of ctrl |
 | lskrect_ctrl | rtl/lskrect_ctrl.sv, ip/ctrl_logic.spice, ip/ctrl_gates.spice | PWM latch with pulse skipping, ovp and hold gating, non-overlap gates, dropout monitor; sky130_fd_sc_hd cells generated from the routed netlist by flow/netlist.tcl, as transistors or as XSPICE digital models |
 | lskrect | ip/lskrect.spice | top level, instances only |
 
@@ -160,13 +161,13 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | Bench | Run | Figures |
 |---|---|---|
 | regulate | preset, the corner's amplitude, 2 mA, 45 us, window 15 to 45 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns, drift_mv |
-| trim | command (bench/trim.tcl): mid-code at tt (45 us), trim/trim.tcl picks the code, then the corner at mid-code (45 us) and with that code from its own mid-code run (45 us, not run again when the code is mid-code); a mismatch sample runs 125 us and reads 65 to 125 us in each run | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
-| model | command (bench/model.tcl): block runs at the corner (bridge with gmux and ndrv on the link, vout held at 0.3 to 2.2 V in conduction, PWM at 1 MHz with four conduction shares and the short; saw and cmp; ea open loop and its network; divider at every code; divider and hold on a supply ramp), then model/lskrect_model.sv with rtl/lskrect_ctrl.sv in Icarus from 0 V for 300 us, read over 150 to 300 us, and the regulate deck once | error_mv, model_vout_v, transistor_vout_v, model_ripple_mv, model_duty_pct, the block figures |
-| loadstep | preset, 0.5 mA to 40 us, 5 mA to 175 us, 0.5 mA to 183 us | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, drift_mv |
-| linestep | preset, 2 mA, amplitude 2.4 V to 40 us, 2.85 V to 105 us, 3.3 V to 170 us, each read over its last 15 us | line_reg_mv, drift_mv |
+| trim | command (bench/trim.tcl): mid-code at tt (35 us, read over 15 to 35 us), trim/trim.tcl picks the code, then the corner at mid-code (35 us) and with that code from its own mid-code run (35 us, not run again when the code is mid-code); a mismatch sample runs 125 us and reads 65 to 125 us in each run | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
+| model | command (bench/model.tcl): block runs at the corner (bridge with gmux and ndrv on the link, vout held at 0.3 to 2.2 V in conduction, PWM at 1 MHz with four conduction shares and the short; saw and cmp; ea open loop and its network; divider at every code; divider and hold on a supply ramp), then model/lskrect_model.sv with rtl/lskrect_ctrl.sv in Icarus from 0 V for 300 us at 2 and 5 mA, read over 150 to 300 us (ripple over the last 30 us), and the regulate deck at 2 and 5 mA from generated presets | error_mv, duty_error_pp_2ma, duty_error_pp_5ma, ripple_error_pct_2ma, ripple_error_pct_5ma, model_vout_v, transistor_vout_v, the model's and the transistors' duty and ripple at both loads, the block figures |
+| loadstep | preset, 0.5 mA to 30 us, 5 mA to 165 us, 0.5 mA to 173 us; light level over 20 to 30 us, heavy level over 145 to 165 us, bridge gates over the 5 mA hold | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, dip_mv, drift_mv, overlap_v, overlap_periods |
+| linestep | preset, 2 mA, amplitude 2.4 V to 30 us, 2.85 V to 95 us, 3.3 V to 160 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
-| startup | from 0 V, amplitude 2.4 V, 1 mA, 70 us | settle_us, vout_v |
-| iq | preset, amplitude 2.85 V, no load, 45 us, whole PWM periods from 15 us | iq_ua, drift_mv |
+| startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us | settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
+| iq | preset, amplitude 2.85 V, no load, 35 us, whole PWM periods from 15 us | iq_ua, drift_mv |
 | ea_follower | ea as a follower of vref, 10 mV steps, 10 us | ringing_pct |
 | ea_preset | ea with ready low (tap servo), 10 mV steps of vref, 18 us | ringing_pct, preset_v |
 | bias_loop | bias alone, 10 mV steps of vref, 14 us | ringing_pct, step_mv, vset_v, ib_ua |
@@ -177,9 +178,10 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | ndrv | one ndrv and its bridge NMOS on a 3 V sine through 100 Ohm, force pulse, 2 uA reference from 0.9 V over a res_high_po | toff_ns, ton_ns, iq_ua, reverse_charge_pc |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
 | startup_load, startup_sink (review) | from 0 V into 360 Ohm, or a 5 mA sink that pgood switches on, 100 us (`make review-large-signal`) | ready_us, vout_v, dip_mv |
-| startup_mismatch (review) | from 0 V, amplitude 3.3 V, 2 mA, code 3, 70 us, mismatch samples (`make review-startup-mismatch`) | settle_us, vout_v, ready_us, vout_peak_v, vref_ready_v, ready_low_v |
+| startup_mismatch (review) | from 0 V, amplitude 3.3 V, 2 mA, code 3, 100 us, gate-level ctrl, mismatch samples (`make review-startup-mismatch`) | settle_us, vout_v, ready_us, vout_peak_v, vref_ready_v, ready_low_v |
 | startup_constant (review) | from 0 V into a constant sink that ignores pgood, 1.5 to 5 mA, both amplitude ends, 100 us (`make review-startup-constant`) | ready_us, vout_v, dip_mv, drift_mv |
 | ripple_beat (review) | preset, 5 mA, PWM clock pulled near 6.78 MHz / 7 by a bench current into ib4, 85 us, window 25 to 85 us (`make review-ripple-beat`) | ripple_mv, clock_mhz, beat_us, period_ripple_low_mv, period_ripple_high_mv, wander_mv, vout_v, drift_mv, vea_v |
+| iq_blocks (review) | command (bench/iq_blocks.tcl): bench/iq.sp on a copy of lskrect with a 0 V source on each block's vdd port (and on the gmux vout ports and the bias outputs), beside the unchanged deck, tt (`make review-iq-blocks`) | <block>_ua, <block>_pct, sum_ua, sum_error_ua, iq_ua, plain_iq_ua, short_pct, conductions, gmux1_vout_ua, gmux2_vout_ua, bias_own_ua |
 | switch (gmux) | sel through 500 Ohm, opposite terminal held at 0 V, MP1's gate as load, 200 ns | delay_ns, to_short_ns, to_conduction_ns |
 | flow | command (flow/run.sh): the stock OpenROAD flow on rtl/lskrect_ctrl.sv, KLayout DRC, OpenSTA on the routed netlist at ss_n40C_1v60 and ff_n40C_1v95, one at a time, 5 % derates | violations, setup_slack_ns, hold_slack_ns |
 | logic | command (bench/logic.tcl): every bench/logic/*_tb.sv in Icarus Verilog on the RTL, the reset test (reset_tb.sv) and the self-checking testbench on the real-number model (ctrl_tb.sv: start-up, regulation at three loads, pulse skipping, ovp, dropout, reset) | reset_unknowns, failures |
