@@ -5,7 +5,7 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check flow ctrl-logic \
+.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check presets-samples flow ctrl-logic \
 	flow-check ctrl-gates gates-check logic logic-gates review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
 	review-startup-mismatch review-startup-constant review-ctrl-routed review-iq-blocks datasheet-runs datasheet-plots datasheet-rows clean
@@ -17,7 +17,16 @@ regulate: layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # CI
-test: short-tests flow-check gates-check signoff
+# The short tests, the flow checks and the block configurations are mostly single runs of one
+# core each, so they run side by side (each target's output kept together), then lskrect.
+BLOCK_SIGNOFFS = $(patsubst signoff/%.toml,signoff-%,$(filter-out signoff/lskrect.toml,$(CONFIGS)))
+
+test: layout
+	status=0; $(MAKE) -k -O -j $(JOBS) short-tests flow-check gates-check $(BLOCK_SIGNOFFS) || status=1; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; exit $$status
+
+signoff-%: layout
+	$(SIGNOFF) run -j $(JOBS) signoff/$*.toml
 
 # The preset point of the short tests simulates the extracted bridge and gmux.
 short-tests: layout
@@ -55,6 +64,10 @@ presets: layout
 
 presets-check: layout
 	tclsh bench/presets.tcl --check
+
+# The mismatch samples of the trim bench alone, the corner points kept
+presets-samples: layout
+	tclsh bench/presets.tcl --samples
 
 # CONTROLLER LOGIC
 # The stock OpenROAD flow on rtl/lskrect_ctrl.sv in build/flow, and the SPICE of its routed logic

@@ -3,6 +3,9 @@
 # runs at mid-code (untrimmed_v) and with that code (vout_v). At tt, and for a mismatch sample,
 # which is a tt run, the first run is both. ctrl is the gate level (ip/ctrl.spice), because the
 # rows read regulated levels, which the loop sets and the logic's timing does not.
+# With LSKRECT_SAMPLE_SETTLE=1 (bench/presets.tcl) a mismatch sample starts from the preset of tt,
+# or from where its last round ended, reads 65 to 125 us and writes where it ended to
+# build/presets/sample_SEED.txt, which presets.tcl puts into bench/presets.inc.
 
 set root [pwd]
 source [file join $root bench common.tcl]
@@ -29,8 +32,8 @@ proc typical_header {text} {
 # DECK
 # A mid-code run starts from the settled preset of its corner (bench/presets.inc). A trimmed run
 # starts from its own mid-code run, with the output moved by 8 mV a code and vea, the first stage
-# and the integrator where that run ended. Each averages vout over its window (15 to 35 us, or 65
-# to 125 us for a mismatch sample) and prints the drift across it.
+# and the integrator where that run ended. Each averages vout over its window (15 to 35 us, or 35
+# to 95 us for a mismatch sample) and prints the drift across it.
 proc write_deck {name header code t_from t_stop {start {}}} {
     global root rundir env
     if {$start eq {}} {
@@ -77,6 +80,7 @@ echo "drift_mv = $&drift_mv"
 echo "vea_v = $&vea_end"
 echo "first_v = $&first_end"
 echo "integrator_v = $&integrator_end"
+echo "vout_last_v = $&vout_last"
 .endc
 .end
 }]
@@ -85,21 +89,57 @@ echo "integrator_v = $&integrator_end"
     return [file join $rundir $name.sp]
 }
 
+# SAMPLE START
+# The settled vout, vea, first stage and integrator of a mismatch sample at tt, 2.85 V and 2 mA,
+# from its line in bench/presets.inc (or in the point of the last round while settling). A sample
+# with no line there fails the run.
+proc sample_start {seed {path {}}} {
+    global root
+    if {$path eq {}} {
+        set path [file join $root bench presets.inc]
+    }
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^(?:\* )?sample (\S+) vout ([0-9.]+) vea ([0-9.]+) first ([0-9.]+) integrator ([0-9.]+) } \
+                $line -> name vout vea first integrator] && $name eq $seed} {
+            return [list $vout $vea $first $integrator]
+        }
+    }
+    error "$path has no settled point for sample $seed (make presets-samples)"
+}
+
 # RUNS
 set cwd [pwd]
 cd $rundir
 write_spiceinit $rundir $root
 if {[catch {
     set header [slurp $env(SIGNOFF_HEADER)]
-    # A mismatch sample starts from the preset of tt, and its own offsets kick the output about
-    # 20 mV away from it. Its runs read 65 to 125 us, once that kick has died away, over a window
-    # long enough to average the wander of the output with the carrier beat.
+    # A mismatch sample starts from its own settled point (bench/presets.inc), because its offsets
+    # kick the output about 20 mV away from the preset of tt, which takes some 45 us to die away.
+    # Its runs read 35 to 95 us: from its own point the output still falls by 1 to 3 mV over the
+    # first 20 us after the release, and 60 us average the wander of the output with the carrier
+    # beat. Settling a sample for make presets, it starts from the preset of tt and reads 65 to
+    # 125 us.
     set run_window {15u 35u}
-    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
-        set run_window {65u 125u}
+    set mid_start {}
+    set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+    set settling [expr {[info exists env(LSKRECT_SAMPLE_SETTLE)] && $env(LSKRECT_SAMPLE_SETTLE) eq "1"}]
+    if {$seed ne ""} {
+        set run_window {35u 95u}
+        if {$settling} {
+            set mid_window {65u 125u}
+            set previous [file join $root build presets sample_$seed.txt]
+            if {[file exists $previous]} {
+                set mid_start [sample_start $seed $previous]
+            }
+        } else {
+            set mid_window $run_window
+            set mid_start [sample_start $seed]
+        }
+    } else {
+        set mid_window $run_window
     }
     if {$env(SIGNOFF_CORNER) eq "tt"} {
-        write_deck mid $env(SIGNOFF_HEADER) 8 {*}$run_window
+        write_deck mid $env(SIGNOFF_HEADER) 8 {*}$mid_window $mid_start
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]
         set untrimmed_typical $untrimmed
@@ -107,9 +147,16 @@ if {[catch {
         spit [file join $rundir header_tt.spice] [typical_header $header]
         write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u
         set untrimmed_typical [figure [simulate mid_tt] vout_v]
-        write_deck mid $env(SIGNOFF_HEADER) 8 {*}$run_window
+        write_deck mid $env(SIGNOFF_HEADER) 8 {*}$mid_window
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]
+    }
+    if {$seed ne "" && $settling} {
+        file mkdir [file join $root build presets]
+        spit [file join $root build presets sample_$seed.txt] [format \
+            "sample %s vout %.5f vea %.5f first %.5f integrator %.5f drift_mv %.3f\n" $seed \
+            [figure $mid_log vout_last_v] [figure $mid_log vea_v] [figure $mid_log first_v] \
+            [figure $mid_log integrator_v] [figure $mid_log drift_mv]]
     }
     set drift [figure $mid_log drift_mv]
     set code [exec tclsh [file join $root trim trim.tcl] $untrimmed_typical]
