@@ -23,6 +23,9 @@ done
 # Every run starts from an empty work folder, so that no stage is taken from an older run.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 start=$(date +%s)
+# The stock flow runs its stages one after another: flags of a calling make (-j, -k, -O and its
+# job server) must not reach it.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish drc \
     >"$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log" >&2; fail "the flow failed, see $work/flow.log"; }
 echo "flow: $(( $(date +%s) - start )) s of wall time"
