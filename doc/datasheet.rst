@@ -125,7 +125,8 @@ names.
 
 .. figure:: startup.png
 
-   Start-up from 0 V at 2.4 V and 1 mA, tt (startup bench, transistors).
+   Start-up from 0 V at 2.4 V and 1 mA, tt (startup bench, transistors, ctrl as the routed kit
+   cells). The band is the settled output, the mean of 80 to 100 us, within 20 mV.
 
 .. figure:: loadstep.png
 
@@ -219,7 +220,9 @@ terminal is low, and 73 to 87 uA while the bridge conducts.
 The quiescent row read 123.2 uA on the unchanged deck of the same commit. With no load the latch
 skips periods, and the 0 V sources move the time steps enough to change which ones: the copy
 conducts 29 times in its window and the unchanged deck 23 times, at about 0.46 uA each. The
-no-load figure therefore carries a few percent from the skip pattern alone.
+no-load figure therefore carries a few percent from the skip pattern alone. With the window of
+15 to 35 us and the 0.315 vdd clamp, the quiescent row reads 124.5 uA in the CI of commit 2bc7719
+(two cores, clean clone); the blocks were not split again in that state.
 
 The current was 88.8 uA at commit b491c2f. The regulating bias raised every bias output from
 1.45 to 2.06 uA at tt, and the blocks that it feeds rose by the same 42 % (ndrv +19.5 uA, ea

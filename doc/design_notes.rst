@@ -198,6 +198,19 @@ dropping a row, corner, amplitude or sample:
 - ``make test`` runs the short tests, the flow checks and the block configurations (bridge and
   gmux) side by side, since each is mostly one process on one core, and then lskrect.
 
+The stock flow failed under the calling make's -j and -k (stages run out of order), so
+flow/run.sh clears those flags before it calls the flow.
+
+CI of commit 2bc7719 (``.ci/run`` on a clean clone, held to two cores with ``taskset -c 0,1``,
+empty HOME, no other simulation on the machine) took 5115 s of wall time, within the 5400 s budget
+with 285 s to spare: 272 s before the rows of lskrect (short tests, flows and the bridge and gmux
+configurations side by side, against about 690 s one after another in the run of ecb8c71), 4404 s
+for the rows of signoff/lskrect.toml and 452 s for its four planted faults. Its verdicts were
+SIGNOFF OPEN for lskrect and bridge and SIGNOFF PASS for gmux, the short tests passed (13 of 13),
+and every row figure except those of the mismatch samples equals the run of ecb8c71. The margin
+is thin: a machine 6 % slower would spend it, and the next cut has to come from the circuit, the
+loop's integral tail that sets the loadstep, linestep and trim windows.
+
 Large-signal path of the loop
 -----------------------------
 
@@ -2404,6 +2417,10 @@ shows 13.6 to 17.3 mV within one PWM period, close to the model, and a wander of
 of 5.8 mV over the window, partly the preset tail (-2.9 mV) and mostly the beat of the clock
 against the carrier. The model has no carrier and cannot show it. The row stays pending. The bench
 now takes 13.0 CPU-minutes at tt against 7.4 before, in 7.0 minutes on three cores.
+
+The CI of commit ecb8c71, with the presets generated again and the 0.315 vdd clamp, read the
+transistors at 62.75 % and 20.25 mV at 2 mA and 33.16 % and 23.47 mV at 5 mA, and the model as
+above: 1.33 pp, 0.77 pp, 31.22 % and 24.01 %. The ripple at 5 mA is met by 1 %.
 
 The new circuit fault saw_mirror_unit leaves one of the two units of the ramp's charge mirror out.
 The clock then runs at 0.493, 0.443 and 0.539 MHz at tt, ss_cold and ff_hot, and saw_frequency

@@ -70,7 +70,13 @@ def startup(runs, out, label):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time, vout, linewidth=0.6, label="vout")
     axes.plot(time, ready, linewidth=0.6, label="ready")
-    axes.axhspan(1.78, 1.82, color="0.85", label="1.80 V within 20 mV")
+    # The band is the settled output, the mean of 80 to 100 us as the bench reads it, within 20 mV.
+    window = [(t, v) for t, v in zip(time, vout) if 80 <= t <= 100]
+    if len(window) < 2:
+        fail("the start-up wave does not reach 100 us")
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(window, window[1:]))
+    settled = area / (window[-1][0] - window[0][0])
+    axes.axhspan(settled - 0.02, settled + 0.02, color="0.85", label=f"settled {settled:.4f} V within 20 mV")
     axes.axvline(40, color="0.4", linestyle="--", linewidth=0.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
@@ -84,7 +90,7 @@ def loadstep(runs, out, label):
     for amplitude in ("2.4", "3.3"):
         time, (vout,) = read_wave(one_file(runs, f"**/loadstep/tt*amp_{amplitude}/loadstep_wave.txt"), 1)
         axes.plot(time, vout, linewidth=0.5, label=f"{amplitude} V")
-    axes.set_xlabel("time (us), 0.5 to 5 mA at 40 us, back at 175 us")
+    axes.set_xlabel("time (us), 0.5 to 5 mA at 30 us, back at 165 us")
     axes.set_ylabel("vout (V)")
     axes.legend(fontsize=7)
     finish(figure, axes, out / "loadstep.png", "Load step, tt", label)

@@ -25,52 +25,55 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit a4dd515, on six cores
-(`taskset -c 2-7`) with an empty HOME. Every row of lskrect was met there, and its only failure
-was the planted fault saw_cap_digit, which model_agreement no longer catches and which is now
-listed in `signoff/pending`, so the verdicts are SIGNOFF OPEN for lskrect and bridge and SIGNOFF
-PASS for gmux. doc/datasheet.rst lists every row with its figure. The bridge and the gate
-multiplexers are simulated from their extracted layouts in every row, and every other block
-from its transistor schematic with junction areas. Pending rows are listed with their reasons in
-`signoff/pending`.
+Every figure below comes from `.ci/run` on a clean clone of commit 2bc7719, held to two cores
+(`taskset -c 0,1`) with an empty HOME (CI of commit 2bc7719 below). Its verdicts were SIGNOFF
+OPEN for lskrect and bridge and SIGNOFF PASS for gmux: every row of lskrect is met except
+bridge_overlap and model_ripple_2ma, and the planted fault saw_cap_digit is not caught by the row
+that it names; all three are listed in `signoff/pending` with their figures and attempts.
+doc/datasheet.rst lists every row with its figure. The bridge and the gate multiplexers are
+simulated from their extracted layouts in every row, and every other block from its transistor
+schematic with junction areas.
 
-ctrl in the whole-circuit rows is the gate-level view of the routed logic of rtl/lskrect_ctrl.sv.
-Its cells are XSPICE digital models in ip/ctrl_gates.spice, event-driven inside the analog run,
-with delays from the tt Liberty, and the deadtime delay stays at transistor level. The transistor
-netlist of the same logic (ip/ctrl_logic.spice, wrapped by ip/ctrl_routed.spice) costs 1.7 times
-the CPU of a whole-circuit run and is run outside CI by `make review-ctrl-routed`. There the
-start-up at ss_cold misses its 40 us limit (52.5 us), see signoff/pending (startup-cells).
+The startup bench simulates ctrl as the routed kit cells of rtl/lskrect_ctrl.sv at transistor
+level (ip/ctrl_cells.spice around ip/ctrl_logic.spice), because the hand-over from the start-up
+preset follows the logic's delays and thresholds, and it reads startup_time and startup_level
+against the settled output of the same run (the mean of 80 to 100 us). Every other
+whole-circuit bench simulates the gate-level view of the same routed netlist (XSPICE digital
+models in ip/ctrl_gates.spice with delays from the tt Liberty, the deadtime delay at transistor
+level), and says in its first lines why none of its rows depends on the logic's timing.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 62.9 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 59.1 to 68.7 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.7989 to 1.8008 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.7963 to 1.8048 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.7989 to 1.8008 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7944 to 1.8033 V | tt | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 62.8 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 59.0 to 68.9 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.8001 to 1.8006 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.7954 to 1.8046 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.8000 to 1.8009 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7943 to 1.8036 V | tt | met |
 | ripple at 5 mA | at most 60 mV | 29.0 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.73 mV/mA | ss_cold, 2.4 V | met |
-| loop_stability, second extremum | at most 25 % | 3.5 % | ff_hot, 2.4 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 0.99 mV | tt | met |
-| vgs_max, any 5 V device | at most 5.0 V | 2.97 V | ss_cold, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA | at most 40 us | 33 to 36 us | all corners | met |
-| startup_level | 1.74 to 1.86 V | 1.787 to 1.794 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 123.2 uA | tt | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.92 mV/mA | ss_cold, 3.3 V | met |
+| loop_stability, second extremum | at most 25 % | 2.9 % | ff_hot, 2.4 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.26 mV | ff_hot | met |
+| vgs_max, any 5 V device | at most 5.0 V | 3.00 V | ss_cold, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA, routed cells, against the settled output | at most 40 us | 33 to 35.5 us | all corners | met |
+| startup_level, mean of 80 to 100 us | 1.74 to 1.86 V | 1.7984 to 1.7996 V | all corners | met |
+| quiescent, no load, regulating | at most 220 uA | 124.5 uA | tt | met |
 | efficiency at 5 mA (stretch) | at least 55 % | 72.7 % | tt, 3.3 V | met |
-| lsk_depth (stretch) | at least 20 % | 54.7 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.912 V | tt, 2.4 V | met |
+| lsk_depth (stretch) | at least 20 % | 54.9 % | tt | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.913 V | ff_hot, 3.3 V | met |
 | ready_held_loadstep (own row) | at least 1.2 V | 1.553 V | ff_hot, 2.4 V | met |
-| nonoverlap_in (own row) | 2 to 10 ns | 3.40 to 6.33 ns | all corners | met |
-| nonoverlap_out (own row) | 2 to 10 ns | 4.06 to 5.88 ns | all corners | met |
-| regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -2.38 to -0.13 mV | all corners | met |
-| iq_drift (own row) | -3 to 3 mV | 1.71 mV | tt | met |
-| linestep_drift (own row) | -3 to 3 mV | -1.77 to 1.61 mV | all corners | met |
-| loadstep_drift (own row) | -3 to 3 mV | -1.04 to 1.50 mV | all corners | met |
-| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -2.55 to 1.48 mV | tt, 8 samples | met |
-| trim_drift_mismatch (own row) | -3 to 3 mV | -2.55 to 1.48 mV | tt, 8 samples | met |
-| ea_follower_ringing (own row) | at most 25 % | 6.5 % | ff_hot | met |
-| ea_preset_ringing (own row) | at most 25 % | 7.7 % | ff_hot | met |
+| nonoverlap_in, at ctrl's outputs (own row) | 2 to 10 ns | 3.31 to 6.29 ns | all corners | met |
+| nonoverlap_out, at ctrl's outputs (own row) | 2 to 10 ns | 4.15 to 5.88 ns | all corners | met |
+| bridge_overlap, vout less a PMOS gate while the NMOS on its terminal is on, 5 mA, 3.3 V (own row) | at most 0.41 V | 1.296 to 1.679 V | all corners | pending |
+| regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -1.80 to 1.09 mV | all corners | met |
+| iq_drift (own row) | -3 to 3 mV | -0.57 mV | tt | met |
+| linestep_drift (own row) | -3 to 3 mV | -1.32 to 0.99 mV | all corners | met |
+| loadstep_drift (own row) | -3 to 3 mV | -1.05 to 1.50 mV | all corners | met |
+| startup_drift, across 80 to 100 us (own row) | -3 to 3 mV | -2.09 to 2.64 mV | all corners | met |
+| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -2.08 to 1.02 mV | tt, 8 samples | met |
+| trim_drift_mismatch (own row) | -3 to 3 mV | -2.08 to 1.02 mV | tt, 8 samples | met |
+| ea_follower_ringing (own row) | at most 25 % | 4.6 % | tt | met |
+| ea_preset_ringing (own row) | at most 25 % | 7.0 % | ff_hot | met |
 | bias_loop_ringing (own row) | at most 25 % | 3.0 % | ff_hot | met |
 | bias_level (own row) | 90 to 110 % | 101.9 % | all corners | met |
 | bias_startup (own row) | at most 20 us | 18.5 us | ss_cold | met |
@@ -85,7 +88,10 @@ start-up at ss_cold misses its 40 us limit (52.5 us), see signoff/pending (start
 | por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
 | por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
-| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA | at most 15 mV | 1.06 mV (model lower) | tt | met |
+| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA | at most 15 mV | 1.17 mV (model lower) | tt | met |
+| model_duty_2ma, model_duty_5ma, off-duty of the model less that of the transistors (own rows) | at most 2 pp | 1.33 pp and 0.77 pp | tt | met |
+| model_ripple_2ma, model's ripple against the transistors' (own row) | at most 25 % | 31.2 % (13.9 against 20.2 mV) | tt | pending |
+| model_ripple_5ma (own row) | at most 25 % | 24.0 % (17.8 against 23.5 mV) | tt | met |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | RTL | met |
 | flow_violations, route and DRC | at most 0 | 0 | routed logic | met |
 | flow_setup_slack, 5 % derate | at least 0 ns | 2.352 ns | ss_n40C_1v60 | met |
@@ -93,10 +99,13 @@ start-up at ss_cold misses its 40 us limit (52.5 us), see signoff/pending (start
 | logic_bench, failures of bench/logic/ctrl_tb.sv on the model | at most 0 | 0 | RTL | met |
 
 Every drift row is met. loadstep reads its 5 mA window 115 us after the step, once the recovery
-has ended, and each mismatch sample of the trim bench reads 65 to 125 us, once the kick of
-starting from the tt preset has died away (doc/design_notes.rst, Drift after a kick). The loop
-crosses over at 29 to 35 kHz on an average plant, above the 20 kHz that the specification names,
-and that stands in signoff/pending (loop-crossover) after three attempts.
+has ended, and each mismatch sample of the trim bench starts from its own settled point and
+reads 35 to 95 us (doc/design_notes.rst, Drift after a kick). The planted faults
+ea_inputs_swapped, ctrl_nforce_or and saw_mirror_unit are caught by function_typ, logic_bench and
+saw_frequency. The loop crosses over at 29 to 35 kHz on an average plant, above the 20 kHz that
+the specification names, and that stands in signoff/pending (loop-crossover) after four
+attempts. The start-up preset and the integrator clamp are fixed fractions of vdd, not levels
+taken from the ramp, and that stands in signoff/pending (handover-ramp).
 
 The bridge and the gate multiplexer are drawn (layout/, `make layout`) with guard and collector
 rings and metal over the whole of every finger, and have configurations of their own,
@@ -210,9 +219,10 @@ what CI runs: `make layout`, which draws the bridge and the gate multiplexer int
 the short tests (the production trim script, one point of the generated drive and one point of
 the generated presets), and
 `signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
-many parallel runs as the machine's CPU quota (or its cores) allows. On two cores (`taskset -c
-0,1`) it took 5083 s (CI of commit a4dd515), and on six cores 2117 s (CI of commit 68d8a19), see
-doc/design_notes.rst (Cost of CI). `make presets`
+many parallel runs as the machine's CPU quota (or its cores) allows; the short tests, the flow
+checks and the bridge and gmux configurations run side by side before lskrect. On two cores
+(`taskset -c 0,1`) it took 5115 s (CI of commit 2bc7719), see doc/design_notes.rst (Cost of
+CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
 from its routed netlist, and `make flow-check`, part of `make test`, fails when that file differs
