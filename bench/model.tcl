@@ -414,7 +414,8 @@ echo "div_rth_kohm = $&rth_kohm"
 tran 2n 20.5u 0 5n
 meas tran t_por when v(xhold.rst)=0.9 fall=1
 meas tran t_ready when v(ready)=0.9 rise=1
-meas tran t_ovp_on when v(ovp)=0.9 rise=2
+* ovp rises once, at its trip, because hold enables it only 0.5 us after ready.
+meas tran t_ovp_on when v(ovp)=0.9 rise=1
 meas tran t_ovp_off when v(ovp)=0.9 fall=1 td=$&t_ovp_on
 meas tran t_drop when v(ready)=0.9 fall=1 td=$&t_ready
 meas tran por_rise_v find v(vdd) at=$&t_por

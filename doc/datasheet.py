@@ -5,11 +5,12 @@ import pathlib
 import sys
 import tomllib
 
-CONFIGS = ("lskrect", "bridge", "gmux")
+CONFIGS = ("lskrect", "bridge", "gmux", "ready")
 SOURCES = {
     "lskrect": "transistors: extracted bridge and gmux, other blocks schematic",
     "bridge": "extracted layout",
     "gmux": "extracted layout",
+    "ready": "schematic of divider, ea, bias, cmp_rdy and hold",
 }
 OWN_SOURCES = {"model": "model against transistors", "logic": "RTL and gate netlist in Icarus",
                "flow": "routed ctrl, OpenSTA"}

@@ -30,8 +30,10 @@ The controller runs from the output. The error amplifier compares the divided ou
 and drives vea through a type-II network. The comparator sets the short once the 1 MHz ramp
 passes vea, and ctrl starts conduction again at the end of the ramp's reset pulse. A period whose
 ramp starts above vea is skipped, so the output regulates with no load. Until the power-on reset
-has released and the output has reached its ready level, the bridge stays passive. ovp shorts
-the coil whenever the output passes about 1.90 V. dropout is asserted after 16 periods with no
+has released and the output has reached its ready level, the bridge stays passive. ready sets at
+1.820 to 1.821 V at the three corners, at ss and 85 C with each setting of the passives and at
+the crossings of process, supply and passives (ready_ramp, schematic). ovp shorts the coil
+whenever the output passes about 1.90 V, from 0.5 us after ready. dropout is asserted after 16 periods with no
 short, which means that the link no longer delivers enough power for regulation.
 
 Ports
@@ -98,7 +100,9 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Corners
-     - tt at 27 C, ss_cold (ss, -20 C, high R and C), ff_hot (ff, 85 C, low R and C)
+     - tt at 27 C, ss_cold (ss, -20 C, high R and C), ff_hot (ff, 85 C, low R and C); start-up
+       also at -20 and 85 C at every process corner, and the ready decision at the corners and
+       crossings of signoff/ready.toml
 
 Production trim
 ---------------

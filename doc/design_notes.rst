@@ -1188,7 +1188,8 @@ plus a quarter of the travel would land within 12 mV of it at the three corners,
 45 mV of a fixed fraction of vdd. No fixed fraction of vdd, no floor alone and no mean of the
 ramp comes that close. A preset taken from the ramp needs its floor and top as DC levels without
 loading the ramp, which times the clock, and the ea input pair has no headroom at a 0.58 V common
-mode. That circuit is not built.
+mode. The clamp that replaced the fixed fractions takes the floor from a replica of the saw's
+floor sink instead (Start-up at the ends of the temperature range, below).
 
 Two fixed clamp levels were run on the same bench, in scratch copies of commit bac730b:
 
@@ -1200,7 +1201,8 @@ Integrator clamp     settle_us              drift_mv               lowest after 
 0.315 vdd            35.5, 33.0, 33.0       -2.09, 2.64, -0.29     1.7806, 1.7758, 1.7918
 ==================== ====================== ====================== ====================
 
-Each cell gives tt, ss_cold and ff_hot. 0.315 vdd is now in ip/ea.spice. At release it holds
+Each cell gives tt, ss_cold and ff_hot. 0.315 vdd stayed in ip/ea.spice until the floor replica
+replaced it. At release it holds
 the integrator near 0.573 V, 11 and 18 mV under the need at tt and ss_cold and 27 mV over it at
 ff_hot, where the droop during the overshoot takes most of that back. At ss_cold both
 clamps leave the integrator within 10 mV of its need by 45 us, yet the output dips by 15 to 25 mV
@@ -1263,6 +1265,127 @@ periods, with ripple 25.2 mV and efficiency 72.8 % (24.4 mV and 72.7 % before). 
 in under 1 ns, and the multiplexer needs 1 to 2 ns to return the PMOS gate to vout, so the change
 was not taken. A full fix must also delay the NMOS turn-on until its own select has been at the
 short for longer than that. The row stays in signoff/pending.
+
+Start-up at the ends of the temperature range
+---------------------------------------------
+
+The start-up rows ran at tt, ss_cold and ff_hot only, so slow transistors were never started
+hot and fast ones never cold. startup_time_hot and startup_level_hot now run the startup bench
+at 85 C at tt and ss_cold, and startup_time_cold and startup_level_cold at -20 C at tt and
+ff_hot, so every process corner starts at both ends of the range.
+
+Before the change below, ``signoff sim ... startup --corner ss_cold --at temp=85 --at amp=2.4``
+on the circuit of commit 1163b53 read 56 us at 1.8016 V (ready at 30.3 us), and the same bench
+at ff_hot and -20 C, with the comparator of the next section, read 46.5 us. At both the
+integrator leaves its clamp near 0.57 V and settles near 0.49 V, and the output stays 25 to 45
+mV high while the integrator walks down at about 2 mV/us.
+
+Integrator's need against the ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the startup bench at tt, ss_cold and ff_hot at -20, 27 and 85 C with the ramp, the clock,
+vea and the integrator written out (scratch copy with the comparator of the next section and the
+0.315 vdd clamp, extracted bridge and gmux). The floor and top are the ramp's extremes over 80 to
+100 us, and the need is the integrator's mean there:
+
+=============== ======= ======= ======= ======= ===============
+Condition       Clock   Floor   Top     Need    Share of travel
+=============== ======= ======= ======= ======= ===============
+ss, -20 C       0.879   0.405   1.157   0.596   25.4 %
+ss, 27 C        0.794   0.378   1.200   0.545   20.3 %
+ss, 85 C        0.697   0.343   1.256   0.493   16.4 %
+tt, -20 C       1.094   0.397   1.144   0.586   25.4 %
+tt, 27 C        0.986   0.367   1.186   0.582   26.3 %
+tt, 85 C        0.865   0.331   1.240   0.546   23.7 %
+ff, -20 C       1.384   0.386   1.138   0.489   13.7 %
+ff, 27 C        1.249   0.356   1.181   0.482   15.3 %
+ff, 85 C        1.089   0.318   1.234   0.544   24.7 %
+=============== ======= ======= ======= ======= ===============
+
+Clock in MHz, levels in V. ss and ff carry the high and the low passives, as ss_cold and ff_hot
+do.
+
+Where the clock runs between 0.86 and 1.1 MHz the need sits at 24 to 26 % of the ramp's travel,
+as the three main corners showed before (handover-ramp). Away from it the share falls, to 16 %
+at 0.70 MHz and 14 % at 1.38 MHz, at any process corner. Pulling the clock with a bench current
+into ib4 moved the share with it (tt at 1.12 MHz, 23.2 %; ss at 85 C and 0.80 MHz, 20.2 %, same
+scratch copy). With its conduction under one or two carrier periods a period, the charge that
+the bridge delivers depends on how many carrier periods the PWM period holds, and the
+free-running clock spans 0.70 to 1.38 MHz over process, temperature and passives. A clamp that
+follows the ramp can therefore meet the need only where the clock is near 1 MHz, and the two
+conditions at the ends of the clock's range lie 80 to 100 mV from any such level.
+
+Three attempts were made:
+
+#. A faster integrator for the first 10 us after ready. Three quarters of Cz were moved from
+   the integrator and vfb to an ideal follower of the integrator and an ideal vdd/2, and put
+   back when the window closed (ideal timer, scratch copy). Moving only the integrator side
+   gained nothing, because that share of Cz still drew its current from vfb. With both sides
+   moved the integrator ran four times faster, the release overshoot wound it down past its
+   need, and start-up took 33.5 to 65 us at the nine conditions (60.5 us at tt and 27 C).
+#. The clock pulled toward 1 MHz at tt and at ss, 85 C by a bench current (scratch runs above).
+   The need followed the clock as the table predicts, and start-up at ss, 85 C read 74 us with a
+   steeper ramp. A clock held within 0.86 to 1.1 MHz at every condition is the carrier-locked
+   period of the architecture, which is not built.
+#. The clamp referred to the ramp's floor, built and kept (below).
+
+Clamp referred to the ramp's floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the conditions whose clock lies near 1 MHz the need is close to the floor plus a quarter of
+the travel, and the ramp's mean, (floor + top) / 2, stays within 0.76 to 0.80 V, so the need is
+about half the floor plus 0.36 V. ea now holds the integrator side of Cz at low, the midpoint of
+a replica of the ramp's floor and a tap of vdd:
+
+- The replica is the floor sink of the saw (xnfl at 2.5 uA with its gate 0.2 V above its drain)
+  at 16 times the width and current, with the same resistor ratio for the shift, fed from ea's
+  own 2 uA reference. It loads nothing of the saw. Its DC level lies 45 to 72 mV above the
+  floor read in the runs, which the tap absorbs.
+- half now has its own string, unloaded, so the plate side stays at exactly vdd/2. The shared
+  string of the first cut pulled half 60 mV low, which the integrator gained when the plate moved
+  to vfb at release.
+- The clamp draws about 130 uA while ready is low (45 uA before) and nothing once ready is set.
+- Cz lags its clamp by about 17 mV while vdd ramps at 2.4 V and 1 mA and gains about 17 mV at
+  release, so low sits about 35 mV under the need. Three settings of the tap were run on the nine
+  conditions, and the one kept leaves the integrator 13 mV under to 14 mV over its need 1 us
+  after release at the five conditions with the clock near 1 MHz.
+
+The startup bench at the nine conditions with the clamp as built (scratch copy, same bench, and
+the same figures at the seven conditions of the rows in an eight-core ``signoff run`` of these
+circuits):
+
+=============== ========= ========= =========
+Process         -20 C     27 C      85 C
+=============== ========= ========= =========
+ss              37.5      33        39.5
+tt              34.5      36.5      33
+ff              47.5      46.5      34
+=============== ========= ========= =========
+
+Start-up time in us. ss, -20 C and ff, 85 C are the corners ss_cold and ff_hot. ff at -20 C and
+27 C keep the integrator 85 to 100 mV over its need. ss at 85 C met 40 us in this run with the
+integrator 71 mV over its need, and read 56 us with the tap 13 mV higher, so its figure rests on
+where the beat of the clock against the carrier falls after release (ripple-beat).
+startup_time_cold stays in signoff/pending with its figure at ff_hot.
+
+The same run changed three other figures:
+
+- The replica, the hold's filter and the comparator's devices change the mismatch draws of every
+  device after them in the netlist, so each trim sample is a new die. The sample points of
+  bench/presets.inc were generated again (``make presets-samples``, settled in one round, 623 s
+  on eight cores). The corner points were not generated again, since no block acts differently
+  while ready is set, and the preset check of the short tests reads +0.83 mV on vout and +0.7 mV
+  on vea at tt.
+- loadstep_drift at ff_hot and 2.4 V read -3.52 mV over the 5 mA window of 145 to 165 us, where
+  the circuits before the change read +1.16 mV. The two outputs agree within 1 mV until 80 us
+  and then wander by about 4 mV either way, out of step. With the comparator, the hold and the
+  clamp changed one at a time the same window read +2.61, +0.18 and -0.62 mV. None of the three
+  acts on the loop while ready is set, so the figure follows where the beat's wander falls, and
+  it stands in signoff/pending.
+- The model bench's hold run read ovp's trip as the second rise of ovp, because the first was
+  the pulse at ready (see ovp as ready sets). It now reads the first rise. The model holds Cz at the
+  floor-referred clamp while ready is low (CZ_MID and CZ_REPLICA in model/lskrect_model.sv, from
+  the DC run of the clamp at tt) and enables ovp 0.5 us after ready.
 
 Design failures
 ---------------
@@ -1902,6 +2025,59 @@ Both cmp and cmp_rdy pulse high once while the bias block starts, cmp_rdy at vdd
 and 1.05 V (tt, ss_cold, ff_hot) and cmp at about the same levels. Each is below the power-on
 threshold of its corner, which holds ready clear. With vdd then ramped to 1.86 V, cmp_rdy
 trips at 1.8195 to 1.8199 V.
+
+Ready against the tracking reference at low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While vref tracks vout/2, cmp_rdy compares tap_hi (0.4948 of vout) with vref (0.5 of vout), a
+margin of 7 to 9 mV. The power-on reset was the only mask, and it releases at 1.38 to 1.67 V
+over the corners and crossings (hold_por, see Power-on detector with hysteresis). The ready_ramp bench (blocks as wired in lskrect, vdd ramped from 0 to 2 V in 200 us,
+vref = min(vdd/2, 0.90 V) through 10 kOhm and 5 pF, code 8, signoff/ready.toml) read ready, and
+ovp with it, at these supplies on the circuit of commit 1163b53 (schematic):
+
+====================================== ===========
+Corner                                 ready (V)
+====================================== ===========
+tt, ss_cold, ff_hot and three crossings 1.8197 to 1.8204
+ss, 85 C, high R and C                 1.4804
+ss, 85 C, typical R and C              1.5265
+ss, 85 C, low R and C                  1.5894
+slow_rc_low (ss, 27 C, low R and C)    1.6527
+====================================== ===========
+
+ovp rose at the same supplies, since the tap moves to tap_lo only once ready is set.
+
+A DC sweep of cmp_rdy with its bias block and vref at vdd/2 gave the cause. Its trip moved in the
+direction that sets ready by 30 mV at ss, 85 C, high R and C and vdd 1.4 V, by 15 mV at ss, 85
+C, low R and C even at 1.8 V, and by more than 40 mV where the output never left the high rail.
+The load mirror, two pfet_01v8_lvt of 4/10 in series a side, needed 1.24 V of gate voltage at
+ss and 85 C, so at vdd 1.5 V the pair's drains sat at 0.26 V over a tail at 0.17 V. The pair
+left saturation, the first stage lost its gain, and the gain stage's own imbalance, which sets
+the output high, took over.
+
+Mirrors of the same 20 um length and 8 and 12 um width kept the trip within 1.1 and 0.5 mV of
+vref from vdd 1.3 V at all ten corners of signoff/ready.toml, but slowed the comparator. With 12
+um the rising delay at 10 mV rose from 143 to 156 ns to 188 to 221 ns (cmp_offset at three
+corners). With 8 um, one of eight mismatch samples of ready_ramp raised ovp as ready set (next
+note). Two 6/7 devices a side are in cmp_rdy now, with the gain stage resized to 0.9/4 for
+2 uA at the mirror's gate voltage. The trip lies within 0.9 mV of vref from vdd 1.3 V at every
+corner of signoff/ready.toml, and within 2.5 mV at 1.2 V, below every power-on threshold. Eight
+mismatch samples of cmp_offset at tt give an offset of -0.73 to +1.02 mV (sigma 0.49 mV, 0.48 mV
+before), and the delays at tt, ss_cold and ff_hot are 160 to 172 ns rising and 188 to 198 ns
+falling (143 to 156 ns and 205 to 211 ns before), under the 200 ns that ovp allows.
+
+ovp as ready sets
+~~~~~~~~~~~~~~~~~
+
+ovp is ready and the comparator, and the comparator keeps reading tap_hi for up to 0.2 us after
+ready moves the tap to tap_lo. Whether ovp pulsed in that gap was a race between the latch and
+the comparator. The model bench's hold run, on a supply ramp of 0.34 V/us, read ovp's trip as
+the second rise of ovp, so it counted on that pulse. On the 10 mV/us ramp of ready_ramp ovp
+pulsed at 1.819 V on one of eight mismatch samples at tt with the first resized comparator, and
+at ss, 85 C, high R and C with the 6/7 mirror. hold now enables ovp through ovp_on, ready
+delayed by a 480 kOhm and 1.3 pF filter and two inverters (about 0.5 us), while ready itself
+still clears ovp at once through a third input of the NAND. ovp_supply reads 1.9008 to 1.9019 V
+at every corner of signoff/ready.toml.
 
 Block benches
 ~~~~~~~~~~~~~

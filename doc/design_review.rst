@@ -351,12 +351,11 @@ bridge and gate multiplexers. The numbering continues that of the reviews above.
      - The hand-over from the start-up preset lands off the settled duty by a corner-dependent
        amount (clamp at 0.546 V, need 0.546 to 0.591 V with the cells), which leaves a 20 us
        integral tail.
-     - The clamp moved to 0.315 vdd after runs at 0.32 and 0.315 vdd, which meets
-       startup_time at 33 to 35.5 us. The ramp-referred preset that the review proposed is
-       analysed (need at 24.5 to 26.4 % of the ramp's travel) and not built. The older
-       network for a 20 kHz crossover missed startup_time at ff_hot (43.5 us).
-     - startup rows; handover-ramp and loop-crossover in signoff/pending; loadstep recovery_us
-       and dip_mv; ``doc/design_notes.rst`` (Start-up against the settled level)
+     - The clamp follows a replica of the ramp's floor, which lands within 14 mV of the need
+       where the clock runs near 1 MHz (row 30). The older network for a 20 kHz crossover missed
+       startup_time at ff_hot (43.5 us).
+     - startup rows; loop-crossover in signoff/pending; loadstep recovery_us and dip_mv;
+       ``doc/design_notes.rst`` (Start-up against the settled level)
    * - 20
      - serious
      - model_agreement compares only the mean output, which the loop fixes, and the planted
@@ -380,3 +379,28 @@ bridge and gate multiplexers. The numbering continues that of the reviews above.
      - The iq_blocks review bench gives every block's vdd current at tt. The regulating bias
        raised every bias output by 42 %, and the blocks that it feeds rose with it.
      - ``make review-iq-blocks``; the datasheet's current by block
+
+Start-up at the ends of the ranges
+----------------------------------
+
+Two faults were found later by runs at the ends of the temperature range and at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Resolution
+     - Covered by
+   * - 29
+     - serious
+     - At ss and 85 C a starved cmp_rdy set ready at 1.48 to 1.65 V while vref tracked.
+     - A 6/7 mirror, and ovp enabled 0.5 us after ready.
+     - ready_supply, ready_supply_mismatch, ovp_supply (signoff/ready.toml)
+   * - 30
+     - serious
+     - The fixed clamp left start-up at 56 us (ss, 85 C) and 46.5 us (ff, -20 C).
+     - The clamp follows the ramp's floor. ff at -20 C still misses, set by its 1.38 MHz clock.
+     - startup_time_hot, startup_time_cold, signoff/pending

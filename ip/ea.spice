@@ -34,17 +34,38 @@ xcp vea vfb sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ Cp 3 pF, pole near 140 kH
 * INTEGRATOR CLAMP
 * While ready is low Cz is held between a stiff vdd/2 and the preset level, which is the state
 * it must have at release. Left on vfb, the 53 pF would lag the ramping output by 5 us and
-* release the loop with a large false error. The string draws 45 uA during start-up only.
+* release the loop with a large false error. The strings and the replica draw about 130 uA
+* during start-up only.
 xmhalf halftop ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once ready
 xrhalf1 halftop half vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, 0.5 us against Cz
-xrhalf2 half low vss sky130_fd_pr__res_high_po w=0.35 l=6.40 $ 7.4 kOhm
-xrhalf3 low vss vss sky130_fd_pr__res_high_po w=0.35 l=11.70 $ 12.6 kOhm, low = 0.315 vdd, above the need to offset the droop while the output overshoots ready
+xrhalf2 half vss vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, unloaded, so half is vdd/2
+xmmid midtop ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once ready
+xrmid1 midtop mid vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 kOhm
+xrmid2 mid vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ 15 kOhm, mid near 0.35 vdd under load
+* low = (floor + mid) / 2. The integrator's need moves about half as far as the ramp's floor
+* over process and temperature, and low sits about 35 mV under it, because Cz lags its clamp
+* while vdd ramps and gains about 17 mV at release.
+xrlow1 floor low vss sky130_fd_pr__res_high_po w=0.35 l=39 $ 40 kOhm
+xrlow2 mid low vss sky130_fd_pr__res_high_po w=0.35 l=39 $ 40 kOhm
 xmczn plate ready vfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with Rz 375k
 xmczp plate hold vfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmchn plate hold half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmchp plate ready half vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcln integrator hold low vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmclp integrator ready low vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* RAMP FLOOR REPLICA
+* The saw's floor is the sink xnfl at 2.5 uA with its gate 0.2 V above its drain. This is the
+* same device at the same current density, 16 times wider, with the same resistor ratio for the
+* shift, so floor follows the ramp's floor over corners without loading the ramp.
+xmrbn rbn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA from the reference diode
+xmrbs pbr hold rbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
+xmrbp pbr pbr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+xmrboff pbr hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri1 floor pbr vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 28 uA, 32 uA less the share from low
+xmri2 fgate pbr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA, 16 times the saw's shift current
+xrshift fgate floor vss sky130_fd_pr__res_high_po w=0.35 l=24.06 $ 25 kOhm, 0.2 V, 1/16 of the saw's 400 kOhm
+xmrn floor fgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ 16 times xnfl
 
 * READY INVERTER
 xmholdn hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -56,11 +56,21 @@ xmo2p ready nready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xmo2n ready nready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OVERVOLTAGE
-* ovp = ready and the comparator, once the tap has moved to tap_lo.
+* ovp = ready and the comparator, once the tap has moved to tap_lo. The comparator still reads
+* tap_hi for up to 0.2 us after ready rises, so ovp_on follows ready about 0.5 us late, and
+* ovp does not pulse as ready sets. ready itself still clears ovp at once.
+xrovp ready ovp_rc vss sky130_fd_pr__res_high_po w=0.35 l=480 $ 480 kOhm
+xcovp ovp_rc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, 0.6 us
+xmvd1p ovp_on_n ovp_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvd1n ovp_on_n ovp_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvd2p ovp_on ovp_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmvd2n ovp_on ovp_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmv1a ovp_n set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmv1b ovp_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmv1c ovp_n set ovp_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmv1d ovp_s ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmv1e ovp_n ovp_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmv1c ovp_n set ovp_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+xmv1d ovp_s ready ovp_t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmv1f ovp_t ovp_on vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmv2p ovp ovp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmv2n ovp ovp_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

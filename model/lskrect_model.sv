@@ -20,8 +20,10 @@ module lskrect_model #(
     localparam real COUT       = 100e-9;  // output capacitor outside the macro
     localparam real VREF_MAX   = 0.90;    // bench reference, min(vout_peak / 2, 0.90 V)
     localparam real PRESET_TAP = 2.0 / 7; // ea preset divider, tap 2/7 of the way from vea to vdd
-    localparam real CZ_LOW     = 0.30;    // integrator side of Cz held at 0.30 vdd until ready
     localparam real CZ_HALF    = 0.50;    // plate side of Cz held at 0.50 vdd until ready
+    localparam real CZ_MID     = 0.352;   // fixed end of the integrator clamp, share of vdd under load
+    localparam real CZ_REPLICA = 0.056;   // ramp floor's replica above the floor (DC run at tt)
+    localparam real OVP_ON_S   = 0.5e-6;  // ovp is enabled this long after ready
     localparam real SINK_KNEE  = 0.1;     // load gives way below 0.1 V, as in the start-up bench
     localparam real PI         = 3.14159265358979;
     localparam int  MAX_AMPS   = 4;
@@ -33,7 +35,7 @@ module lskrect_model #(
     real vref, vpeak, vfb, vcp, vcz, tap;
     real i_bridge, i_drive, i_controller, p_in, e_in;
     logic por_ok, cmp_rdy, rdy_raw, above;
-    real t_clock, t_period, t_conducting, share, t_cross;
+    real t_clock, t_period, t_conducting, share, t_cross, t_ready;
 
     // BLOCK FIGURES
     real controller_a;
@@ -248,6 +250,12 @@ module lskrect_model #(
         return x < low ? low : x > high ? high : x;
     endfunction
 
+    // Cz while ready is low: the integrator side midway between the ramp floor's replica and
+    // CZ_MID of vdd, the plate side at half of vdd.
+    function automatic real hold_vcz(input real v);
+        return 0.5 * (saw_floor_v + CZ_REPLICA + CZ_MID * v) - CZ_HALF * v;
+    endfunction
+
     // START
     initial begin
         read_figures();
@@ -263,7 +271,7 @@ module lskrect_model #(
         vfb = div_ratio * vout;
         vea = 0;
         vcp = 0;
-        vcz = (CZ_LOW - CZ_HALF) * vout;
+        vcz = hold_vcz(vout);
         saw = saw_floor_v;
         tap = 0;
         e_in = 0;
@@ -277,6 +285,7 @@ module lskrect_model #(
         pwm = 1'b0;
         ready = 1'b0;
         ovp = 1'b0;
+        t_ready = 0;
         por_ok = 1'b0;
         cmp_rdy = 1'b0;
         rdy_raw = 1'b0;
@@ -361,7 +370,7 @@ module lskrect_model #(
             vfb = div_ratio * vout;
             vea = clamp((vref - PRESET_TAP * vout) / (1 - PRESET_TAP), 0, vout);
             vcp = vea - vfb;
-            vcz = (CZ_LOW - CZ_HALF) * vout;
+            vcz = hold_vcz(vout);
         end
 
         // HOLD
@@ -378,9 +387,11 @@ module lskrect_model #(
         end
         if (!por_ok)
             ready = 1'b0;
-        else if (cmp_rdy)
+        else if (cmp_rdy && !ready) begin
             ready = 1'b1;
-        ovp = ready & cmp_rdy;
+            t_ready = now;
+        end
+        ovp = ready & cmp_rdy & (now - t_ready >= OVP_ON_S);
     end
 
 endmodule

@@ -138,7 +138,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | PWM clock | 1 MHz by design; 0.955, 0.859 and 1.053 MHz at tt, ss_cold and ff_hot, 0.787 to 1.169 MHz at the crossings (bias_saw_start, schematic, commit 9805435) |
 | Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
-| Start-up | por rising near vdd 1.5 V and falling near 1.2 V, vea held at 0.54 V and the integrator at 0.315 vdd until ready, ready at 0.495 of vout (1.82 V), ovp at 0.474 of vout (1.90 V) |
+| Start-up | por rising near vdd 1.5 V and falling near 1.2 V; until ready, vea held at 0.54 V and the integrator midway between a replica of the ramp's floor and 0.35 vdd (0.50 to 0.53 V at vdd 1.82 V, DC); ready at 0.495 of vout, 1.820 to 1.821 V at the ten corners of signoff/ready.toml (ready_ramp, schematic); ovp at 0.474 of vout (1.90 V), enabled 0.5 us after ready |
 | Start-up load | a constant sink on from the start: up to 5 mA at 3.3 V and 2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner, with dips of 117 to 140 mV and 71 to 76 mV after ready (`make review-startup-constant`, commit 2e24e59, extracted bridge and gmux, doc/design_notes.rst) |
 | Bias | six 2 uA outputs, 96 to 98 % of vref over the bias resistor at vdd 1.0 V and 100 to 103 % from 1.4 to 1.95 V (bias_supply, schematic, commit 39b7ef5) |
 | Power-on reset | rises at 1.41 to 1.59 V and falls at 1.13 to 1.27 V over the three corners (hold_por, schematic, commit 9c00d11) |
@@ -153,12 +153,12 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | gmux | ip/gmux.spice | level shifter and transmission gates on a PMOS gate (opposite terminal or vout) |
 | ndrv | ip/ndrv.spice | common-gate comparator and driver of one NMOS, force input |
 | divider | ip/divider.spice | feedback string with 4-bit trim, separate string for the ready and ovp taps |
-| ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and integrator clamp |
+| ea | ip/ea.spice | two-stage Miller OTA, type-II network, preset and an integrator clamp that follows a replica of the ramp's floor |
 | cmp | ip/cmp.spice | continuous-time two-stage comparator with a low-threshold PMOS pair (PWM) |
-| cmp_rdy | ip/cmp_rdy.spice | two-stage comparator with a large NMOS pair, sized for offset (ready and ovp) |
+| cmp_rdy | ip/cmp_rdy.spice | two-stage comparator with a large NMOS pair, sized for offset and for headroom from vdd 1.3 V (ready and ovp) |
 | saw | ip/saw.spice | resistor-set ramp on a MIM, reset pulse timed by transistors, clock |
 | bias | ip/bias.spice | vref across a res_high_po sets every bias current, a native-pair amplifier on a low-threshold mirror, regulating from vdd 1.0 V |
-| hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch and ovp |
+| hold | ip/hold.spice | power-on detector with hysteresis, tap selection, ready latch, and ovp enabled 0.5 us after ready |
 | deadtime | ip/deadtime.spice | non-overlap delay: inverter, res_high_po into a MIM, Schmitt trigger |
 | ctrl | ip/ctrl.spice | lskrect_ctrl at gate level around the deadtime delay, as every transistor bench but startup simulates it |
 | ctrl_cells | ip/ctrl_cells.spice | the routed kit cells at transistor level (lskrect_ctrl_cells) around the deadtime delay, which the startup bench puts in place of ctrl |
@@ -175,7 +175,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | loadstep | preset, 0.5 mA to 30 us, 5 mA to 165 us, 0.5 mA to 173 us; light level over 20 to 30 us, heavy level over 145 to 165 us, bridge gates over the 5 mA hold | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, dip_mv, drift_mv, overlap_v, overlap_periods |
 | linestep | preset, 2 mA, amplitude 2.4 V to 30 us, 2.85 V to 95 us, 3.3 V to 160 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
-| startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us | settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
+| startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us, at the three corners and at 85 C | settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
 | iq | preset, amplitude 2.85 V, no load, 35 us, whole PWM periods from 15 us | iq_ua, drift_mv |
 | ea_follower | ea as a follower of vref, 10 mV steps, 10 us | ringing_pct |
 | ea_preset | ea with ready low (tap servo), 10 mV steps of vref, 18 us | ringing_pct, preset_v |
@@ -183,6 +183,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | bias_saw_start | bias and saw, vdd from 0 V over 20 us, 34 us | level_pct, start_us, clock_us, freq_mhz |
 | bias_supply | bias alone, DC sweep of vdd from 0.9 to 1.95 V, vref = min(vdd/2, 0.9 V) | low_supply_pct, level_min_pct, level_max_pct |
 | hold_por | hold alone, vdd up to 1.8 V, down to 1.5 V with 40 mV of 1 MHz ripple, then to 0.8 V | rise_v, fall_v, hysteresis_mv |
+| ready_ramp (ready) | divider, ea, bias, cmp_rdy and hold as wired in lskrect, vdd from 0 to 2 V in 200 us, vref = min(vdd/2, 0.90 V) through 10 kOhm and 5 pF, code 8, at the corners of signoff/ready.toml | ready_vdd_v, ready_vref_v, ovp_vdd_v |
 | deadtime | deadtime alone into the or2_1 and and2_1 of ctrl, three 40 ns pulses, 320 ns | rise_ns, fall_ns |
 | ndrv | one ndrv and its bridge NMOS on a 3 V sine through 100 Ohm, force pulse, 2 uA reference from 0.9 V over a res_high_po | toff_ns, ton_ns, iq_ua, reverse_charge_pc |
 | drop (bridge) | Norton coil, 26 mA peak at 6.78 MHz, 100 nF and 180 Ohm, 3 us, read at 26 mA | drop_v, pmos_v, nmos_v, peak_ma |
@@ -218,9 +219,9 @@ configurations with gear and trtol 1.5. doc/design_notes.rst says why.
 what CI runs: `make layout`, which draws the bridge and the gate multiplexer into build/layout,
 the short tests (the production trim script, one point of the generated drive and one point of
 the generated presets), and
-`signoff run` whole on signoff/lskrect.toml, signoff/bridge.toml and signoff/gmux.toml, with as
+`signoff run` whole on every configuration in signoff/ (lskrect, bridge, gmux and ready), with as
 many parallel runs as the machine's CPU quota (or its cores) allows; the short tests, the flow
-checks and the bridge and gmux configurations run side by side before lskrect. On two cores
+checks and the bridge, gmux and ready configurations run side by side before lskrect. On two cores
 (`taskset -c 0,1`) it took 5115 s (CI of commit 2bc7719), see doc/design_notes.rst (Cost of
 CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
