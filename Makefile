@@ -5,7 +5,7 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test short-tests signoff layout layout-png drive drive-check presets presets-check presets-samples flow ctrl-logic \
+.PHONY: all regulate test side-checks short-tests signoff layout layout-png drive drive-check presets presets-check presets-samples flow ctrl-logic \
 	flow-check ctrl-gates gates-check logic logic-gates review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
 	review-startup-mismatch review-startup-constant review-ctrl-routed review-iq-blocks datasheet-runs datasheet-plots datasheet-rows clean
@@ -17,13 +17,18 @@ regulate: layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # CI
-# The short tests, the flow checks and the block configurations are mostly single runs of one
-# core each, so they run side by side (each target's output kept together), then lskrect.
+# lskrect keeps JOBS simulations running from the start. The short tests, the flow checks and the
+# block configurations are mostly single runs of one core each, so they run one at a time beside
+# it and fill the gaps that its extraction, its last runs and its planted faults leave. Each
+# target's output is kept together.
 BLOCK_SIGNOFFS = $(patsubst signoff/%.toml,signoff-%,$(filter-out signoff/lskrect.toml,$(CONFIGS)))
 
+# The layouts are drawn once, before any run reads them.
 test: layout
-	status=0; $(MAKE) -k -O -j $(JOBS) short-tests flow-check gates-check $(BLOCK_SIGNOFFS) || status=1; \
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; exit $$status
+	$(MAKE) -k -O -j 2 -o layout signoff-lskrect side-checks
+
+side-checks:
+	$(MAKE) -k -O -o layout short-tests flow-check gates-check $(BLOCK_SIGNOFFS)
 
 signoff-%: layout
 	$(SIGNOFF) run -j $(JOBS) signoff/$*.toml

@@ -175,7 +175,7 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | loadstep | preset, 0.5 mA to 30 us, 5 mA to 165 us, 0.5 mA to 173 us; light level over 20 to 30 us, heavy level over 145 to 165 us, bridge gates over the 5 mA hold | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, dip_mv, drift_mv, overlap_v, overlap_periods |
 | linestep | preset, 2 mA, amplitude 2.4 V to 30 us, 2.85 V to 95 us, 3.3 V to 160 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
-| startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us, at the three corners and at 85 C | settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
+| startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us, at the three corners and at 85 and -20 C | settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
 | iq | preset, amplitude 2.85 V, no load, 35 us, whole PWM periods from 15 us | iq_ua, drift_mv |
 | ea_follower | ea as a follower of vref, 10 mV steps, 10 us | ringing_pct |
 | ea_preset | ea with ready low (tap servo), 10 mV steps of vref, 18 us | ringing_pct, preset_v |
