@@ -49,7 +49,9 @@ Ports
      - Function
    * - rfp, rfn
      - inout
-     - -0.8 to 3.5 V
+     - -0.8 to 3.5 V once the NMOS drivers run; -0.82 to -0.99 V over the three corners in the
+       first microseconds of a start-up from 0 V at 3.3 V, before they do (vgs bench, scratch
+       copies of commit e152bd4)
      - Secondary coil terminals, 117 pF tank capacitor outside
    * - vout
      - power out
@@ -70,7 +72,7 @@ Ports
    * - trim3 to trim0
      - input
      - vdd logic
-     - Output trim, about 8 mV a code, mid-code 8 (1000)
+     - Output trim, 6.4 to 9.4 mV a code (7.7 mV on average), mid-code 8 (1000)
    * - pgood
      - output
      - vdd logic
@@ -109,7 +111,10 @@ Production trim
 
 The output is read once at mid-code (8), and ``tclsh trim/trim.tcl MEASURED_VOLTS`` prints the
 code that brings it nearest 1.80 V. The script fails on a missing, garbled or out-of-range
-reading. The trim step is about 7.7 to 8 mV.
+reading. One code moves the output by 6.4 to 9.4 mV, 7.7 mV on average, and from code 0 the
+four bits weigh 6.4, 13.5, 28.1 and 58.9 mV against the 8, 16, 32 and 64 mV of their design. The
+step grows as the bottom of the string shrinks, and the shortest segments and the switches take
+bit 0 lower still (model bench, divider at every code, tt, schematic, commit e152bd4).
 
 Characteristics
 ---------------

@@ -1,13 +1,13 @@
 .subckt divider top vfb tap_hi tap_lo trim3 trim2 trim1 trim0 vss
 
 * FEEDBACK STRING
-* vfb = top/2 at code 8. Each code raises vout by 8 mV, and a set bit shorts its segment.
+* vfb = top/2 at code 8. The segments are sized for 8 mV a code, and a set bit shorts its segment.
 xrt top vfb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm
 xrb vfb s8 vss sky130_fd_pr__res_high_po w=0.35 l=187.5 $ 200 kOhm less seven steps
 xr8 s8 s4 vss sky130_fd_pr__res_high_po w=0.35 l=13.32 $ 8 steps of 1.78 kOhm
 xr4 s4 s2 vss sky130_fd_pr__res_high_po w=0.35 l=6.18 $ 4 steps
 xr2 s2 s1 vss sky130_fd_pr__res_high_po w=0.35 l=2.61 $ 2 steps
-xr1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=0.82 $ 1 step, 8 mV at vout
+xr1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=0.82 $ 1 step
 
 * TRIM SWITCHES
 * Placed at the bottom of the string, so each source sits below 0.12 V and gets the full gate drive.

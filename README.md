@@ -121,12 +121,12 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 
 | Port | Direction | Range | Function |
 |---|---|---|---|
-| rfp, rfn | inout | -0.8 to 3.5 V | Secondary coil terminals (117 pF tank capacitor outside) |
+| rfp, rfn | inout | -0.8 to 3.5 V once the NMOS drivers run; -0.82 to -0.99 V over the three corners in the first microseconds of a start-up from 0 V at 3.3 V, before they do (vgs bench, scratch copies of commit e152bd4) | Secondary coil terminals (117 pF tank capacitor outside) |
 | vout | power out | 0 to 1.95 V | Regulated output (100 nF outside) |
 | vdd | power in | vout | Controller supply, joined to vout outside the macro |
 | vss | ground | 0 | Ground |
 | vref | input | 0 to 0.90 V | Reference, 0.90 V once settled |
-| trim3 to trim0 | input | vdd logic | Output trim, about 8 mV a code, mid-code 8 (1000) |
+| trim3 to trim0 | input | vdd logic | Output trim, 6.4 to 9.4 mV a code (7.7 mV on average), mid-code 8 (1000) |
 | pgood | output | vdd logic | ready |
 | dropout | output | vdd logic | High after 16 clock periods with no short, cleared by the next short (rtl/lskrect_ctrl.sv) |
 
@@ -135,10 +135,10 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | Parameter | Value |
 |---|---|
 | Carrier | 6.78 MHz |
-| PWM clock | 1 MHz by design; 0.955, 0.859 and 1.053 MHz at tt, ss_cold and ff_hot, 0.787 to 1.169 MHz at the crossings (bias_saw_start, schematic, commit 9805435) |
-| Output | 1.80 V, 8 mV trim steps, codes 0 to 15 |
+| PWM clock | 1 MHz by design; 0.955, 0.859 and 1.053 MHz at tt, ss_cold and ff_hot, and 0.787 to 1.169 MHz at the four crossings of bench/review/crossings.toml (bias_saw_start, schematic, commit 9805435); 0.696 to 1.385 MHz over tt, ss and ff at -20, 27 and 85 C, ss with high and ff with low R and C (whole circuit at 2.4 V and 1 mA, startup bench, scratch copies of commit e152bd4) |
+| Output | 1.80 V, codes 0 to 15, 6.4 to 9.4 mV a code (model bench divider run at every code, tt, schematic, commit e152bd4) |
 | Loop | two-stage Miller OTA, Rz 375 kOhm, Cz 53 pF, Cp 3 pF, zero near 8 kHz; crossover 29 to 35 kHz and phase margin 62 to 63 degrees on an average plant of 11.25 mA/V (bench/blocks/ea.sp, schematic) |
-| Start-up | por rising near vdd 1.5 V and falling near 1.2 V; until ready, vea held at 0.54 V and the integrator midway between a replica of the ramp's floor and 0.35 vdd (0.50 to 0.53 V at vdd 1.82 V, DC); ready at 0.495 of vout, 1.820 to 1.821 V at the ten corners of signoff/ready.toml (ready_ramp, schematic); ovp at 0.474 of vout (1.90 V), enabled 0.5 us after ready |
+| Start-up | por rising near vdd 1.5 V and falling near 1.2 V; until ready, vea held at 0.54 V and the integrator midway between a replica of the ramp's floor and 0.35 vdd (0.50 to 0.56 V at vdd 1.82 V over process and temperature, DC); ready at 0.495 of vout, 1.820 to 1.821 V at the ten corners of signoff/ready.toml (ready_ramp, schematic); ovp at 0.474 of vout (1.90 V), enabled 0.5 us after ready |
 | Start-up load | a constant sink on from the start: up to 5 mA at 3.3 V and 2.5 mA at 2.4 V reach ready and regulate within 100 us at every corner, with dips of 117 to 140 mV and 71 to 76 mV after ready (`make review-startup-constant`, commit 2e24e59, extracted bridge and gmux, doc/design_notes.rst) |
 | Bias | six 2 uA outputs, 96 to 98 % of vref over the bias resistor at vdd 1.0 V and 100 to 103 % from 1.4 to 1.95 V (bias_supply, schematic, commit 39b7ef5) |
 | Power-on reset | rises at 1.41 to 1.59 V and falls at 1.13 to 1.27 V over the three corners (hold_por, schematic, commit 9c00d11) |
