@@ -5,7 +5,7 @@ CONFIG := signoff/lskrect.toml
 JOBS ?= $(shell set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
 	if [ -n "$$1" ] && [ "$$1" != max ]; then echo $$(( ($$1 + $$2 - 1) / $$2 )); else nproc; fi)
 
-.PHONY: all regulate test side-checks short-tests signoff layout layout-png drive drive-check presets presets-check presets-samples flow ctrl-logic \
+.PHONY: all regulate test side-checks routed-checks short-tests signoff layout layout-png drive drive-check presets presets-check presets-samples flow ctrl-logic \
 	flow-check ctrl-gates gates-check logic logic-gates review review-loopsign review-vgs-phase \
 	review-startup-codes review-startup-wrong review-cmp-offset review-crossings review-large-signal review-ripple-beat \
 	review-startup-mismatch review-startup-constant review-ctrl-routed review-iq-blocks datasheet-runs datasheet-plots datasheet-rows clean
@@ -17,18 +17,26 @@ regulate: layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # CI
-# lskrect keeps JOBS simulations running from the start. The short tests, the flow checks and the
-# block configurations are mostly single runs of one core each, so they run one at a time beside
-# it and fill the gaps that its extraction, its last runs and its planted faults leave. Each
-# target's output is kept together.
+# lskrect keeps JOBS simulations running from the start. The short tests and the block
+# configurations are mostly single runs of one core each, so they run one at a time beside it and
+# fill the gaps that its extraction, its last runs and its planted faults leave. The flow runs
+# once, in the flow bench of lskrect, and the committed views of the routed logic are compared
+# with that run's netlist once lskrect has ended. Each target's output is kept together.
 BLOCK_SIGNOFFS = $(patsubst signoff/%.toml,signoff-%,$(filter-out signoff/lskrect.toml,$(CONFIGS)))
+SIGNOFF_ROUTED := build/signoff/lskrect/spec/flow/tt/orfs/results/sky130hd/lskrect_ctrl/base/6_final.v
 
 # The layouts are drawn once, before any run reads them.
 test: layout
-	$(MAKE) -k -O -j 2 -o layout signoff-lskrect side-checks
+	$(MAKE) -k -O -j 2 -o layout signoff-lskrect side-checks routed-checks
 
 side-checks:
-	$(MAKE) -k -O -o layout short-tests flow-check gates-check $(BLOCK_SIGNOFFS)
+	$(MAKE) -k -O -o layout short-tests $(BLOCK_SIGNOFFS)
+
+# ip/ctrl_logic.spice and ip/ctrl_gates.spice against the routed netlist of the flow bench
+routed-checks: signoff-lskrect
+	test -s $(SIGNOFF_ROUTED) || { echo "routed-checks: no $(SIGNOFF_ROUTED)" >&2; exit 1; }
+	tclsh flow/netlist.tcl --check $(SIGNOFF_ROUTED) ip/ctrl_logic.spice
+	tclsh flow/netlist.tcl --check --gates $(SIGNOFF_ROUTED) ip/ctrl_gates.spice
 
 signoff-%: layout
 	$(SIGNOFF) run -j $(JOBS) signoff/$*.toml

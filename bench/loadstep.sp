@@ -1,4 +1,4 @@
-loadstep: preset, 0.5 mA to 30 us, 5 mA to 165 us, 0.5 mA to 173 us
+loadstep: preset, 0.5 mA to 25 us, 5 mA to 160 us, 0.5 mA to 168 us
 .param code=8
 
 * CTRL VIEW
@@ -19,35 +19,39 @@ vamp lk_amp 0 {vdrv}
 .include bench/preset.inc
 
 * LOAD
-iload vout 0 pwl(0 0.5m 30u 0.5m 30.1u 5m 165u 5m 165.1u 0.5m)
+* The 0.5 mA level is read from 15 us, 3 us after the preset opens, as in regulate. The 5 mA level
+* is read from 115 us after the step, 26.5 us past the slowest recovery (88.5 us at ss_cold and
+* 2.4 V); from 95 us after the step, 13 us past a recovery of 82 us, its drift read 3.5 mV (see
+* doc/design_notes.rst, Drift after a kick).
+iload vout 0 pwl(0 0.5m 25u 0.5m 25.1u 5m 160u 5m 160.1u 0.5m)
 
 .control
 set num_threads=1
 save v(vout) v(xdut.ready) v(rfp) v(rfn) i(vinp) i(vinn)
 save v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) v(xdut.clk)
-tran 5n 173u 0 5n
+tran 5n 168u 0 5n
 wrdata loadstep_wave.txt v(vout)
 
 * LEVELS
-meas tran vlight avg v(vout) from=20u to=30u
-meas tran vheavy avg v(vout) from=145u to=165u
-meas tran vheavy_max max v(vout) from=145u to=165u
-meas tran vheavy_min min v(vout) from=145u to=165u
-meas tran vpeak max v(vout) from=165u to=173u
+meas tran vlight avg v(vout) from=15u to=25u
+meas tran vheavy avg v(vout) from=140u to=160u
+meas tran vheavy_max max v(vout) from=140u to=160u
+meas tran vheavy_min min v(vout) from=140u to=160u
+meas tran vpeak max v(vout) from=160u to=168u
 
 * DRIFT
 * Mean of the last third of each level window less that of its first third, the larger kept.
-meas tran light_first avg v(vout) from=20u to=23.333u
-meas tran light_last avg v(vout) from=26.667u to=30u
-meas tran heavy_first avg v(vout) from=145u to=151.667u
-meas tran heavy_last avg v(vout) from=158.333u to=165u
+meas tran light_first avg v(vout) from=15u to=18.333u
+meas tran light_last avg v(vout) from=21.667u to=25u
+meas tran heavy_first avg v(vout) from=140u to=146.667u
+meas tran heavy_last avg v(vout) from=153.333u to=160u
 let drift_light = light_last - light_first
 let drift_heavy = heavy_last - heavy_first
 let drift = drift_light
 if abs(drift_heavy) gt abs(drift_light)
   let drift = drift_heavy
 end
-meas tran ready_min min v(xdut.ready) from=0 to=173u
+meas tran ready_min min v(xdut.ready) from=0 to=168u
 
 * STEP RESPONSE
 * vout averaged over 1 us, one PWM period, in 0.5 us steps after the 0.5 to 5 mA step.
@@ -55,7 +59,7 @@ let steps = 268
 let smooth = vector(steps)
 let k = 0
 while k < steps
-  let t0 = 30u + k * 0.5u
+  let t0 = 25u + k * 0.5u
   let t1 = t0 + 1u
   meas tran window avg v(vout) from=$&t0 to=$&t1
   let smooth[k] = window
@@ -94,9 +98,9 @@ end
 * EFFICIENCY
 * Input power at rfp and rfn over 135 whole carrier periods at 5 mA.
 let pin = v(rfp) * i(vinp) + v(rfn) * i(vinn)
-let t_end = 145u + 135 / 6.78meg
-meas tran pin_avg avg pin from=145u to=$&t_end
-meas tran vout_pce avg v(vout) from=145u to=$&t_end
+let t_end = 140u + 135 / 6.78meg
+meas tran pin_avg avg pin from=140u to=$&t_end
+meas tran vout_pce avg v(vout) from=140u to=$&t_end
 let pce = 100 * vout_pce * 5m / pin_avg
 
 * BRIDGE OVERLAP
@@ -107,7 +111,7 @@ let pce = 100 * vout_pce * 5m / pin_avg
 let vtn = 0.66
 let vtp = 0.83
 let samples = length(time)
-let hold = (time ge 31u) * (time le 165u)
+let hold = (time ge 26u) * (time le 160u)
 let nmos1_on = hold * (v(xdut.gn1) gt vtn)
 let nmos2_on = hold * (v(xdut.gn2) gt vtn)
 let drive1 = nmos1_on * (v(vout) - v(xdut.gp1)) - 10 * (1 - nmos1_on)
@@ -128,27 +132,48 @@ if overlap lt 0
 end
 
 * PWM periods of the hold, from one falling clk edge to the next, in which a diagonal conducts.
-let diagonal = ((drive1 gt vtp) + (drive2 gt vtp)) gt 0
-let k = floor(mean(time lt 31u) * samples)
-let k_end = floor(mean(time le 165u) * samples)
+* A falling edge is a sample of clk under 0.9 V after one that is not, counted over the samples
+* of 26 to 160 us with vector operations. Each edge is then found by meas, and a period counts
+* when diagonal is 1 at any of its samples; the first runs from 26 us to the first edge and the
+* last from the last edge to 160 us. A sample-by-sample loop gave the same counts on test
+* signals and cost about 30 s of a run.
 let periods = 0
 let overlap_periods = 0
-let flagged = 0
+let lost = 0
 if nodes_seen gt 0
-  while k < k_end
-    if clock[k] lt 0.9
-      if clock[k - 1] ge 0.9
-        let periods = periods + 1
-        let flagged = 0
+  let diagonal = ((drive1 gt vtp) + (drive2 gt vtp)) gt 0
+  let k0 = floor(mean(time lt 26u) * samples)
+  let k1 = floor(mean(time le 160u) * samples) - 1
+  let k0p = k0 - 1
+  let k1p = k1 - 1
+  let below = clock lt 0.9
+  let now = below[k0, k1]
+  let before = below[k0p, k1p]
+  let edges = floor(mean(now * (1 - before)) * length(now) + 0.5)
+  let t_first = time[k0p]
+  let t_start = time[k0]
+  let n = 0
+  while n le edges
+    let t_stop = time[k1]
+    if n lt edges
+      let m = n + 1
+      let t_edge = -1
+      meas tran t_edge when v(xdut.clk)=0.9 fall=$&m td=$&t_first
+      if t_edge lt t_first
+        let lost = 1
       end
+      let t_stop = t_edge
+      let periods = periods + 1
     end
-    if diagonal[k] gt 0
-      if flagged eq 0
+    if t_stop gt t_start
+      let segment = 0
+      meas tran segment max diagonal from=$&t_start to=$&t_stop
+      if segment ge 1
         let overlap_periods = overlap_periods + 1
-        let flagged = 1
       end
     end
-    let k = k + 1
+    let t_start = t_stop
+    let n = n + 1
   end
 end
 
@@ -170,7 +195,7 @@ let fig_recovery_us = 1e6 * recovery
 echo "recovery_us = $&fig_recovery_us"
 let fig_dip_mv = 1000 * (vheavy - first)
 echo "dip_mv = $&fig_dip_mv"
-if nodes_seen gt 0
+if nodes_seen * (1 - lost) gt 0
   echo "overlap_v = $&overlap"
   echo "overlap_periods = $&overlap_periods"
   echo "hold_periods = $&periods"

@@ -89,6 +89,65 @@ echo "vout_last_v = $&vout_last"
     return [file join $rundir $name.sp]
 }
 
+# TYPICAL READING
+# The mid-code run at tt is one simulation at every corner: the same deck, netlist and typical
+# header, up to comments and file paths. The run at tt keeps that text and its reading beside the
+# corner folders of this signoff run, and a corner that finds the same text there takes the
+# reading instead of simulating it again, and says so in its mid_tt.log; one that does not, as
+# when the corners run at once, simulates it. The reading is that of the same deck either way.
+proc typical_text {deck header} {
+    global env
+    set kept {}
+    foreach line [split [slurp $header] \n] {
+        if {![string match {\**} $line]} {
+            lappend kept $line
+        }
+    }
+    set body [string map [list $header @HEADER@ $env(SIGNOFF_NETLIST) @NETLIST@] [slurp $deck]]
+    return "[join $kept \n]\n@@\n[slurp $env(SIGNOFF_NETLIST)]\n@@\n$body\n@@\n[included_text $body]"
+}
+
+# The text of every file that a deck includes from the project, and of the files those include
+proc included_text {text {depth 0}} {
+    global root
+    if {$depth > 4} {
+        error "includes nested deeper than 4"
+    }
+    set found {}
+    foreach {-> path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+        if {$path in {@HEADER@ @NETLIST@}} {
+            continue
+        }
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join $root $path]
+        }
+        set content [slurp $path]
+        append found "@@ $path\n$content\n[included_text $content [expr {$depth + 1}]]"
+    }
+    return $found
+}
+
+proc typical_store {deck header reading} {
+    global rundir
+    set base [file join [file dirname $rundir] typical_mid]
+    foreach {suffix text} [list key [typical_text $deck $header] txt "vout_v = $reading\n"] {
+        set part $base.$suffix.[file tail $rundir].part
+        spit $part $text
+        file rename -force $part $base.$suffix
+    }
+}
+
+proc typical_reading {deck header} {
+    global rundir
+    set base [file join [file dirname $rundir] typical_mid]
+    if {[file exists $base.txt] && [file exists $base.key] && [slurp $base.key] eq [typical_text $deck $header]} {
+        set reading [figure [slurp $base.txt] vout_v]
+        spit [file join $rundir mid_tt.log] "not simulated: the same deck ran at tt in this signoff run ($base.key)\nvout_v = $reading\n"
+        return $reading
+    }
+    return [figure [simulate mid_tt] vout_v]
+}
+
 # SAMPLE START
 # The settled vout, vea, first stage and integrator of a mismatch sample at tt, 2.85 V and 2 mA,
 # from its line in bench/presets.inc (or in the point of the last round while settling). A sample
@@ -139,14 +198,17 @@ if {[catch {
         set mid_window $run_window
     }
     if {$env(SIGNOFF_CORNER) eq "tt"} {
-        write_deck mid $env(SIGNOFF_HEADER) 8 {*}$mid_window $mid_start
+        set deck [write_deck mid $env(SIGNOFF_HEADER) 8 {*}$mid_window $mid_start]
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]
         set untrimmed_typical $untrimmed
+        if {$seed eq ""} {
+            typical_store $deck $env(SIGNOFF_HEADER) $untrimmed
+        }
     } else {
         spit [file join $rundir header_tt.spice] [typical_header $header]
-        write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u
-        set untrimmed_typical [figure [simulate mid_tt] vout_v]
+        set deck [write_deck mid_tt [file join $rundir header_tt.spice] 8 15u 35u]
+        set untrimmed_typical [typical_reading $deck [file join $rundir header_tt.spice]]
         write_deck mid $env(SIGNOFF_HEADER) 8 {*}$mid_window
         set mid_log [simulate mid]
         set untrimmed [figure $mid_log vout_v]

@@ -211,6 +211,39 @@ and every row figure except those of the mismatch samples equals the run of ecb8
 is thin: a machine 6 % slower would spend it, and the next cut has to come from the circuit, the
 loop's integral tail that sets the loadstep, linestep and trim windows.
 
+CI of commit 9623442 (``.ci/run`` on a clean clone, ``taskset -c 0,1``, empty HOME) ran from
+12:45:16 to 14:17:19 on the machine's clock, 5523 s, 123 s over the budget; make failed on the
+trim rows of sample 1 (see Sample 1 on the beat), so ``ci: wall time`` was not printed. It adds
+four start-up runs with the cells at transistor level (303 to 525 s each) and the ready
+configuration (18 block runs of about 4 s). The rows of lskrect began 58 s after the start and
+ran two simulations at a time until its planted faults ended with the run, so only less work
+could shorten it. Four cuts followed, none dropping a row, corner, amplitude or sample:
+
+- bench/loadstep.sp counted the PWM periods with a conducting diagonal by a loop over every
+  sample of the 5 mA hold in ngspice's control language, 28 s after the 365 s transient of the
+  run at tt and 3.3 V (the times of its wave file and its log). Vector operations and one meas
+  per period now do it in under 1 s; on the same run (signoff sim, the old timing) they gave the
+  same 8 of 132 periods and the same figures.
+- The trim bench at ss_cold and ff_hot simulated the mid-code run at tt again for the code (35
+  us, 66 s at tt in that run). The run at tt now keeps its deck, netlist and header, comments
+  and paths aside, with its reading beside the corner folders, and a corner that finds the same
+  text takes that reading and says so in its mid_tt.log. ``signoff sim signoff/lskrect.toml trim
+  --corner tt,ss_cold,ff_hot -j 1 --samples 0`` on this state ran ss_cold first, which simulated
+  the deck (1.80042 V), and ff_hot after tt, which took 1.80042 V from it. In the two-core CI the
+  run at tt ended before the corners began, so both would take it.
+- CI runs the flow once: ``make test`` compares ip/ctrl_logic.spice and ip/ctrl_gates.spice with
+  the routed netlist of the flow bench (the flow of ``make flow-check`` took 97 s and 57 CPU-s).
+- The load step runs 5 us earlier: the light level over 15 to 25 us, 3 us after the preset
+  opens as in regulate, the step at 25 us, the heavy level 115 us after it as before, and 168 us
+  in all instead of 173 us. ``signoff sim signoff/lskrect.toml loadstep`` at the three corners
+  and both amplitudes on this state read light drifts of -1.073 to 0.818 mV. loadstep_drift now
+  reads -1.219 to 1.476 mV, where the old timing read -3.522 mV at ff_hot and 2.4 V on the same
+  circuits: the 5 mA output wanders with the beat of the clock against the carrier
+  (ripple-beat), and the figure follows where that wander falls, not a change of the loop.
+
+The line step's 2.4 V level was tried over 15 to 25 us in the same way and read a drift of
+-3.384 mV at tt, the tail of the preset's release at 2 mA, so linestep keeps its timing.
+
 Large-signal path of the loop
 -----------------------------
 
@@ -976,9 +1009,10 @@ the inputs unbuffered and the clkbuf_1 tree (commit bf6b0f6), ``flow/run.sh`` re
 2.352 ns of setup slack and 0.223 ns of hold slack. The
 setup figure is the 5 ns bound from ovp to p_off, and the hold figure a path of the dropout
 monitor into its own flop.
-The flow takes 75 to 95 s of wall time on two cores, and ``make flow-check``, which runs it
-and compares ip/ctrl_logic.spice with what it gives, is part of ``make test``. Two runs of the
-same sources gave the same netlist.
+The flow takes 75 to 95 s of wall time on two cores. ``make flow-check`` runs it and compares
+ip/ctrl_logic.spice with what it gives; ``make test`` makes the same comparison (routed-checks)
+against the routed netlist of the flow bench of signoff/lskrect.toml once that configuration has
+ended, so that CI runs the flow once. Two runs of the same sources gave the same netlist.
 
 The reset test (bench/logic/reset_tb.sv) drives 36 controllers at once, one for each value
 of clk and pwm (0, 1, X) and of ovp and late (0, 1) during reset, so that each starts from
@@ -1067,8 +1101,8 @@ with active-low set and reset, and each delay the slowest arc at 50 ps and 5 fF.
 high above half of vdd, through a B-source that divides it by vdd, and carries the summed pin
 capacitance of the cells it feeds. An output is pulled to vdd or vss by two B current sources
 through the resistance of its driving cell (2.6 kOhm for buf_2), so it is low and weak at low vdd
-and its current comes from vdd. ``make gates-check``, part of ``make test``, regenerates the file
-and compares. The deadtime delay stays at transistor level.
+and its current comes from vdd. ``make gates-check`` regenerates the file
+and compares, and routed-checks in ``make test`` does the same from the flow bench's netlist. The deadtime delay stays at transistor level.
 
 An XSPICE device makes ngspice lower trtol to 1 for the whole circuit, which nearly doubled the
 timepoints. signoff/lskrect.toml and bench/common.tcl set ``xtrtol=3`` in .spiceinit, so the step
@@ -1853,6 +1887,36 @@ eight within 3 mV. Five windows were read and the last was taken, so the margin 
 on where its beat falls, as it did with 65 to 125 us. Each sample run now lasts 95 us, 30 us less
 than before, with the same 60 us window.
 
+Sample 1 on the beat
+~~~~~~~~~~~~~~~~~~~~
+
+The CI of commit 9623442 (two cores, and the eight-core CI of the same commit) read
+trim_untrimmed_drift_mismatch and trim_drift_mismatch at -8.152 mV for sample 1, against 3 mV;
+the other seven samples read -1.924 to +1.448 mV. Its settled point (make presets-samples after
+commit e152bd4) had drifted by 2.444 mV in its one round. The mid-code deck of that run was
+copied with vout, vea, the integrator and clk written out and run again with ngspice (the same
+header and seed). Means of single PWM periods:
+
+==========  ================  ================
+Time (us)   vout (V)          vea (V)
+==========  ================  ================
+0 to 11     1.8037            0.6549 (preset)
+18.1        1.8197            0.6374
+35 to 45    1.8074 to 1.8112  0.6343 to 0.6457
+61.1        1.7950            0.6582
+71.7        1.7931            0.6660
+88.0        1.8060            0.6604
+==========  ================  ================
+
+The clock of this sample runs at 946 to 965 ns, 6.49 carrier periods, so the carrier phase of
+its edges alternates by half a period and slides by about 0.01 of a period a cycle, and the
+output wanders with it, about 50 us from peak to trough, at the loop's crossover where the loop
+cannot remove it. The release of the preset adds a kick: vea rises 10 mV within 2 us of
+it and the output peaks at 1.8197 V at 18 us. The same sample read within 2.1 mV from its older
+settled point (CI of commit 2bc7719), where the wander fell elsewhere in the window. Both rows
+stay as misses in signoff/pending with this figure. The cause is the free-running clock against
+the carrier (ripple-beat), and a PWM period locked to the carrier is not built.
+
 Production trim at a half step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2035,15 +2099,15 @@ over the corners and crossings (hold_por, see Power-on detector with hysteresis)
 vref = min(vdd/2, 0.90 V) through 10 kOhm and 5 pF, code 8, signoff/ready.toml) read ready, and
 ovp with it, at these supplies on the circuit of commit 1163b53 (schematic):
 
-====================================== ===========
-Corner                                 ready (V)
-====================================== ===========
-tt, ss_cold, ff_hot and three crossings 1.8197 to 1.8204
-ss, 85 C, high R and C                 1.4804
-ss, 85 C, typical R and C              1.5265
-ss, 85 C, low R and C                  1.5894
-slow_rc_low (ss, 27 C, low R and C)    1.6527
-====================================== ===========
+========================================  ================
+Corner                                    ready (V)
+========================================  ================
+tt, ss_cold, ff_hot and three crossings   1.8197 to 1.8204
+ss, 85 C, high R and C                    1.4804
+ss, 85 C, typical R and C                 1.5265
+ss, 85 C, low R and C                     1.5894
+slow_rc_low (ss, 27 C, low R and C)       1.6527
+========================================  ================
 
 ovp rose at the same supplies, since the tap moves to tap_lo only once ready is set.
 

@@ -66,7 +66,7 @@ def finish(figure, axes, path, title, label):
 
 # START-UP
 def startup(runs, out, label):
-    time, (vout, ready) = read_wave(one_file(runs, "**/startup/tt*/startup_wave.txt"), 2)
+    time, (vout, ready) = read_wave(one_file(runs, "**/startup/tt_amp_2.4/startup_wave.txt"), 2)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time, vout, linewidth=0.6, label="vout")
     axes.plot(time, ready, linewidth=0.6, label="ready")
@@ -90,7 +90,7 @@ def loadstep(runs, out, label):
     for amplitude in ("2.4", "3.3"):
         time, (vout,) = read_wave(one_file(runs, f"**/loadstep/tt*amp_{amplitude}/loadstep_wave.txt"), 1)
         axes.plot(time, vout, linewidth=0.5, label=f"{amplitude} V")
-    axes.set_xlabel("time (us), 0.5 to 5 mA at 30 us, back at 165 us")
+    axes.set_xlabel("time (us), 0.5 to 5 mA at 25 us, back at 160 us")
     axes.set_ylabel("vout (V)")
     axes.legend(fontsize=7)
     finish(figure, axes, out / "loadstep.png", "Load step, tt", label)

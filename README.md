@@ -170,9 +170,9 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 | Bench | Run | Figures |
 |---|---|---|
 | regulate | preset, the corner's amplitude, 2 mA, 45 us, window 15 to 45 us | vout_v, off_duty_pct, lsk_depth_pct, nonoverlap_in_ns, nonoverlap_out_ns, drift_mv |
-| trim | command (bench/trim.tcl): mid-code at tt (35 us, read over 15 to 35 us), trim/trim.tcl picks the code, then the corner at mid-code (35 us) and with that code from its own mid-code run (35 us, not run again when the code is mid-code); a mismatch sample starts its mid-code run from its own settled point in bench/presets.inc (`make presets-samples`), and each of its runs lasts 95 us and reads 35 to 95 us | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
+| trim | command (bench/trim.tcl): mid-code at tt (35 us, read over 15 to 35 us; a corner takes this reading from the tt run of the same signoff run when the deck, netlist and header match, and simulates it otherwise), trim/trim.tcl picks the code, then the corner at mid-code (35 us) and with that code from its own mid-code run (35 us, not run again when the code is mid-code); a mismatch sample starts its mid-code run from its own settled point in bench/presets.inc (`make presets-samples`), and each of its runs lasts 95 us and reads 35 to 95 us | untrimmed_v, vout_v, code, untrimmed_drift_mv, drift_mv |
 | model | command (bench/model.tcl): block runs at the corner (bridge with gmux and ndrv on the link, vout held at 0.3 to 2.2 V in conduction, PWM at 1 MHz with four conduction shares and the short; saw and cmp; ea open loop and its network; divider at every code; divider and hold on a supply ramp), then model/lskrect_model.sv with rtl/lskrect_ctrl.sv in Icarus from 0 V for 300 us at 2 and 5 mA, read over 150 to 300 us (ripple over the last 30 us), and the regulate deck at 2 and 5 mA from generated presets | error_mv, duty_error_pp_2ma, duty_error_pp_5ma, ripple_error_pct_2ma, ripple_error_pct_5ma, model_vout_v, transistor_vout_v, the model's and the transistors' duty and ripple at both loads, the block figures |
-| loadstep | preset, 0.5 mA to 30 us, 5 mA to 165 us, 0.5 mA to 173 us; light level over 20 to 30 us, heavy level over 145 to 165 us, bridge gates over the 5 mA hold | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, dip_mv, drift_mv, overlap_v, overlap_periods |
+| loadstep | preset, 0.5 mA to 25 us, 5 mA to 160 us, 0.5 mA to 168 us; light level over 15 to 25 us, heavy level over 140 to 160 us, bridge gates over the 5 mA hold | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, dip_mv, drift_mv, overlap_v, overlap_periods |
 | linestep | preset, 2 mA, amplitude 2.4 V to 30 us, 2.85 V to 95 us, 3.3 V to 160 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
 | startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us, at the three corners and at 85 and -20 C | settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
@@ -220,14 +220,16 @@ what CI runs: `make layout`, which draws the bridge and the gate multiplexer int
 the short tests (the production trim script, one point of the generated drive and one point of
 the generated presets), and
 `signoff run` whole on every configuration in signoff/ (lskrect, bridge, gmux and ready), with as
-many parallel runs as the machine's CPU quota (or its cores) allows; the short tests, the flow
-checks and the bridge, gmux and ready configurations run side by side before lskrect. On two cores
+many parallel runs as the machine's CPU quota (or its cores) allows; the short tests and the
+bridge, gmux and ready configurations run one after another beside lskrect, and once lskrect has
+ended ip/ctrl_logic.spice and ip/ctrl_gates.spice are compared with the routed netlist of its flow
+bench, so that the flow runs once. On two cores
 (`taskset -c 0,1`) it took 5115 s (CI of commit 2bc7719), see doc/design_notes.rst (Cost of
 CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
-from its routed netlist, and `make flow-check`, part of `make test`, fails when that file differs
-from what the flow gives. `make ctrl-gates` and `make gates-check` do the same for the gate-level
+from its routed netlist, and `make flow-check` fails when that file differs from what the flow
+gives. `make ctrl-gates` and `make gates-check` do the same for the gate-level
 view, ip/ctrl_gates.spice. `make logic` runs the logic testbenches on the RTL and `make logic-gates`
 on the routed netlist with the kit's cell models. `make model-records` runs the long records of
 the real-number model at tt (start-up at every code, ripple at 5 mA, output and efficiency against
