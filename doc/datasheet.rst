@@ -135,11 +135,14 @@ names.
 .. figure:: startup.png
 
    Start-up from 0 V at 2.4 V and 1 mA, tt (startup bench, transistors, ctrl as the routed kit
-   cells). The band is the settled output, the mean of 80 to 100 us, within 20 mV.
+   cells, CI of commit 957d960). The band is the settled output, the mean of 80 to 100 us, within
+   20 mV.
 
 .. figure:: loadstep.png
 
-   The 0.5 to 5 mA load step at 2.4 and 3.3 V, tt (loadstep bench, transistors).
+   The 0.5 to 5 mA load step at 2.4 and 3.3 V, tt (loadstep bench, transistors, CI of commit
+   957d960). The bench ends 8 us after the return to 0.5 mA at 160 us, so the settling after that
+   release is not shown.
 
 .. figure:: output_load.png
 
@@ -230,8 +233,9 @@ The quiescent row read 123.2 uA on the unchanged deck of the same commit. With n
 skips periods, and the 0 V sources move the time steps enough to change which ones: the copy
 conducts 29 times in its window and the unchanged deck 23 times, at about 0.46 uA each. The
 no-load figure therefore carries a few percent from the skip pattern alone. With the window of
-15 to 35 us and the 0.315 vdd clamp, the quiescent row reads 124.5 uA in the CI of commit 2bc7719
-(two cores, clean clone); the blocks were not split again in that state.
+15 to 35 us and the integrator clamp referred to the ramp's floor (switched off once ready sets),
+the quiescent row reads 123.7 uA in the CI of commit 957d960 (two cores, clean clone); the blocks
+were not split again in that state.
 
 The current was 88.8 uA at commit b491c2f. The regulating bias raised every bias output from
 1.45 to 2.06 uA at tt, and the blocks that it feeds rose by the same 42 % (ndrv +19.5 uA, ea

@@ -229,8 +229,9 @@ could shorten it. Four cuts followed, none dropping a row, corner, amplitude or 
   and paths aside, with its reading beside the corner folders, and a corner that finds the same
   text takes that reading and says so in its mid_tt.log. ``signoff sim signoff/lskrect.toml trim
   --corner tt,ss_cold,ff_hot -j 1 --samples 0`` on this state ran ss_cold first, which simulated
-  the deck (1.80042 V), and ff_hot after tt, which took 1.80042 V from it. In the two-core CI the
-  run at tt ended before the corners began, so both would take it.
+  the deck (1.80042 V), and ff_hot after tt, which took 1.80042 V from it. In the two-core CI of
+  commit 957d960 ss_cold began 44 s before the run at tt ended and simulated the deck, and
+  ff_hot took the reading.
 - CI runs the flow once: ``make test`` compares ip/ctrl_logic.spice and ip/ctrl_gates.spice with
   the routed netlist of the flow bench (the flow of ``make flow-check`` took 97 s and 57 CPU-s).
 - The load step runs 5 us earlier: the light level over 15 to 25 us, 3 us after the preset
@@ -243,6 +244,15 @@ could shorten it. Four cuts followed, none dropping a row, corner, amplitude or 
 
 The line step's 2.4 V level was tried over 15 to 25 us in the same way and read a drift of
 -3.384 mV at tt, the tail of the preset's release at 2 mA, so linestep keeps its timing.
+
+CI of commit 957d960, which carries these cuts (``.ci/run`` on a clean clone, ``taskset -c
+0,1``, empty HOME, no other simulation on those cores), took 5226 s of wall time and printed
+``ci: wall time 5226 s``: the rows of signoff/lskrect.toml from 54 s to 4825 s, its four planted
+faults to 5225 s, and the comparison of the routed views after them. That is within the 5400 s
+budget with 174 s to spare. The short tests passed (13 of 13), and the verdicts were SIGNOFF OPEN
+for lskrect and bridge and SIGNOFF PASS for gmux and ready. Every row figure equals the run of
+9623442 (as far as its report lists them) except the rows that the load step reads, whose
+timing moved. The margin is about 3 %: the next run that is added has to bring its own cut.
 
 Large-signal path of the loop
 -----------------------------
@@ -1306,7 +1316,12 @@ Start-up at the ends of the temperature range
 The start-up rows ran at tt, ss_cold and ff_hot only, so slow transistors were never started
 hot and fast ones never cold. startup_time_hot and startup_level_hot now run the startup bench
 at 85 C at tt and ss_cold, and startup_time_cold and startup_level_cold at -20 C at tt and
-ff_hot, so every process corner starts at both ends of the range.
+ff_hot, so every process corner starts at both ends of the range. startup_drift_hot and
+startup_drift_cold read the drift across 80 to 100 us of the same runs, the level that the time is
+read against. At tt and -20 C it is 7.147 mV against 3 mV (the start-up runs of the CI of commit
+9623442): the 5 us means of the output hold 1.7966 to 1.7981 V over 55 to 80 us, dip to 1.7923 V
+over 80 to 85 us and rise to 1.7999 V over 95 to 100 us, the beat of the free-running clock
+against the carrier (ripple-beat), and the row stays in signoff/pending.
 
 Before the change below, ``signoff sim ... startup --corner ss_cold --at temp=85 --at amp=2.4``
 on the circuit of commit 1163b53 read 56 us at 1.8016 V (ready at 30.3 us), and the same bench
@@ -1890,9 +1905,9 @@ than before, with the same 60 us window.
 Sample 1 on the beat
 ~~~~~~~~~~~~~~~~~~~~
 
-The CI of commit 9623442 (two cores, and the eight-core CI of the same commit) read
-trim_untrimmed_drift_mismatch and trim_drift_mismatch at -8.152 mV for sample 1, against 3 mV;
-the other seven samples read -1.924 to +1.448 mV. Its settled point (make presets-samples after
+The CI of commit 9623442 (two cores, and the eight-core CI of the same commit) and the two-core
+CI of commit 957d960 read trim_untrimmed_drift_mismatch and trim_drift_mismatch at -8.152 mV for
+sample 1, against 3 mV; the other seven samples read -1.924 to +1.448 mV. Its settled point (make presets-samples after
 commit e152bd4) had drifted by 2.444 mV in its one round. The mid-code deck of that run was
 copied with vout, vea, the integrator and clk written out and run again with ngspice (the same
 header and seed). Means of single PWM periods:

@@ -25,14 +25,15 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 2bc7719, held to two cores
-(`taskset -c 0,1`) with an empty HOME (CI of commit 2bc7719 below). Its verdicts were SIGNOFF
-OPEN for lskrect and bridge and SIGNOFF PASS for gmux: every row of lskrect is met except
-bridge_overlap and model_ripple_2ma, and the planted fault saw_cap_digit is not caught by the row
-that it names; all three are listed in `signoff/pending` with their figures and attempts.
-doc/datasheet.rst lists every row with its figure. The bridge and the gate multiplexers are
-simulated from their extracted layouts in every row, and every other block from its transistor
-schematic with junction areas.
+Every figure below comes from `.ci/run` on a clean clone of commit 957d960, held to two cores
+(`taskset -c 0,1`) with an empty HOME (CI of commit 957d960 below). Its verdicts were SIGNOFF
+OPEN for lskrect and bridge and SIGNOFF PASS for gmux and ready: every row of lskrect is met
+except bridge_overlap, model_ripple_2ma, startup_time_cold, startup_drift_cold and the drift of
+mismatch sample 1 in trim_untrimmed_drift_mismatch and trim_drift_mismatch, and the planted fault
+saw_cap_digit is not caught by the row that it names; all of these are listed in
+`signoff/pending` with their figures and causes. doc/datasheet.rst lists every row with its
+figure. The bridge and the gate multiplexers are simulated from their extracted layouts in every
+row, and every other block from its transistor schematic with junction areas.
 
 The startup bench simulates ctrl as the routed kit cells of rtl/lskrect_ctrl.sv at transistor
 level (ip/ctrl_cells.spice around ip/ctrl_logic.spice), because the hand-over from the start-up
@@ -44,36 +45,41 @@ level), and says in its first lines why none of its rows depends on the logic's 
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 62.8 % | tt | met |
-| function, PWM short duty, 2 mA | 5 to 95 % | 59.0 to 68.9 % | all corners | met |
-| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.8001 to 1.8006 V | all corners | met |
-| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.7954 to 1.8046 V | tt | met |
-| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.8000 to 1.8009 V | all corners | met |
-| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7943 to 1.8036 V | tt | met |
-| ripple at 5 mA | at most 60 mV | 29.0 mV | ss_cold, 3.3 V | met |
-| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.92 mV/mA | ss_cold, 3.3 V | met |
-| loop_stability, second extremum | at most 25 % | 2.9 % | ff_hot, 2.4 V | met |
-| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.26 mV | ff_hot | met |
-| vgs_max, any 5 V device | at most 5.0 V | 3.00 V | ss_cold, 3.3 V | met |
-| startup_time, 2.4 V, 1 mA, routed cells, against the settled output | at most 40 us | 33 to 35.5 us | all corners | met |
-| startup_level, mean of 80 to 100 us | 1.74 to 1.86 V | 1.7984 to 1.7996 V | all corners | met |
-| quiescent, no load, regulating | at most 220 uA | 124.5 uA | tt | met |
+| function_typ, PWM short duty at tt, 2 mA | 5 to 95 % | 62.6 % | tt | met |
+| function, PWM short duty, 2 mA | 5 to 95 % | 59.1 to 69.1 % | all corners | met |
+| vout_untrimmed, output at mid-code | 1.74 to 1.86 V | 1.7997 to 1.8013 V | all corners | met |
+| vout_untrimmed_mismatch, 8 samples | 1.74 to 1.86 V | 1.7963 to 1.8038 V | tt | met |
+| vout_trimmed, after a tt trim | 1.78 to 1.82 V | 1.8003 to 1.8010 V | all corners | met |
+| vout_trimmed_mismatch, 8 samples | 1.78 to 1.82 V | 1.7963 to 1.8038 V | tt | met |
+| ripple at 5 mA | at most 60 mV | 29.1 mV | ss_cold, 3.3 V | met |
+| load_regulation, 0.5 to 5 mA | at most 5 mV/mA | 0.96 mV/mA | ss_cold, 3.3 V | met |
+| loop_stability, second extremum | at most 25 % | 2.1 % | ff_hot, 2.4 V | met |
+| line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.64 mV | ff_hot | met |
+| vgs_max, any 5 V device | at most 5.0 V | 2.99 V | ss_cold, 3.3 V | met |
+| startup_time, 2.4 V, 1 mA, routed cells, against the settled output | at most 40 us | 34 to 37.5 us | all corners | met |
+| startup_time_hot, the same at 85 C | at most 40 us | 33 and 39.5 us | tt and ss at 85 C | met |
+| startup_time_cold, the same at -20 C | at most 40 us | 34.5 and 47.5 us | tt and ff at -20 C | pending |
+| startup_level, mean of 80 to 100 us | 1.74 to 1.86 V | 1.7977 to 1.7987 V | all corners | met |
+| startup_level_hot, startup_level_cold | 1.74 to 1.86 V | 1.7966 to 1.8033 V | tt, ss at 85 C; tt, ff at -20 C | met |
+| quiescent, no load, regulating | at most 220 uA | 123.7 uA | tt | met |
 | efficiency at 5 mA (stretch) | at least 55 % | 72.7 % | tt, 3.3 V | met |
 | lsk_depth (stretch) | at least 20 % | 54.9 % | tt | met |
-| vout_peak_loadstep (own row) | at most 1.95 V | 1.913 V | ff_hot, 3.3 V | met |
+| vout_peak_loadstep (own row) | at most 1.95 V | 1.914 V | ff_hot, 3.3 V | met |
 | ready_held_loadstep (own row) | at least 1.2 V | 1.553 V | ff_hot, 2.4 V | met |
-| nonoverlap_in, at ctrl's outputs (own row) | 2 to 10 ns | 3.31 to 6.29 ns | all corners | met |
-| nonoverlap_out, at ctrl's outputs (own row) | 2 to 10 ns | 4.15 to 5.88 ns | all corners | met |
-| bridge_overlap, vout less a PMOS gate while the NMOS on its terminal is on, 5 mA, 3.3 V (own row) | at most 0.41 V | 1.296 to 1.679 V | all corners | pending |
-| regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -1.80 to 1.09 mV | all corners | met |
-| iq_drift (own row) | -3 to 3 mV | -0.57 mV | tt | met |
-| linestep_drift (own row) | -3 to 3 mV | -1.32 to 0.99 mV | all corners | met |
-| loadstep_drift (own row) | -3 to 3 mV | -1.05 to 1.50 mV | all corners | met |
-| startup_drift, across 80 to 100 us (own row) | -3 to 3 mV | -2.09 to 2.64 mV | all corners | met |
-| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -2.08 to 1.02 mV | tt, 8 samples | met |
-| trim_drift_mismatch (own row) | -3 to 3 mV | -2.08 to 1.02 mV | tt, 8 samples | met |
-| ea_follower_ringing (own row) | at most 25 % | 4.6 % | tt | met |
-| ea_preset_ringing (own row) | at most 25 % | 7.0 % | ff_hot | met |
+| nonoverlap_in, at ctrl's outputs (own row) | 2 to 10 ns | 3.36 to 6.39 ns | all corners | met |
+| nonoverlap_out, at ctrl's outputs (own row) | 2 to 10 ns | 4.15 to 6.01 ns | all corners | met |
+| bridge_overlap, vout less a PMOS gate while the NMOS on its terminal is on, 5 mA, 3.3 V (own row) | at most 0.41 V | 0.787 to 1.491 V | all corners | pending |
+| regulate_drift, trim_drift, trim_untrimmed_drift (own rows) | -3 to 3 mV | -0.94 to 1.41 mV | all corners | met |
+| iq_drift (own row) | -3 to 3 mV | 0.29 mV | tt | met |
+| linestep_drift (own row) | -3 to 3 mV | -2.90 to -1.25 mV | all corners | met |
+| loadstep_drift (own row) | -3 to 3 mV | -1.22 to 1.48 mV | all corners | met |
+| startup_drift, across 80 to 100 us (own row) | -3 to 3 mV | -0.70 to 1.95 mV | all corners | met |
+| startup_drift_hot (own row) | -3 to 3 mV | -2.86 and 0.61 mV | ss and tt at 85 C | met |
+| startup_drift_cold (own row) | -3 to 3 mV | 7.15 and -0.92 mV | tt and ff at -20 C | pending |
+| trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -8.15 to 1.45 mV | tt, 8 samples | pending (sample 1) |
+| trim_drift_mismatch (own row) | -3 to 3 mV | -8.15 to 1.45 mV | tt, 8 samples | pending (sample 1) |
+| ea_follower_ringing (own row) | at most 25 % | 9.7 % | tt | met |
+| ea_preset_ringing (own row) | at most 25 % | 8.3 % | ff_hot | met |
 | bias_loop_ringing (own row) | at most 25 % | 3.0 % | ff_hot | met |
 | bias_level (own row) | 90 to 110 % | 101.9 % | all corners | met |
 | bias_startup (own row) | at most 20 us | 18.5 us | ss_cold | met |
@@ -88,24 +94,30 @@ level), and says in its first lines why none of its rows depends on the logic's 
 | por_rise, power-on threshold rising (own row) | 1.35 to 1.70 V | 1.405 to 1.590 V | all corners | met |
 | por_fall, power-on threshold falling (own row) | 1.0 to 1.40 V | 1.133 to 1.273 V | all corners | met |
 | por_rise_mismatch, por_fall_mismatch, 8 samples (own rows) | as above | 1.486 to 1.516 V and 1.202 to 1.210 V | tt | met |
-| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA | at most 15 mV | 1.17 mV (model lower) | tt | met |
-| model_duty_2ma, model_duty_5ma, off-duty of the model less that of the transistors (own rows) | at most 2 pp | 1.33 pp and 0.77 pp | tt | met |
-| model_ripple_2ma, model's ripple against the transistors' (own row) | at most 25 % | 31.2 % (13.9 against 20.2 mV) | tt | pending |
-| model_ripple_5ma (own row) | at most 25 % | 24.0 % (17.8 against 23.5 mV) | tt | met |
+| model_agreement, size of the difference of the model's and the transistors' mean outputs, 2 mA | at most 15 mV | 1.30 mV (model lower) | tt | met |
+| model_duty_2ma, model_duty_5ma, off-duty of the model less that of the transistors (own rows) | at most 2 pp | 1.47 pp and 0.89 pp | tt | met |
+| model_ripple_2ma, model's ripple against the transistors' (own row) | at most 25 % | 29.6 % (13.9 against 19.8 mV) | tt | pending |
+| model_ripple_5ma (own row) | at most 25 % | 20.1 % (17.8 against 22.3 mV) | tt | met |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | RTL | met |
 | flow_violations, route and DRC | at most 0 | 0 | routed logic | met |
 | flow_setup_slack, 5 % derate | at least 0 ns | 2.352 ns | ss_n40C_1v60 | met |
 | flow_hold_slack, 5 % derate | at least 0 ns | 0.223 ns | ff_n40C_1v95 | met |
 | logic_bench, failures of bench/logic/ctrl_tb.sv on the model | at most 0 | 0 | RTL | met |
 
-Every drift row is met. loadstep reads its 5 mA window 115 us after the step, once the recovery
-has ended, and each mismatch sample of the trim bench starts from its own settled point and
-reads 35 to 95 us (doc/design_notes.rst, Drift after a kick). The planted faults
-ea_inputs_swapped, ctrl_nforce_or and saw_mirror_unit are caught by function_typ, logic_bench and
-saw_frequency. The loop crosses over at 29 to 35 kHz on an average plant, above the 20 kHz that
-the specification names, and that stands in signoff/pending (loop-crossover) after four
-attempts. The start-up preset and the integrator clamp are fixed fractions of vdd, not levels
-taken from the ramp, and that stands in signoff/pending (handover-ramp).
+The drift rows are met except trim_untrimmed_drift_mismatch and trim_drift_mismatch at mismatch
+sample 1 and startup_drift_cold at tt and -20 C, where the output wanders by several mV with the
+beat of the free-running PWM clock against the carrier (signoff/pending, ripple-beat;
+doc/design_notes.rst, Sample 1 on the beat). loadstep reads its 5 mA window 115 us after the
+step, once the recovery has ended, and each mismatch sample of the trim bench starts from its own
+settled point and reads 35 to 95 us (doc/design_notes.rst, Drift after a kick). The planted
+faults ea_inputs_swapped, ctrl_nforce_or and saw_mirror_unit are caught by function_typ,
+logic_bench and saw_frequency. The loop crosses over at 29 to 35 kHz on an average plant, above
+the 20 kHz that the specification names, and that stands in signoff/pending (loop-crossover)
+after four attempts. Until ready, the integrator is held halfway between a replica of the
+ramp's floor and 0.35 of vdd; at ff and -20 C the clock runs at 1.38
+MHz and the integrator still leaves its clamp about 100 mV over its need, so start-up there
+takes 47.5 us against 40 us (signoff/pending, startup_time_cold; doc/design_notes.rst, Start-up
+at the ends of the temperature range).
 
 The bridge and the gate multiplexer are drawn (layout/, `make layout`) with guard and collector
 rings and metal over the whole of every finger, and have configurations of their own,
@@ -116,6 +128,17 @@ the bridge fails LVS. Their rows are read on the extracted netlists in the same 
 |---|---|---|---|---|
 | bridge_drop, at 26 mA | at most 0.25 V | 0.398 to 0.411 V | all corners | pending |
 | gmux_delay, sel to the PMOS gate | at most 10 ns | 7.93 to 9.26 ns | all corners | met |
+
+signoff/ready.toml reads the ready decision on the blocks as wired in lskrect (divider, bias,
+cmp_rdy, hold and ea, schematic) while vdd ramps from 0 to 2 V in 200 us and the reference
+tracks min(vdd/2, 0.90 V), at tt, ss_cold, ff_hot, ss at 85 C with high, typical and low R and C,
+and the four crossings of the design review, and on 8 mismatch samples at tt:
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| ready_supply, vdd at which ready sets | at least 1.80 V | 1.8200 to 1.8211 V | ten corners | met |
+| ready_supply_mismatch | at least 1.80 V | 1.8178 to 1.8238 V | tt, 8 samples | met |
+| ovp_supply, vdd at which ovp first rises | 1.86 to 1.95 V | 1.9008 to 1.9019 V | ten corners | met |
 
 ## Ports
 
@@ -224,7 +247,7 @@ many parallel runs as the machine's CPU quota (or its cores) allows; the short t
 bridge, gmux and ready configurations run one after another beside lskrect, and once lskrect has
 ended ip/ctrl_logic.spice and ip/ctrl_gates.spice are compared with the routed netlist of its flow
 bench, so that the flow runs once. On two cores
-(`taskset -c 0,1`) it took 5115 s (CI of commit 2bc7719), see doc/design_notes.rst (Cost of
+(`taskset -c 0,1`) it took 5226 s (CI of commit 957d960), see doc/design_notes.rst (Cost of
 CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
