@@ -32,11 +32,10 @@ test: layout
 side-checks:
 	$(MAKE) -k -O -o layout short-tests $(BLOCK_SIGNOFFS)
 
-# ip/ctrl_logic.spice and ip/ctrl_gates.spice against the routed netlist of the flow bench
+# flow-check and gates-check on the routed netlist of the flow bench, with no flow of their own
+# (netlist.tcl fails when that netlist is missing)
 routed-checks: signoff-lskrect
-	test -s $(SIGNOFF_ROUTED) || { echo "routed-checks: no $(SIGNOFF_ROUTED)" >&2; exit 1; }
-	tclsh flow/netlist.tcl --check $(SIGNOFF_ROUTED) ip/ctrl_logic.spice
-	tclsh flow/netlist.tcl --check --gates $(SIGNOFF_ROUTED) ip/ctrl_gates.spice
+	$(MAKE) -k -o flow flow-check gates-check ROUTED=$(SIGNOFF_ROUTED)
 
 signoff-%: layout
 	$(SIGNOFF) run -j $(JOBS) signoff/$*.toml

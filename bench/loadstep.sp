@@ -135,8 +135,8 @@ end
 * A falling edge is a sample of clk under 0.9 V after one that is not, counted over the samples
 * of 26 to 160 us with vector operations. Each edge is then found by meas, and a period counts
 * when diagonal is 1 at any of its samples; the first runs from 26 us to the first edge and the
-* last from the last edge to 160 us. A sample-by-sample loop gave the same counts on test
-* signals and cost about 30 s of a run.
+* last from the last edge to 160 us. A sample-by-sample loop gave the same counts, on test
+* signals and on the run at tt and 3.3 V, and cost about 30 s of a run.
 let periods = 0
 let overlap_periods = 0
 let lost = 0

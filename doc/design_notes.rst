@@ -222,28 +222,30 @@ could shorten it. Four cuts followed, none dropping a row, corner, amplitude or 
 - bench/loadstep.sp counted the PWM periods with a conducting diagonal by a loop over every
   sample of the 5 mA hold in ngspice's control language, 28 s after the 365 s transient of the
   run at tt and 3.3 V (the times of its wave file and its log). Vector operations and one meas
-  per period now do it in under 1 s; on the same run (signoff sim, the old timing) they gave the
-  same 8 of 132 periods and the same figures.
+  per period now do it in under 1 s; on the same run (signoff sim, the old timing, extracted
+  bridge and gmux) they gave the same 8 of 132 periods and the same figures.
 - The trim bench at ss_cold and ff_hot simulated the mid-code run at tt again for the code (35
-  us, 66 s at tt in that run). The run at tt now keeps its deck, netlist and header, comments
-  and paths aside, with its reading beside the corner folders, and a corner that finds the same
-  text takes that reading and says so in its mid_tt.log. ``signoff sim signoff/lskrect.toml trim
-  --corner tt,ss_cold,ff_hot -j 1 --samples 0`` on this state ran ss_cold first, which simulated
-  the deck (1.80042 V), and ff_hot after tt, which took 1.80042 V from it. In the two-core CI of
-  commit 957d960 ss_cold began 44 s before the run at tt ended and simulated the deck, and
-  ff_hot took the reading.
+  us, 66 s at tt in that run). The run at tt now keeps its deck, netlist and header, comments and
+  paths aside, with its reading beside the corner folders, and a corner that finds the same text
+  takes that reading and says so in its mid_tt.log. ``signoff sim signoff/lskrect.toml trim
+  --corner tt,ss_cold,ff_hot -j 1 --samples 0`` on this state (extracted bridge and gmux, other
+  blocks schematic) ran ss_cold first, which simulated the deck (1.80042 V), and ff_hot after tt,
+  which took 1.80042 V from it. In the two-core CI of commit 957d960 ss_cold began 44 s before
+  the run at tt ended and simulated the deck, and ff_hot took the reading.
 - CI runs the flow once: ``make test`` compares ip/ctrl_logic.spice and ip/ctrl_gates.spice with
   the routed netlist of the flow bench (the flow of ``make flow-check`` took 97 s and 57 CPU-s).
-- The load step runs 5 us earlier: the light level over 15 to 25 us, 3 us after the preset
-  opens as in regulate, the step at 25 us, the heavy level 115 us after it as before, and 168 us
-  in all instead of 173 us. ``signoff sim signoff/lskrect.toml loadstep`` at the three corners
-  and both amplitudes on this state read light drifts of -1.073 to 0.818 mV. loadstep_drift now
-  reads -1.219 to 1.476 mV, where the old timing read -3.522 mV at ff_hot and 2.4 V on the same
-  circuits: the 5 mA output wanders with the beat of the clock against the carrier
-  (ripple-beat), and the figure follows where that wander falls, not a change of the loop.
+- The load step runs 5 us earlier: the light level over 15 to 25 us, 3 us after the preset opens
+  as in regulate, the step at 25 us, the heavy level 115 us after it as before, and 168 us in all
+  instead of 173 us. ``signoff sim signoff/lskrect.toml loadstep`` at the three corners and both
+  amplitudes on this state (extracted bridge and gmux, other blocks schematic) read light drifts
+  of -1.073 to 0.818 mV. loadstep_drift now reads -1.219 to 1.476 mV, where the old timing read
+  -3.522 mV at ff_hot and 2.4 V on the same circuits: the 5 mA output wanders with the beat of
+  the clock against the carrier (ripple-beat), and the figure follows where that wander falls,
+  not a change of the loop.
 
-The line step's 2.4 V level was tried over 15 to 25 us in the same way and read a drift of
--3.384 mV at tt, the tail of the preset's release at 2 mA, so linestep keeps its timing.
+The line step's 2.4 V level was tried over 15 to 25 us in the same way and read a drift of -3.384
+mV at tt (signoff sim, extracted bridge and gmux, other blocks schematic), the tail of the
+preset's release at 2 mA, so linestep keeps its timing.
 
 CI of commit 957d960, which carries these cuts (``.ci/run`` on a clean clone, ``taskset -c
 0,1``, empty HOME, no other simulation on those cores), took 5226 s of wall time and printed
@@ -1319,7 +1321,7 @@ at 85 C at tt and ss_cold, and startup_time_cold and startup_level_cold at -20 C
 ff_hot, so every process corner starts at both ends of the range. startup_drift_hot and
 startup_drift_cold read the drift across 80 to 100 us of the same runs, the level that the time is
 read against. At tt and -20 C it is 7.147 mV against 3 mV (the start-up runs of the CI of commit
-9623442): the 5 us means of the output hold 1.7966 to 1.7981 V over 55 to 80 us, dip to 1.7923 V
+9623442, extracted bridge and gmux, routed cells, other blocks schematic): the 5 us means of the output hold 1.7966 to 1.7981 V over 55 to 80 us, dip to 1.7923 V
 over 80 to 85 us and rise to 1.7999 V over 95 to 100 us, the beat of the free-running clock
 against the carrier (ripple-beat), and the row stays in signoff/pending.
 
@@ -1910,7 +1912,7 @@ CI of commit 957d960 read trim_untrimmed_drift_mismatch and trim_drift_mismatch 
 sample 1, against 3 mV; the other seven samples read -1.924 to +1.448 mV. Its settled point (make presets-samples after
 commit e152bd4) had drifted by 2.444 mV in its one round. The mid-code deck of that run was
 copied with vout, vea, the integrator and clk written out and run again with ngspice (the same
-header and seed). Means of single PWM periods:
+header and seed; extracted bridge and gmux, other blocks schematic). Means of single PWM periods:
 
 ==========  ================  ================
 Time (us)   vout (V)          vea (V)
@@ -1931,6 +1933,33 @@ it and the output peaks at 1.8197 V at 18 us. The same sample read within 2.1 mV
 settled point (CI of commit 2bc7719), where the wander fell elsewhere in the window. Both rows
 stay as misses in signoff/pending with this figure. The cause is the free-running clock against
 the carrier (ripple-beat), and a PWM period locked to the carrier is not built.
+
+Release after the load step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bench/loadstep.sp ends 8 us after the return from 5 to 0.5 mA at 160 us, so vout_peak_loadstep
+reads the peak and ovp's trip, and no row sees the settling after the release. The six decks of
+the CI of commit 9e35e25 were copied, run to 260 us with vout and ovp written out, and read by
+hand (extracted bridge and gmux, other blocks schematic):
+
+===============  ========  ===========  =============  ===========  ===========
+Run              Peak (V)  Over 1.86 V  Within 20 mV   Level (V)    Drift (mV)
+===============  ========  ===========  =============  ===========  ===========
+tt, 2.4 V        1.9097    57.1 us      76.0 us        1.7978       -14.02
+tt, 3.3 V        1.9115    40.0 us      58.5 us        1.8004       -1.04
+ss_cold, 2.4 V   1.9093    64.2 us      77.0 us        1.8161       -13.80
+ss_cold, 3.3 V   1.9127    43.6 us      64.0 us        1.8059       -4.44
+ff_hot, 2.4 V    1.9098    54.9 us      71.0 us        1.7917       -4.30
+ff_hot, 3.3 V    1.9127    38.2 us      51.5 us        1.7980       -0.69
+===============  ========  ===========  =============  ===========  ===========
+
+"Over 1.86 V" is the time spent above 1.86 V after the release, "Within 20 mV" the end of the last
+1 us mean more than 20 mV from the level, and the level and its drift are the mean of 240 to 260
+us and its last third less its first. ovp rose 11 to 20 times. The integrator walks from its 5 mA
+level to its 0.5 mA level at the loop's slow rate, and nothing helps it. 100 us after the release
+the output is still moving by up to 14 mV. Watching the release to its end would add more than
+100 us to each of the six load-step runs, and the two-core CI holds 174 s of margin. The miss stays
+in signoff/pending (release-watch) beside the large-signal path that would shorten it.
 
 Production trim at a half step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -109,7 +109,10 @@ sample 1 and startup_drift_cold at tt and -20 C, where the output wanders by sev
 beat of the free-running PWM clock against the carrier (signoff/pending, ripple-beat;
 doc/design_notes.rst, Sample 1 on the beat). loadstep reads its 5 mA window 115 us after the
 step, once the recovery has ended, and each mismatch sample of the trim bench starts from its own
-settled point and reads 35 to 95 us (doc/design_notes.rst, Drift after a kick). The planted
+settled point and reads 35 to 95 us (doc/design_notes.rst, Drift after a kick). The load-step
+bench ends 8 us after the 5 to 0.5 mA release, and copies of its decks run to 260 us show the
+output above 1.86 V for 38 to 64 us and not settled 100 us after the release; that stands in
+signoff/pending (release-watch). The planted
 faults ea_inputs_swapped, ctrl_nforce_or and saw_mirror_unit are caught by function_typ,
 logic_bench and saw_frequency. The loop crosses over at 29 to 35 kHz on an average plant, above
 the 20 kHz that the specification names, and that stands in signoff/pending (loop-crossover)
