@@ -39,15 +39,39 @@ proc cells_netlist {text} {
     return [join $lines \n]
 }
 
+# CARRIER PHASE
+# bench/link.inc holds carrier_deg = 0 for runs by hand, and the last .param wins, so a row's
+# phase is taken from the environment and set once more at the end of the deck. The header's own
+# line is left out: a parameter defined twice before others makes ngspice lose one of those
+# that follow it.
+set carrier_deg 0
+if {[info exists env(SIGNOFF_CARRIER_DEG)]} {
+    set carrier_deg $env(SIGNOFF_CARRIER_DEG)
+    if {![string is double -strict $carrier_deg]} {
+        puts stderr "startup bench: carrier_deg \"$carrier_deg\" is not a number"
+        exit 1
+    }
+}
+
 # DECK
 # bench/startup.sp as it stands, under this corner's header and the swapped netlist.
 proc write_deck {} {
-    global root rundir env
+    global root rundir env carrier_deg
     set netlist [file join $rundir cells_netlist.spice]
     spit $netlist [cells_netlist [slurp $env(SIGNOFF_NETLIST)]]
-    set deck [split [slurp [file join $root bench startup.sp]] \n]
-    set body "startup run, routed cells: [lindex $deck 0]\n.include $env(SIGNOFF_HEADER)\n.include $netlist\n"
-    append body [join [lrange $deck 1 end] \n]
+    set header {}
+    foreach line [split [slurp $env(SIGNOFF_HEADER)] \n] {
+        if {![regexp -nocase {^\.param\s+carrier_deg\s*=} $line]} {
+            lappend header $line
+        }
+    }
+    set deck [split [string trimright [slurp [file join $root bench startup.sp]]] \n]
+    if {[string tolower [string trim [lindex $deck end]]] ne ".end"} {
+        error "bench/startup.sp does not end with .end"
+    }
+    set body "startup run, routed cells: [lindex $deck 0]\n* HEADER\n[join $header \n]\n.include $netlist\n"
+    append body [join [lrange $deck 1 end-1] \n]
+    append body "\n\n* CARRIER PHASE, LAST\n.param carrier_deg=$carrier_deg\n.end\n"
     spit [file join $rundir startup.sp] $body
 }
 
@@ -66,6 +90,7 @@ if {[catch {
 cd $cwd
 
 # FIGURES
+puts "carrier_deg = $carrier_deg"
 foreach name {settle_us vout_v drift_mv ready_us vout_peak_v vref_ready_v ready_low_v} {
     if {[catch {figure $log $name} value]} {
         puts stderr "startup bench: $value, see [file join $rundir startup.log]"
