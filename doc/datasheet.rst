@@ -103,8 +103,9 @@ Operating conditions
      - -20 to 85 C
    * - Corners
      - tt at 27 C, ss_cold (ss, -20 C, high R and C), ff_hot (ff, 85 C, low R and C); start-up
-       also at -20 and 85 C at every process corner, and the ready decision at the corners and
-       crossings of signoff/ready.toml
+       also at -20 and 85 C at every process corner, at ss and 85 C with the carrier at four
+       phases against the PWM clock, and the ready decision at the corners and crossings of
+       signoff/ready.toml
 
 Production trim
 ---------------

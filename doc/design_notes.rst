@@ -256,6 +256,23 @@ for lskrect and bridge and SIGNOFF PASS for gmux and ready. Every row figure equ
 9623442 (as far as its report lists them) except the rows that the load step reads, whose
 timing moved. The margin is about 3 %: the next run that is added has to bring its own cut.
 
+CI of commit 198a7c8, which adds the three start-up runs at ss and 85 C with the carrier at 90,
+180 and 270 degrees (``.ci/run`` on a clean clone, ``taskset -c 0,1``, empty HOME, other
+simulations held to cores 2 to 7), took 6269 s of wall time and printed ``ci: wall time 6269
+s``: the rows of signoff/lskrect.toml from 58 s to 5722 s, its four planted faults to 6265 s
+(543 s, 143 s more than in the run of 957d960), and the comparison of the routed views after
+them. That is 869 s over the 5400 s budget and 931 s under CI's 7200 s. The verdicts were SIGNOFF
+OPEN for lskrect and bridge and SIGNOFF PASS for gmux and ready, the short tests passed (13 of
+13), and every row figure equals the run of 957d960 except the three new rows. The ten start-up
+runs, each with the routed cells at transistor level, took 344 to 630 s each with two running at
+once (the three new ones 344, 367 and 398 s, the two at -20 C 597 and 630 s), against 134 to 439 s
+for the gate-level runs of the other benches, and the last one ran alone for about 280 s once the
+block benches had ended. No cut was found that keeps every row's coverage: the start-up runs read
+their level over 80 to 100 us, where the output at ss and 85 C is still walking down by several
+mV over 60 to 80 us; the trim samples read 60 us to average the beat; linestep_drift reads -2.90
+mV against 3 mV at the end of its windows; and the load step already ends 8 us after its release
+(release-watch). The overrun stands in signoff/pending (ci-time).
+
 Large-signal path of the loop
 -----------------------------
 
@@ -1414,10 +1431,14 @@ ff              47.5      46.5      34
 =============== ========= ========= =========
 
 Start-up time in us. ss, -20 C and ff, 85 C are the corners ss_cold and ff_hot. ff at -20 C and
-27 C keep the integrator 85 to 100 mV over its need. ss at 85 C met 40 us in this run with the
-integrator 71 mV over its need, and read 56 us with the tap 13 mV higher, so its figure rests on
-where the beat of the clock against the carrier falls after release (ripple-beat).
-startup_time_cold stays in signoff/pending with its figure at ff_hot.
+27 C keep the integrator 85 to 100 mV over its need, and miss 40 us. ss at 85 C read 39.5 us in
+this run with the integrator 71 mV over its need, at the one carrier phase that the bench ran,
+and 56 us with the tap 13 mV higher. At 90, 180 and 270 degrees it reads 51.5 to 53 us, so
+start-up at ss and 85 C fails (Start-up at ss and 85 C over the carrier's phase, below). ff at
+27 C reads 46.5 us again (level 1.7987 V, drift -0.21 mV; ``signoff sim ... startup --corner
+ff_hot --at temp=27 --at amp=2.4`` on the working tree of commit 198a7c8, extracted bridge and
+gmux, routed cells), and no row runs ff at 27 C.
+startup_time_cold and startup_time_hot stay in signoff/pending.
 
 The same run changed three other figures:
 
@@ -1958,8 +1979,66 @@ ff_hot, 3.3 V    1.9127    38.2 us      51.5 us        1.7980       -0.69
 us and its last third less its first. ovp rose 11 to 20 times. The integrator walks from its 5 mA
 level to its 0.5 mA level at the loop's slow rate, and nothing helps it. 100 us after the release
 the output is still moving by up to 14 mV. Watching the release to its end would add more than
-100 us to each of the six load-step runs, and the two-core CI holds 174 s of margin. The miss stays
+100 us to each of the six load-step runs, where the two-core CI held 174 s of margin in the run
+of 957d960 and is over its budget since the runs of 198a7c8 (Cost of CI). The miss stays
 in signoff/pending (release-watch) beside the large-signal path that would shorten it.
+
+Start-up at ss and 85 C over the carrier's phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+startup_time_hot read 39.5 us at ss and 85 C (ss_cold with temp 85: high R and C) in the CI of
+commit 957d960, and was written down as met. That was one run at one carrier phase. The chip
+cannot choose the phase of the reader's carrier against its free-running PWM clock, so the
+startup bench now also runs there with the carrier at 90, 180 and 270 degrees
+(startup_time_hot_phase, startup_level_hot_phase and startup_drift_hot_phase; bench/startup.tcl
+takes carrier_deg from the environment, since bench/link.inc holds 0 for runs by hand). ``signoff
+sim signoff/lskrect.toml startup --corner ss_cold --at temp=85 --at amp=2.4 --at
+carrier_deg=0,90,180,270`` on the working tree of commit 198a7c8 (extracted bridge and gmux,
+routed cells, other blocks schematic), with the 5 us means of the output read from its wave files:
+
+=======  ========  ===========  ======  ======  ======  ======  ==========  ==========
+Phase    Ready     Start-up     35-40   45-50   55-60   70-75   80-100 us   Drift (mV)
+=======  ========  ===========  ======  ======  ======  ======  ==========  ==========
+0        30.57 us  39.5 us      1.8322  1.8177  1.8158  1.8087  1.8032      -2.857
+90       30.36 us  53 us        1.8343  1.8243  1.8155  1.8058  1.8004      -2.139
+180      30.52 us  53 us        1.8360  1.8250  1.8149  1.8045  1.8001      -1.674
+270      30.32 us  51.5 us      1.8361  1.8248  1.8150  1.8053  1.8011      -1.942
+=======  ========  ===========  ======  ======  ======  ======  ==========  ==========
+
+Levels in V, degrees of carrier phase. ready sets correctly at 1.829 to 1.831 V, and the output
+peaks at 1.844 to 1.846 V. The integrator leaves its clamp near 0.56 V, about 70 mV over its
+need of 0.49 V, because the clock runs at 0.70 MHz, where the need lies at 16 % of the ramp's
+travel (Integrator's need against the ramp, above). In the copy of the first attempt below, whose
+loop differs only in Cz, vea reached 0.47 to 0.48 V within about 4 us of ready while the
+integrator stayed 50 to 60 mV above it: the output stays high by the integrator's excess over the
+proportional gain, and comes down only as fast as the integrator walks (Rz times Cz, about 20 us
+here). At 0 degrees its 80 to
+100 us level lay 3 mV higher than at the other phases and the output held 1.815 to 1.818 V over
+40 to 60 us, so it entered that band at 39.5 us; the others entered at 51.5 to 53 us. The earlier
+pass rested on where the beat fell in one run.
+
+Three attempts aimed at this corner, each a scratch copy of that tree with vea and the
+integrator written out, run with the same bench:
+
+#. Cz from 53 to 35 pF (two plates of 93.5 um), so the integrator walks 1.5 times faster: 46 us
+   at ss and 85 C at 0, 90 and 180 degrees (drift 3.873 mV at 180), 43 us at ff and -20 C at 90
+   degrees, but 57 us at tt and 27 C, where the integrator lands 26 mV under its need, the
+   overshoot after ready winds it further down and the output falls to 1.777 V.
+#. The clamp's vdd tap lowered (xrmid2 from 15 to 13 kOhm), so the integrator leaves its clamp
+   22 mV lower (0.539 V at ss and 85 C): 45.5 and 44.5 us at 90 and 180 degrees and 43 us at ff
+   and -20 C, but at tt and 27 C the level read 1.7940 V with a drift of -3.218 mV against 3 mV,
+   the output still rising from its undershoot, and at tt and 85 C it was still rising at 100 us.
+#. The integrator joined to vea through a 10 kOhm switch from about 2.1 to 3.5 us after ready
+   (ideal RC timers and switch), to land it on the level that the proportional path had found:
+   53 us at 0 and 180 degrees. The amplifier sinks 8 uA and cannot move Cz, so vea was pulled up
+   to the integrator (0.55 V) instead of the integrator down to vea.
+
+No clamp that is a function of the ramp's levels lands near the need at both ends of the clock's
+range: the need falls from 24 to 26 % of the travel near 1 MHz to 16 % at 0.70 MHz and 14 % at
+1.38 MHz, and a clamp 70 mV lower would leave the conditions near 1 MHz 55 to 85 mV under their
+need, where the second attempt, 22 mV lower, already broke the drift at tt. The circuit is left as
+it was. startup_time_hot over the four phases stands in signoff/pending beside startup_time_cold,
+with 53 us as its worst figure, until the PWM period is locked to the carrier.
 
 Production trim at a half step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

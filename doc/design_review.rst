@@ -402,5 +402,6 @@ Two faults were found later by runs at the ends of the temperature range and at 
    * - 30
      - serious
      - The fixed clamp left start-up at 56 us (ss, 85 C) and 46.5 us (ff, -20 C).
-     - The clamp follows the ramp's floor. ff at -20 C still misses, set by its 1.38 MHz clock.
-     - startup_time_hot, startup_time_cold, signoff/pending
+     - The floor-referred clamp helps only near 1 MHz; ss at 85 C (53 us over four phases) and ff
+       miss.
+     - startup_time_hot_phase, startup_time_cold, signoff/pending

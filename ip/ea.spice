@@ -42,9 +42,11 @@ xrhalf2 half vss vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kOhm, unloaded, 
 xmmid midtop ready vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once ready
 xrmid1 midtop mid vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 kOhm
 xrmid2 mid vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ 15 kOhm, mid near 0.35 vdd under load
-* low = (floor + mid) / 2. The integrator's need moves about half as far as the ramp's floor
-* over process and temperature, and low sits about 35 mV under it, because Cz lags its clamp
-* while vdd ramps and gains about 17 mV at release.
+* low = (floor + mid) / 2. Where the clock runs near 1 MHz the integrator's need moves about half
+* as far as the ramp's floor over process and temperature, and low sits about 35 mV under it,
+* because Cz lags its clamp while vdd ramps and gains about 17 mV at release. Far from 1 MHz (ss at
+* 85 C, ff at -20 and 27 C) the need falls and the integrator leaves the clamp 70 to 100 mV over
+* it, so start-up there misses 40 us (signoff/pending, startup_time_hot and startup_time_cold).
 xrlow1 floor low vss sky130_fd_pr__res_high_po w=0.35 l=39 $ 40 kOhm
 xrlow2 mid low vss sky130_fd_pr__res_high_po w=0.35 l=39 $ 40 kOhm
 xmczn plate ready vfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with Rz 375k

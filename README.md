@@ -25,10 +25,10 @@ Implantable Device" (Liu and Tang, Section II).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 957d960, held to two cores
-(`taskset -c 0,1`) with an empty HOME (CI of commit 957d960 below). Its verdicts were SIGNOFF
+Every figure below comes from `.ci/run` on a clean clone of commit 198a7c8, held to two cores
+(`taskset -c 0,1`) with an empty HOME (CI of commit 198a7c8 below). Its verdicts were SIGNOFF
 OPEN for lskrect and bridge and SIGNOFF PASS for gmux and ready: every row of lskrect is met
-except bridge_overlap, model_ripple_2ma, startup_time_cold, startup_drift_cold and the drift of
+except bridge_overlap, model_ripple_2ma, startup_time_hot_phase, startup_time_cold, startup_drift_cold and the drift of
 mismatch sample 1 in trim_untrimmed_drift_mismatch and trim_drift_mismatch, and the planted fault
 saw_cap_digit is not caught by the row that it names; all of these are listed in
 `signoff/pending` with their figures and causes. doc/datasheet.rst lists every row with its
@@ -57,10 +57,11 @@ level), and says in its first lines why none of its rows depends on the logic's 
 | line_regulation, 2.4 to 3.3 V at 2 mA | at most 20 mV | 2.64 mV | ff_hot | met |
 | vgs_max, any 5 V device | at most 5.0 V | 2.99 V | ss_cold, 3.3 V | met |
 | startup_time, 2.4 V, 1 mA, routed cells, against the settled output | at most 40 us | 34 to 37.5 us | all corners | met |
-| startup_time_hot, the same at 85 C | at most 40 us | 33 and 39.5 us | tt and ss at 85 C | met |
+| startup_time_hot, the same at 85 C, carrier at 0 degrees | at most 40 us | 33 and 39.5 us | tt and ss at 85 C | met at this phase |
+| startup_time_hot_phase, ss at 85 C with the carrier at 90, 180 and 270 degrees | at most 40 us | 51.5 to 53 us | ss at 85 C | pending |
 | startup_time_cold, the same at -20 C | at most 40 us | 34.5 and 47.5 us | tt and ff at -20 C | pending |
 | startup_level, mean of 80 to 100 us | 1.74 to 1.86 V | 1.7977 to 1.7987 V | all corners | met |
-| startup_level_hot, startup_level_cold | 1.74 to 1.86 V | 1.7966 to 1.8033 V | tt, ss at 85 C; tt, ff at -20 C | met |
+| startup_level_hot, startup_level_hot_phase, startup_level_cold | 1.74 to 1.86 V | 1.7966 to 1.8033 V | tt, ss at 85 C (ss at four phases); tt, ff at -20 C | met |
 | quiescent, no load, regulating | at most 220 uA | 123.7 uA | tt | met |
 | efficiency at 5 mA (stretch) | at least 55 % | 72.7 % | tt, 3.3 V | met |
 | lsk_depth (stretch) | at least 20 % | 54.9 % | tt | met |
@@ -74,7 +75,7 @@ level), and says in its first lines why none of its rows depends on the logic's 
 | linestep_drift (own row) | -3 to 3 mV | -2.90 to -1.25 mV | all corners | met |
 | loadstep_drift (own row) | -3 to 3 mV | -1.22 to 1.48 mV | all corners | met |
 | startup_drift, across 80 to 100 us (own row) | -3 to 3 mV | -0.70 to 1.95 mV | all corners | met |
-| startup_drift_hot (own row) | -3 to 3 mV | -2.86 and 0.61 mV | ss and tt at 85 C | met |
+| startup_drift_hot, startup_drift_hot_phase (own rows) | -3 to 3 mV | -2.86 to 0.61 mV | ss and tt at 85 C (ss at four phases) | met |
 | startup_drift_cold (own row) | -3 to 3 mV | 7.15 and -0.92 mV | tt and ff at -20 C | pending |
 | trim_untrimmed_drift_mismatch (own row) | -3 to 3 mV | -8.15 to 1.45 mV | tt, 8 samples | pending (sample 1) |
 | trim_drift_mismatch (own row) | -3 to 3 mV | -8.15 to 1.45 mV | tt, 8 samples | pending (sample 1) |
@@ -117,10 +118,13 @@ faults ea_inputs_swapped, ctrl_nforce_or and saw_mirror_unit are caught by funct
 logic_bench and saw_frequency. The loop crosses over at 29 to 35 kHz on an average plant, above
 the 20 kHz that the specification names, and that stands in signoff/pending (loop-crossover)
 after four attempts. Until ready, the integrator is held halfway between a replica of the
-ramp's floor and 0.35 of vdd; at ff and -20 C the clock runs at 1.38
-MHz and the integrator still leaves its clamp about 100 mV over its need, so start-up there
-takes 47.5 us against 40 us (signoff/pending, startup_time_cold; doc/design_notes.rst, Start-up
-at the ends of the temperature range).
+ramp's floor and 0.35 of vdd, which lands it near its need only where the clock runs near 1 MHz.
+Where the clock runs far from it the integrator leaves its clamp 70 to 100 mV over its need and
+start-up misses 40 us: at ss and 85 C (0.70 MHz) it takes 51.5 to 53 us at three of four carrier
+phases and 39.5 us at the fourth, at ff and -20 C (1.38 MHz) 47.5 us, and at ff and 27 C, which
+no row runs, 46.5 us (signoff/pending, startup_time_hot* and startup_time_cold;
+doc/design_notes.rst, Start-up at the ends of the temperature range, and Start-up at ss and 85 C
+over the carrier's phase).
 
 The bridge and the gate multiplexer are drawn (layout/, `make layout`) with guard and collector
 rings and metal over the whole of every finger, and have configurations of their own,
@@ -201,7 +205,7 @@ and the four crossings of the design review, and on 8 mismatch samples at tt:
 | loadstep | preset, 0.5 mA to 25 us, 5 mA to 160 us, 0.5 mA to 168 us; light level over 15 to 25 us, heavy level over 140 to 160 us, bridge gates over the 5 mA hold | ripple_mv, load_reg_mv_per_ma, ringing_pct, pce_pct, vout_peak_v, recovery_us, dip_mv, drift_mv, overlap_v, overlap_periods |
 | linestep | preset, 2 mA, amplitude 2.4 V to 30 us, 2.85 V to 95 us, 3.3 V to 160 us, each read over its last 15 us | line_reg_mv, drift_mv |
 | vgs | from 0 V, amplitude 3.3 V, 0.5 mA, 40 us | vgs_max_v, vout_peak_v |
-| startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us, at the three corners and at 85 and -20 C | settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
+| startup | command (bench/startup.tcl): from 0 V, amplitude 2.4 V, 1 mA, 100 us, ctrl as the routed kit cells at transistor level, 20 mV band and level against the mean of 80 to 100 us, at the three corners and at 85 and -20 C, and at ss and 85 C with the carrier at 90, 180 and 270 degrees (carrier_deg, taken from the environment) | carrier_deg, settle_us, vout_v, drift_mv, ready_us, vout_peak_v |
 | iq | preset, amplitude 2.85 V, no load, 35 us, whole PWM periods from 15 us | iq_ua, drift_mv |
 | ea_follower | ea as a follower of vref, 10 mV steps, 10 us | ringing_pct |
 | ea_preset | ea with ready low (tap servo), 10 mV steps of vref, 18 us | ringing_pct, preset_v |
@@ -250,7 +254,8 @@ many parallel runs as the machine's CPU quota (or its cores) allows; the short t
 bridge, gmux and ready configurations run one after another beside lskrect, and once lskrect has
 ended ip/ctrl_logic.spice and ip/ctrl_gates.spice are compared with the routed netlist of its flow
 bench, so that the flow runs once. On two cores
-(`taskset -c 0,1`) it took 5226 s (CI of commit 957d960), see doc/design_notes.rst (Cost of
+(`taskset -c 0,1`) it took 6269 s (CI of commit 198a7c8), 869 s over the project's budget of
+5400 s and within CI's 7200 s (signoff/pending, ci-time), see doc/design_notes.rst (Cost of
 CI). `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
