@@ -2012,9 +2012,9 @@ travel (Integrator's need against the ramp, above). In the copy of the first att
 loop differs only in Cz, vea reached 0.47 to 0.48 V within about 4 us of ready while the
 integrator stayed 50 to 60 mV above it: the output stays high by the integrator's excess over the
 proportional gain, and comes down only as fast as the integrator walks (Rz times Cz, about 20 us
-here). At 0 degrees its 80 to
-100 us level lay 3 mV higher than at the other phases and the output held 1.815 to 1.818 V over
-40 to 60 us, so it entered that band at 39.5 us; the others entered at 51.5 to 53 us. The earlier
+here). At 0 degrees the 80 to 100 us level lay 3 mV higher than at the other phases and the
+output held 1.815 to 1.818 V over 40 to 60 us, so it entered that band at 39.5 us; the others
+entered at 51.5 to 53 us. The earlier
 pass rested on where the beat fell in one run.
 
 Three attempts aimed at this corner, each a scratch copy of that tree with vea and the
@@ -2022,12 +2022,13 @@ integrator written out, run with the same bench:
 
 #. Cz from 53 to 35 pF (two plates of 93.5 um), so the integrator walks 1.5 times faster: 46 us
    at ss and 85 C at 0, 90 and 180 degrees (drift 3.873 mV at 180), 43 us at ff and -20 C at 90
-   degrees, but 57 us at tt and 27 C, where the integrator lands 26 mV under its need, the
-   overshoot after ready winds it further down and the output falls to 1.777 V.
+   degrees, but 57 us at tt and 27 C, where the integrator lands 27 mV under its need, the
+   overshoot after ready winds it further down and the output falls to 1.777 V, and a drift of
+   3.632 mV at tt and 85 C.
 #. The clamp's vdd tap lowered (xrmid2 from 15 to 13 kOhm), so the integrator leaves its clamp
    22 mV lower (0.539 V at ss and 85 C): 45.5 and 44.5 us at 90 and 180 degrees and 43 us at ff
    and -20 C, but at tt and 27 C the level read 1.7940 V with a drift of -3.218 mV against 3 mV,
-   the output still rising from its undershoot, and at tt and 85 C it was still rising at 100 us.
+   the output still rising from its undershoot, and at tt and 85 C a drift of 9.048 mV.
 #. The integrator joined to vea through a 10 kOhm switch from about 2.1 to 3.5 us after ready
    (ideal RC timers and switch), to land it on the level that the proportional path had found:
    53 us at 0 and 180 degrees. The amplifier sinks 8 uA and cannot move Cz, so vea was pulled up
