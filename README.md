@@ -256,7 +256,8 @@ ended ip/ctrl_logic.spice and ip/ctrl_gates.spice are compared with the routed n
 bench, so that the flow runs once. On two cores
 (`taskset -c 0,1`) it took 6269 s (CI of commit 198a7c8), 869 s over the project's budget of
 5400 s and within CI's 7200 s (signoff/pending, ci-time), see doc/design_notes.rst (Cost of
-CI). `make presets`
+CI). `.ci/run` prints signoff/pending, every figure not yet met with its reason, before it runs
+`make test`. `make presets`
 generates the presets again after a change to any block, and `make drive` the drive. `make flow`
 runs the flow on the controller logic into build/flow, `make ctrl-logic` writes ip/ctrl_logic.spice
 from its routed netlist, and `make flow-check` fails when that file differs from what the flow
