@@ -122,7 +122,9 @@ ramp's floor and 0.35 of vdd, which lands it near its need only where the clock 
 Where the clock runs far from it the integrator leaves its clamp 70 to 100 mV over its need and
 start-up misses 40 us: at ss and 85 C (0.70 MHz) it takes 51.5 to 53 us at three of four carrier
 phases and 39.5 us at the fourth, at ff and -20 C (1.38 MHz) 47.5 us, and at ff and 27 C, which
-no row runs, 46.5 us (signoff/pending, startup_time_hot* and startup_time_cold;
+no row runs, 46.5 us (signoff sim startup on the working tree of commit 198a7c8, extracted bridge
+and gmux, routed cells, other blocks schematic; the integrator's excess from scratch runs with it
+written out) (signoff/pending, startup_time_hot* and startup_time_cold;
 doc/design_notes.rst, Start-up at the ends of the temperature range, and Start-up at ss and 85 C
 over the carrier's phase).
 
